@@ -1,0 +1,30 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+CORNER ?= typical
+
+SCHEMATICS := $(wildcard cells/*.sch)
+NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
+
+.PHONY: all netlists bench lane clock test clean
+
+all: netlists
+
+# NETLISTS
+# xschem keeps its state under HOME, so each build gets a private one.
+build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym) | build/cells build/xhome/.xschem
+	cd cells && HOME=$(CURDIR)/build/xhome xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+		--tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/build/cells -N $*.spice $*.sch >/dev/null
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+
+build/cells build/xhome/.xschem:
+	mkdir -p $@
+
+netlists: $(NETLISTS)
+
+# BENCHES
+bench: netlists
+	$(PYTHON) -m nowdq.spice benches/blocks/$(B).sp --corner $(CORNER)
+
+clean:
+	rm -rf build

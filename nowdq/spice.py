@@ -1,0 +1,169 @@
+"""ngspice runs for block benches and the lane, one folder and one thread per run."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+OSDI = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+STDCELL_SPICE = PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+
+# CORNERS (the same settings as the locked limits file)
+CORNERS = {
+    "typical": dict(mos="mos_tt", res="res_typ", cap="cap_typ", hbt="hbt_typ", dio="dio_tt", temp=25, vdd=1.2),
+    "slow": dict(mos="mos_ss", res="res_wcs", cap="cap_wcs", hbt="hbt_wcs", dio="dio_ss", temp=105, vdd=1.14),
+    "fast": dict(mos="mos_ff", res="res_bcs", cap="cap_bcs", hbt="hbt_bcs", dio="dio_ff", temp=-20, vdd=1.26),
+}
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner_header(corner):
+    """Model and parameter lines for a corner, as a signoff run would give them."""
+    if corner not in CORNERS:
+        raise SimulationError(f"unknown corner {corner!r}")
+    c = CORNERS[corner]
+    return "\n".join([
+        f"* {corner}",
+        f".lib {MODELS}/cornerMOSlv.lib {c['mos']}",
+        f".lib {MODELS}/cornerMOShv.lib {c['mos']}",
+        f".lib {MODELS}/cornerRES.lib {c['res']}",
+        f".lib {MODELS}/cornerCAP.lib {c['cap']}",
+        f".lib {MODELS}/cornerHBT.lib {c['hbt']}",
+        f".lib {MODELS}/cornerDIO.lib {c['dio']}",
+        f".include {MODELS}/sg13g2_bondpad.lib",
+        ".option seed=1",
+        f".temp {c['temp']}",
+        f".param vdd={c['vdd']}",
+        f".param vddq={c['vdd']}",
+        "",
+    ])
+
+
+def cells_netlist(cells=None):
+    """Concatenated leaf netlists from build/cells, or all of them."""
+    folder = ROOT / "build" / "cells"
+    names = cells or sorted(p.stem for p in folder.glob("*.spice"))
+    parts = []
+    for name in names:
+        path = folder / f"{name}.spice"
+        if not path.exists():
+            raise SimulationError(f"missing netlist {path}; run make netlists")
+        parts.append(path.read_text())
+    return "\n".join(parts)
+
+
+def prepare(folder, corner="typical", cells=None):
+    """Write header.spice, cells.spice and .spiceinit into a run folder.
+
+    Under signoff the header and netlist come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    signoff_header = os.environ.get("SIGNOFF_HEADER")
+    signoff_netlist = os.environ.get("SIGNOFF_NETLIST")
+    if signoff_header and signoff_netlist:
+        header = Path(signoff_header).read_text()
+        netlist = Path(signoff_netlist).read_text()
+    else:
+        header = corner_header(corner)
+        netlist = cells_netlist(cells)
+    (folder / "header.spice").write_text(header)
+    (folder / "cells.spice").write_text(netlist)
+    (folder / ".spiceinit").write_text("\n".join([
+        "set num_threads=1",
+        "set ngbehavior=hsa",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"osdi '{OSDI}/psp103.osdi'",
+        f"osdi '{OSDI}/psp103_nqs.osdi'",
+        f"osdi '{OSDI}/r3_cmc.osdi'",
+        f"osdi '{OSDI}/mosvar.osdi'",
+        "",
+    ]))
+    return folder
+
+
+MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
+
+
+def run(deck, folder, name="deck", timeout=3600):
+    """Run one deck in batch mode inside folder; return the 'name = value' lines it printed.
+
+    Any ngspice error, a failed measure or a time-out raises SimulationError.
+    """
+    folder = Path(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    try:
+        proc = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+                              text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as exc:
+        raise SimulationError(f"{path}: time-out after {timeout} s") from exc
+    log = proc.stdout + proc.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines()
+           if re.search(r"\berror\b|failed!|out of interval|singular matrix|timestep too small", line, re.I)
+           and "error(s)" not in line.lower()]
+    if proc.returncode != 0 or bad:
+        raise SimulationError(f"{path}: ngspice exit {proc.returncode}: " + "; ".join(bad[:5]))
+    values = {}
+    for line in log.splitlines():
+        m = MEAS.match(line)
+        if m:
+            values[m.group(1).lower()] = float(m.group(2))
+    return values
+
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames) as a dict of arrays."""
+    import numpy as np
+
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"missing waveform file {path}")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise SimulationError(f"{path}: no data")
+    names = lines[0].split()
+    try:
+        data = np.array([[float(x) for x in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as exc:
+        raise SimulationError(f"{path}: unparsed line ({exc})") from exc
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise SimulationError(f"{path}: {data.shape} does not match columns {names}")
+    # ngspice repeats a time point at some breakpoints; keep the last value there
+    keep = np.append(np.diff(data[:, 0]) > 0, True)
+    return {name: data[keep, i] for i, name in enumerate(names)}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="run a block bench deck at one corner")
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default="typical")
+    parser.add_argument("--folder")
+    args = parser.parse_args(argv)
+    deck = Path(args.deck)
+    folder = Path(args.folder or ROOT / "build" / "run" / f"{deck.stem}-{args.corner}")
+    text = deck.read_text()
+    listed = re.search(r"^\*\s*cells:\s*(.+)$", text, re.M)
+    prepare(folder, args.corner, listed.group(1).split() if listed else None)
+    try:
+        values = run(text, folder, deck.stem)
+    except SimulationError as exc:
+        print(exc, file=sys.stderr)
+        return 1
+    for key, value in values.items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
