@@ -8,7 +8,7 @@ NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
 .PHONY: all netlists bench lane clock test clean
 
-all: netlists
+all: netlists build/channel.spice
 
 # NETLISTS
 # xschem keeps its state under HOME, so each build gets a private one.
@@ -21,6 +21,10 @@ build/cells build/xhome/.xschem:
 	mkdir -p $@
 
 netlists: $(NETLISTS)
+
+# CHANNEL
+build/channel.spice: nowdq/channel.py
+	$(PYTHON) -m nowdq.channel $@
 
 # BENCHES
 bench: netlists

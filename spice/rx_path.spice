@@ -7,31 +7,10 @@
 + rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 ck_rx250 ck_rx250_b sclk sclk_b vref_e vref_o
 + nbias vdd vddq vss
 
-* FORWARDED CLOCK
-xac rck_p rck_n a_p a_n vdd vss ck_ac
-xbuf a_p a_n b_p b_n nbias vdd vss cml_buf
-xdcc b_p b_n c_p c_n nbias dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 vdd vss cml_dcc
-xcvt c_p c_n cko cko_b vdd vss cml2cmos_diff
-xdl cko dllc0 dllc1 dllc2 dllc3 dllc4 dllf0 dllf1 dllf2 dllf3 dllf4 half ckd vdd vss dcdl
-xcd ckd sclk sclk_b vdd vss clkdrv
-xduty sclk sclk_b chop dclk q_duty vdd vss duty_sense
-xw_a_p a_p vss cparasitic c=4f
-xw_a_n a_n vss cparasitic c=4f
-xw_b_p b_p vss cparasitic c=4f
-xw_b_n b_n vss cparasitic c=4f
-xw_c_p c_p vss cparasitic c=4f
-xw_c_n c_n vss cparasitic c=4f
-xw_cko cko vss cparasitic c=6f
-xw_cko_b cko_b vss cparasitic c=6f
-xw_ckd ckd vss cparasitic c=4f
-xw_sclk sclk vss cparasitic c=16f
-xw_sclk_b sclk_b vss cparasitic c=16f
-
-* DLL PHASE DETECTOR
-* Clocked by the replica and sampling the converter, so the slicer aperture cancels.
-xrep sclk rep vdd vss replica
-xpd cko cko_b rep q_dll q_dll_b vdd vss strongarm
-xw_rep rep vss cparasitic c=4f
+xck rck_p rck_n half
++ dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 chop dclk q_duty
++ dllc0 dllc1 dllc2 dllc3 dllc4 dllf0 dllf1 dllf2 dllf3 dllf4 q_dll
++ sclk sclk_b nbias vdd vss rx_clock
 
 * SLICERS
 xdace ve0 ve1 ve2 ve3 ve4 ve5 ve6 vref_e vdd vddq vss rdac
@@ -46,12 +25,12 @@ xw_se_r se_r vss cparasitic c=4f
 xw_so so vss cparasitic c=4f
 
 * DESERIALISER 2:8
-* The first stage runs on the inverted 500 MHz clock, so its outputs change half a
-* period away from the 250 MHz edges that the second stage samples on.
+* Each demux2 updates after its clock's falling edge, half a period away from the
+* rising edges that the next stage's clock follows.
 xdv1 sclk sclk_b rst_n ck_rx500 ck_rx500_b vdd vss div2
 xdv2 ck_rx500 ck_rx500_b rst_n ck_rx250 ck_rx250_b vdd vss div2
-xe1 se_r ck_rx500_b ck_rx500 e0 e1 vdd vss demux2
-xo1 so ck_rx500_b ck_rx500 o0 o1 vdd vss demux2
+xe1 se_r ck_rx500 ck_rx500_b e0 e1 vdd vss demux2
+xo1 so ck_rx500 ck_rx500_b o0 o1 vdd vss demux2
 xe2a e0 ck_rx250 ck_rx250_b rd0 rd4 vdd vss demux2
 xe2b e1 ck_rx250 ck_rx250_b rd2 rd6 vdd vss demux2
 xo2a o0 ck_rx250 ck_rx250_b rd1 rd5 vdd vss demux2

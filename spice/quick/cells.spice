@@ -39,8 +39,8 @@ xs in_p in_n out_p out_n nbias vdd vss cml_buf
 .ends
 .subckt cml_dcc in_p in_n out_p out_n nbias code0 code1 code2 code3 code4 code5 code6 vdd vss
 bc c vss v=(v(code0)>0.6)+2*(v(code1)>0.6)+4*(v(code2)>0.6)+8*(v(code3)>0.6)+16*(v(code4)>0.6)+32*(v(code5)>0.6)+64*(v(code6)>0.6)
-bp xp vss v=v(vdd)-0.3+0.3*tanh(8*(v(in_p)-v(in_n))+0.01*(v(c)-64))
-bn xn vss v=v(vdd)-0.3-0.3*tanh(8*(v(in_p)-v(in_n))+0.01*(v(c)-64))
+bp xp vss v=v(vdd)-0.3+0.3*tanh(8*(v(in_p)-v(in_n))+0.05*(v(c)-64))
+bn xn vss v=v(vdd)-0.3-0.3*tanh(8*(v(in_p)-v(in_n))+0.05*(v(c)-64))
 rp xp out_p 1k
 rn xn out_n 1k
 cp out_p vss 30f
@@ -98,9 +98,9 @@ aout [dq] [q] qk_dac
 .subckt demux2 d clk clk_b q0 q1 vdd vss
 ain [d clk] [dd dclk] qk_adc
 aib dclk dclkb qk_inv
-af dd dclkb null null a null qk_dff
-a0 a dclk null null dq0 null qk_dff
-a1 dd dclk null null dq1 null qk_dff
+af dd dclk null null a null qk_dff
+a0 a dclkb null null dq0 null qk_dff
+a1 dd dclkb null null dq1 null qk_dff
 aout [dq0 dq1] [q0 q1] qk_dac
 .ends
 .subckt strongarm inp inn clk q q_b vdd vss
@@ -156,7 +156,65 @@ bi x0 vss v=v(in)
 rs x0 x1 50
 t1 x1 vss x vss z0=50 td=150p
 rt x vss 50
-bo y vss v=0.6*(1+tanh(20*(v(x)-0.3)))
+cx x vss 10f
+bo y vss v=0.6*(1+tanh(8*(v(x)-0.3)))
 ro y out 1k
+co out vss 20f
+.ends
+
+* Delay line: five coarse and five fine binary stages, each a lossless line or a bypass
+.subckt dcdl in coarse0 coarse1 coarse2 coarse3 coarse4 fine0 fine1 fine2 fine3 fine4 half out vdd vss
+bx0 x0 vss v=v(in)
+bs0 s0 vss v=v(x0)
+rs0 s0 t0 50
+t0 t0 vss d0 vss z0=50 td=50p
+rd0 d0 vss 50
+bm0 x1 vss v=(v(coarse0)>0.6) ? 2*v(d0) : v(x0)
+bs1 s1 vss v=v(x1)
+rs1 s1 t1 50
+t1 t1 vss d1 vss z0=50 td=100p
+rd1 d1 vss 50
+bm1 x2 vss v=(v(coarse1)>0.6) ? 2*v(d1) : v(x1)
+bs2 s2 vss v=v(x2)
+rs2 s2 t2 50
+t2 t2 vss d2 vss z0=50 td=200p
+rd2 d2 vss 50
+bm2 x3 vss v=(v(coarse2)>0.6) ? 2*v(d2) : v(x2)
+bs3 s3 vss v=v(x3)
+rs3 s3 t3 50
+t3 t3 vss d3 vss z0=50 td=400p
+rd3 d3 vss 50
+bm3 x4 vss v=(v(coarse3)>0.6) ? 2*v(d3) : v(x3)
+bs4 s4 vss v=v(x4)
+rs4 s4 t4 50
+t4 t4 vss d4 vss z0=50 td=800p
+rd4 d4 vss 50
+bm4 x5 vss v=(v(coarse4)>0.6) ? 2*v(d4) : v(x4)
+bs5 s5 vss v=v(x5)
+rs5 s5 t5 50
+t5 t5 vss d5 vss z0=50 td=3p
+rd5 d5 vss 50
+bm5 x6 vss v=(v(fine0)>0.6) ? 2*v(d5) : v(x5)
+bs6 s6 vss v=v(x6)
+rs6 s6 t6 50
+t6 t6 vss d6 vss z0=50 td=6p
+rd6 d6 vss 50
+bm6 x7 vss v=(v(fine1)>0.6) ? 2*v(d6) : v(x6)
+bs7 s7 vss v=v(x7)
+rs7 s7 t7 50
+t7 t7 vss d7 vss z0=50 td=12p
+rd7 d7 vss 50
+bm7 x8 vss v=(v(fine2)>0.6) ? 2*v(d7) : v(x7)
+bs8 s8 vss v=v(x8)
+rs8 s8 t8 50
+t8 t8 vss d8 vss z0=50 td=24p
+rd8 d8 vss 50
+bm8 x9 vss v=(v(fine3)>0.6) ? 2*v(d8) : v(x8)
+bs9 s9 vss v=v(x9)
+rs9 s9 t9 50
+t9 t9 vss d9 vss z0=50 td=48p
+rd9 d9 vss 50
+bm9 x10 vss v=(v(fine4)>0.6) ? 2*v(d9) : v(x9)
+ro x10 out 1k
 co out vss 20f
 .ends
