@@ -23,12 +23,26 @@ build/cells build/xhome/.xschem:
 netlists: $(NETLISTS)
 
 # CHANNEL
-build/channel.spice: nowdq/channel.py
+build/channel.spice: nowdq/channel.py build/deps.stamp
 	$(PYTHON) -m nowdq.channel $@
 
 # BENCHES
 bench: netlists
 	$(PYTHON) -m nowdq.spice benches/blocks/$(B).sp --corner $(CORNER)
+
+lane: build/deps.stamp netlists
+	$(PYTHON) -m nowdq.lane --corner $(CORNER)
+
+clock: build/deps.stamp netlists
+	$(PYTHON) -m nowdq.clock
+
+# TESTS
+build/deps.stamp: requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	mkdir -p build && touch $@
+
+test: build/deps.stamp netlists build/channel.spice
+	$(PYTHON) -m pytest -q tests
 
 clean:
 	rm -rf build

@@ -132,3 +132,64 @@ First review of the plan
      - minor
      - A window touching a DAC end is flagged as clipped.
      - Pending (logic).
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan and the specification found five cases. None was
+simulated by that review. The DCC range case was checked on the cml_chain block
+bench at typical and slow; the other four concern parts that are not built yet,
+so their rules are written into the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The receive dividers and the DLL (which locks modulo half a period)
+       can leave the 16-bit word boundary off by any of 0 to 15 bits. A
+       self-synchronising PRBS checker passes at every offset, so training
+       ends ready with every read word rotated.
+     - serious
+     - After the reference search, train on a fixed word whose 16 rotations
+       all differ, set the shift from it, and fail the step if none is found.
+     - Pending (``word_alignment``). The lane compares bits after a lag
+       search, which does not stand in for this.
+   * - S2
+     - Idle-gap duty tracking reads a filter that has not settled (tau
+       300 ns) and walks both trip codes to their rails, so their mean
+       returns to mid-code.
+     - serious
+     - A duty read only in gaps of at least 5 tau, one swap state per gap,
+       and the filter's lag in the model that drives the logic bench.
+     - Pending (``idle_gap_duty``).
+   * - S3
+     - A 6-bit DCC of +-5 % cannot hold a 45 mV sensor offset plus a 3 %
+       clock error at slow. One trip code clips, the mean applies 1.95 %
+       instead of 3 %, and 21 ps of even/odd remains.
+     - serious
+     - cml_dcc has a 7-bit code with a 0.177 %/LSB step. The duty step must
+       fail when either trip code reaches a rail.
+     - The cml_chain block bench gives 38.2 to 61.4 % duty over the code at
+       typical and 38.8 to 60.6 % at slow (+-10.9 %, against the +-9.5 %
+       needed). The rail test is pending (``duty_rail_test``).
+   * - S4
+     - With DQ stuck low, both slicers output 0 at every code, an all-zero
+       stream satisfies the PRBS recurrences, the window spans all 128 codes
+       and the sequencer sets ready on a dead link.
+     - serious
+     - The checker counts an all-zero state as an error and refuses lock.
+       Logic bench cases with DQ stuck low and stuck high.
+     - Pending (``stuck_dq``).
+   * - S5
+     - A duty bench with no input duty error and no sensor offset passes a
+       DCC with almost no range.
+     - serious
+     - Run the duty bench with +-3 % input duty error and a 45 mV sensor
+       offset, and report the worst even/odd.
+     - Pending (``duty_bench`` and the ``even_odd`` row).

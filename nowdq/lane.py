@@ -1,6 +1,7 @@
 """Lane bench: codes from short transistor benches, then PRBS7 write and read through pads and channel."""
 
 import argparse
+import json
 import os
 import resource
 import sys
@@ -15,7 +16,7 @@ from nowdq.spice import ROOT, SimulationError
 
 UI = 0.5e-9
 PERIOD = 2 * UI
-T_RESET = 2e-9
+T_RESET = 2.6e-9  # between edges of the divided clocks, so the dividers start in a known phase
 BURST = 60
 EDGE = 30e-12
 
@@ -24,6 +25,10 @@ CELLS = ["cml_bias", "clk_term", "ck_ac", "cml_buf", "cml_dcc", "cml_clkdrv",
          "predrv", "pod_drv", "pad_esd", "odt",
          "rdac", "strongarm", "retime_lat", "demux2", "duty_sense",
          "dcdl", "clkdrv", "replica"]
+
+# cells of the transmit path and its bias, for the clock bench
+CLOCK_CELLS = ["cml_bias", "clk_term", "cml_buf", "cml_dcc", "cml_clkdrv", "duty_sense", "strongarm",
+               "cml2cmos_diff", "div2", "mux2_latch", "cml_pmux", "cml2cmos", "predrv", "pod_drv", "pad_esd"]
 
 DCC_BITS = 7
 DLL_BITS = 5
@@ -39,6 +44,9 @@ class Codes:
     vref_even: int = 64
     vref_odd: int = 64
     notes: dict = field(default_factory=dict)
+
+    def figures(self):
+        return {f"{name}_code": value for name, value in self.__dict__.items() if name != "notes"}
 
 
 def time_mean(t, v, start, periods=None):
@@ -62,14 +70,14 @@ class RxClock:
 
 
 class Lane:
-    def __init__(self, folder, corner, quick=False):
+    def __init__(self, folder, corner, quick=False, cells=CELLS):
         self.folder = Path(folder)
         self.corner = corner
         self.quick = quick
         self.vdd = float(os.environ.get("SIGNOFF_VDD", spice.CORNERS[corner]["vdd"]))
         self.vddq = float(os.environ.get("SIGNOFF_VDDQ", self.vdd))
         self.runs = 0
-        spice.prepare(self.folder, corner, None if quick else CELLS)
+        spice.prepare(self.folder, corner, None if quick else cells)
         if quick:
             (self.folder / "cells.spice").write_text((ROOT / "spice/quick/cells.spice").read_text())
         channel.write_spice(self.folder / "channel.spice")
@@ -87,12 +95,12 @@ class Lane:
         lines += [f"vvdd vdd 0 {self.vdd}", f"vvddq vddq 0 {self.vddq}"]
         return lines
 
-    def bench_clock(self):
-        """1 GHz differential bench clock, 50 ohm per leg, 0.9 V common mode."""
+    def bench_clock(self, period=PERIOD):
+        """Differential bench clock, 50 ohm per leg, 0.9 V common mode."""
         hi, lo = 1.3, 0.5
-        width = UI - EDGE
-        return [f"vckp sckp 0 pulse({lo} {hi} 0 {EDGE} {EDGE} {width} {PERIOD})",
-                f"vckn sckn 0 pulse({hi} {lo} 0 {EDGE} {EDGE} {width} {PERIOD})",
+        width = period / 2 - EDGE
+        return [f"vckp sckp 0 pulse({lo} {hi} 0 {EDGE} {EDGE} {width} {period})",
+                f"vckn sckn 0 pulse({hi} {lo} 0 {EDGE} {EDGE} {width} {period})",
                 "rckp sckp ckin_p 50", "rckn sckn ckin_n 50"]
 
     def level(self, node, value, source_ohm=100):
@@ -112,11 +120,15 @@ class Lane:
     def reset(self):
         return self.pwl("rst_n", [(0, 0), (T_RESET, 0), (T_RESET + 50e-12, self.vdd)])
 
-    def simulate(self, name, lines, stop, probes, step=20e-12):
+    def simulate(self, name, lines, stop, probes, step=50e-12):
         if self.quick:
             # the behavioural lines and bridges need a small step to stay stable
             step = 2e-12
         lines = lines + [
+            # KLU is 1.6 times faster here than the default solver on the channel's many nodes.
+            # Under KLU the operating point finds the rhigh filters singular without a tiny shunt.
+            # The delay line's long chains need early source stepping (gminsteps) to find it fast.
+            ".option klu rshunt=1e12 gminsteps=40 reltol=2e-3",
             f".tran {step:.3e} {stop:.4e}",
             ".control",
             "run",
@@ -129,9 +141,10 @@ class Lane:
         return spice.read_wrdata(self.folder / f"{name}.txt")
 
     # TRANSMIT CLOCK
-    def tx_clock(self, code):
-        lines = self.head(f"transmit clock, dcc code {code}")
-        lines += self.bench_clock() + self.reset()
+    def tx_wave(self, code, period=PERIOD):
+        """Transmit path with the bench clock, idle data and the driver off, as loaded in the slice."""
+        lines = self.head(f"transmit clock, dcc code {code}, period {period * 1e12:.0f} ps")
+        lines += self.bench_clock(period) + self.reset()
         lines += self.bus("dtx", code, DCC_BITS)
         lines += [f"vwd{k} wd{k} 0 {self.vdd}" for k in range(8)]
         lines += self.level("oe", 0) + self.level("chop_tx", 0) + self.level("dclk_tx", 0)
@@ -140,10 +153,15 @@ class Lane:
                   "+ dtx0 dtx1 dtx2 dtx3 dtx4 dtx5 dtx6 chop_tx dclk_tx q_duty_tx",
                   "+ ck_p ck_n ck250 ck250_b ck125 dq nbias vdd 0 tx_path",
                   "xesd dq vddq 0 pad_esd", "rterm dq vddq 60"]
-        wave = self.simulate(f"txclk{code}", lines, 11e-9, ["v(ck_p)", "v(ck_n)", "v(ck250)"])
+        stop = T_RESET + 3e-9 + 6 * period
+        return self.simulate(f"txclk{code}_{period * 1e12:.0f}", lines, stop,
+                             ["v(ck_p)", "v(ck_n)", "v(ck250)"], step=min(50e-12, period / 40))
+
+    def tx_clock(self, code):
+        wave = self.tx_wave(code)
         t = wave["time"]
-        diff = time_mean(t, wave["v(ck_p)"] - wave["v(ck_n)"], 5e-9)
-        cm = time_mean(t, wave["v(ck_p)"] + wave["v(ck_n)"], 5e-9) / 2
+        diff = time_mean(t, wave["v(ck_p)"] - wave["v(ck_n)"], T_RESET + 2e-9)
+        cm = time_mean(t, wave["v(ck_p)"] + wave["v(ck_n)"], T_RESET + 2e-9) / 2
         rising, _ = measure.crossings(t, wave["v(ck250)"], self.vdd / 2)
         return diff, cm, rising
 
@@ -199,6 +217,7 @@ class Lane:
                   "+ drx0 drx1 drx2 drx3 drx4 drx5 drx6 chop_rx dclk_rx q_duty_rx",
                   "+ dllc0 dllc1 dllc2 dllc3 dllc4 dllf0 dllf1 dllf2 dllf3 dllf4 q_dll",
                   "+ sclk sclk_b nbias vdd 0 rx_clock",
+                  "rpin dram_dq 0 100k",
                   # slicer, latch and divider clock loads
                   "vload_in load_in 0 0.84",
                   "xle load_in load_in sclk le le_b vdd 0 strongarm",
@@ -388,12 +407,13 @@ class Lane:
         word = 8 * UI
         first_edge = self.ck250_rise[0]
         padded = write_bits + [1] * (-len(write_bits) % 8)
-        words = [[1] * 8] * 2 + [padded[i:i + 8] for i in range(0, len(padded), 8)] + [[1] * 8] * 2
+        words = [[1] * 8] + [padded[i:i + 8] for i in range(0, len(padded), 8)] + [[1] * 8]
         # D inputs change half a word clock after a rising edge, so each flop sees a quiet edge
         launch = [first_edge + (k + 0.5) * word for k in range(len(words))]
-        write_end = launch[-1] + word + 10e-9
-        read_start = write_end + 5e-9
-        stop = read_start + (len(read_bits) + 4) * UI + 14e-9
+        # a word reaches the DRAM pin about 9.5 ns after its launch at typical, later at slow
+        write_end = launch[-2] + word + 13.5e-9
+        read_start = write_end + 4e-9
+        stop = read_start + len(read_bits) * UI + 11e-9
         schedule = {"launch": launch, "write_end": write_end, "read_start": read_start, "stop": stop}
 
         lines = self.head("nowdq lane: PRBS7 write burst, turnaround, read burst")
@@ -457,9 +477,9 @@ def slicer_samples(wave, clock, pad, start, bits, vdd):
     return edges[inside], values[inside], sent[index[inside]], index[inside]
 
 
-PROBES = ["v(dq)", "v(dram_dq)", "v(rck_p)", "v(rck_n)", "v(xdq.xrx.sclk)", "v(xdq.xrx.sclk_b)",
+PROBES = ["v(dq)", "v(dram_dq)", "v(rck_p)", "v(rck_n)", "v(xdq.sclk)", "v(xdq.sclk_b)",
           "v(xdq.xrx.se_r)", "v(xdq.xrx.so)", "v(xdq.xrx.ck_rx500)", "v(ck_rx250)",
-          "v(xdq.xrx.vref_e)", "v(xdq.xrx.vref_o)", "i(vvdd)", "i(vvddq)"] + [f"v(rdq{k})" for k in range(8)]
+          "v(xdq.vref_e)", "v(xdq.vref_o)", "i(vvdd)", "i(vvddq)"] + [f"v(rdq{k})" for k in range(8)]
 
 
 def read_words(wave, vdd, start, stop):
@@ -490,19 +510,29 @@ def capture_margin(wave, stream, clock, vdd, start, stop):
     return float(min(np.min(abs(changes - edge)) for edge in edges))
 
 
-def run_lane(lane):
-    codes = Codes()
+def run_lane(lane, given=None):
+    """Codes from the searches (or as given), then the whole lane and its figures."""
     bits = measure.prbs7(2 * BURST)
     write_bits, read_bits = bits[:BURST], bits[BURST:]
-    lane.find_dcc_tx(codes)
-    lane.find_dcc_rx(codes)
-    lane.find_dll(codes)
-    lane.find_vref(codes, read_bits)
+    if given is None:
+        codes = Codes()
+        lane.find_dcc_tx(codes)
+        lane.find_dcc_rx(codes)
+        lane.find_dll(codes)
+        lane.find_vref(codes, read_bits)
+    else:
+        codes = given
+        lane.ck250_rise = lane.tx_clock(codes.dcc_tx)[2]
 
     lines, when = lane.lane_deck(codes, write_bits, read_bits)
     wave = lane.simulate("lane", lines, when["stop"], PROBES)
+    (lane.folder / "schedule.json").write_text(json.dumps({k: v for k, v in when.items()}, default=list))
+    return {**lane_figures(wave, when, lane.vdd, lane.vddq, write_bits, read_bits), **codes.figures()}
+
+
+def lane_figures(wave, when, vdd, vddq, write_bits, read_bits):
+    """Bits compared, read eye, energy and receive timing from the lane's own waveforms."""
     t = wave["time"]
-    vdd = lane.vdd
 
     # WRITE
     count = int((when["write_end"] - when["launch"][1]) / UI)
@@ -517,7 +547,7 @@ def run_lane(lane):
     # READ EYE AT THE SLICERS
     read_first = when["read_start"] + channel.delay()
     heights, widths = [], []
-    for clock, vref in (("v(xdq.xrx.sclk)", "v(xdq.xrx.vref_e)"), ("v(xdq.xrx.sclk_b)", "v(xdq.xrx.vref_o)")):
+    for clock, vref in (("v(xdq.sclk)", "v(xdq.vref_e)"), ("v(xdq.sclk_b)", "v(xdq.vref_o)")):
         edges, values, sent, index = slicer_samples(wave, clock, "v(dq)", when["read_start"], read_bits, vdd)
         heights.append(values[sent == 1].min() - values[sent == 0].max())
         threshold = float(np.mean(measure.sample(t, wave[vref], edges)))
@@ -527,7 +557,7 @@ def run_lane(lane):
         widths.append(eye.width_ui)
 
     # ENERGY
-    power = -(vdd * wave["i(vvdd)"] + lane.vddq * wave["i(vvddq)"])
+    power = -(vdd * wave["i(vvdd)"] + vddq * wave["i(vvddq)"])
     write_energy = measure.energy_pj_per_bit(t, power, write_first - channel.delay(),
                                              write_first - channel.delay() + BURST * UI, BURST)
     read_energy = measure.energy_pj_per_bit(t, power, read_first, read_first + BURST * UI, BURST)
@@ -535,7 +565,7 @@ def run_lane(lane):
     # TIMING OF THE RECEIVE SIDE
     margins = [capture_margin(wave, stream, "v(xdq.xrx.ck_rx500)", vdd, read_first, read_first + BURST * UI)
                for stream in ("v(xdq.xrx.se_r)", "v(xdq.xrx.so)")]
-    sclk, _ = measure.crossings(t, wave["v(xdq.xrx.sclk)"], vdd / 2)
+    sclk, _ = measure.crossings(t, wave["v(xdq.sclk)"], vdd / 2)
     sclk = sclk[(sclk > read_first) & (sclk < read_first + BURST * UI)]
     pad_clock = np.sort(np.concatenate(measure.crossings(t, wave["v(rck_p)"] - wave["v(rck_n)"], 0.0)))
     offsets = [edge - pad_clock[np.argmin(abs(pad_clock - edge))] for edge in sclk]
@@ -552,12 +582,6 @@ def run_lane(lane):
         "capture_margin_even_ps": 1e12 * margins[0],
         "capture_margin_odd_ps": 1e12 * margins[1],
         "sample_offset_ps": 1e12 * float(np.mean(offsets)),
-        "dcc_tx_code": codes.dcc_tx,
-        "dcc_rx_code": codes.dcc_rx,
-        "dll_coarse_code": codes.dll_coarse,
-        "dll_fine_code": codes.dll_fine,
-        "vref_even_code": codes.vref_even,
-        "vref_odd_code": codes.vref_odd,
     }
 
 
@@ -566,13 +590,17 @@ def main(argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
     parser.add_argument("--quick", action="store_true", help="behavioural blocks (never for sign-off)")
     parser.add_argument("--folder")
+    parser.add_argument("--codes", help="skip the searches: dcc_tx=N,dcc_rx=N,dll_coarse=N,... (debugging)")
     args = parser.parse_args(argv)
+    given = None
+    if args.codes:
+        given = Codes(**{key: int(value) for key, value in (item.split("=") for item in args.codes.split(","))})
     folder = args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run" / (
         f"lane-{'quick-' if args.quick else ''}{args.corner}")
     started = time.process_time()
     lane = Lane(folder, args.corner, args.quick)
     try:
-        figures = run_lane(lane)
+        figures = run_lane(lane, given)
     except (SimulationError, ValueError) as exc:
         print(f"lane failed: {exc}", file=sys.stderr)
         return 1

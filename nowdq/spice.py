@@ -97,7 +97,8 @@ MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE]
 def run(deck, folder, name="deck", timeout=3600):
     """Run one deck in batch mode inside folder; return the 'name = value' lines it printed.
 
-    Any ngspice error, a failed measure or a time-out raises SimulationError.
+    Any ngspice error, a failed measure or a time-out raises SimulationError. A singular-matrix
+    warning while the operating point is stepped is not one: a stepping that fails ends in an error.
     """
     folder = Path(folder)
     path = folder / f"{name}.sp"
@@ -110,7 +111,7 @@ def run(deck, folder, name="deck", timeout=3600):
     log = proc.stdout + proc.stderr
     (folder / f"{name}.log").write_text(log)
     bad = [line for line in log.splitlines()
-           if re.search(r"\berror\b|failed!|out of interval|singular matrix|timestep too small", line, re.I)
+           if re.search(r"\berror\b|failed!|out of interval|timestep too small", line, re.I)
            and "error(s)" not in line.lower()]
     if proc.returncode != 0 or bad:
         raise SimulationError(f"{path}: ngspice exit {proc.returncode}: " + "; ".join(bad[:5]))

@@ -1,0 +1,131 @@
+Design failures
+===============
+
+Each note gives what failed, its cause and the fix. All were met at the typical
+corner unless a corner is named.
+
+CML clock chain
+---------------
+
+* **CML unit infeasible.** A 4/0.3 um tail needed nbias = 0.90 V for 0.5 mA
+  and could not hold 0.6 V across 1.2 kohm at slow, and a 4/0.13 um switch
+  left the tail about 0.15 V at the crossing. The unit is now a 16/0.3 um tail
+  and an 8/0.13 um switch pair, with nbias near 0.57 V.
+* **cml_bias, first OTA.** Its PMOS mirror diode took 0.7 V, so the NMOS input
+  pair ran in triode and I·R came out at 0.51 V (0.29 V at slow). The OTA now
+  drives a PMOS into a quarter-unit NMOS diode that forms nbias.
+* **cml_bias oscillated at fast.** The loop crossed over above the nbias pole.
+  A 10 uA OTA tail, a 1 pF dominant pole and 600 fF on nbias fixed it. A
+  250 fC kick on nbias now recovers within 50 ns at all three corners.
+* **cml_dcc step too small at mid-code.** With 1 um switches on every bit the
+  MSB source was starved and the step was 0.065 %/LSB. Switch widths now scale
+  with the bit weight, giving 0.177 %/LSB.
+* **Clock fundamental too low.** A 37 fF cap across the cml_dcc outputs left
+  1042 mVppd at the multiplexer pins, and more driver units made it worse
+  because they load the dcc. The cap was removed and the DAC LSB raised.
+* **DCC range.** A 6-bit DCC of +-5 % cannot cover a 45 mV sensor offset plus
+  a 3 % clock error at slow, where one trip code clips and the mean leaves
+  21 ps of even/odd. cml_dcc has 7 bits and +-11.6 % at typical.
+
+Write multiplexer and converters
+--------------------------------
+
+* **cml_pmux latch swing.** With the first CML unit the latches swung 0.50 to
+  0.53 V, under the 0.55 V a latch needs, because the three-high latch left the
+  tail 0.25 to 0.35 V. The revised unit gives 0.568 V at typical.
+* **Selector pair sized by area alone.** 64/0.13 um gave 3.5 mV, not 1.9 mV,
+  because the kit's length mismatch does not scale with area and adds 2.1 mV
+  at L = 0.13 um. The pair is 32/0.3 um, 1.8 mV.
+* **cml2cmos polarity and pulse-width distortion.** The first output was taken
+  from the wrong side of the mirror, and the slower falling edge of the mirror
+  amplifier gave 10.8 ps of distortion. The output now comes from the in_n
+  side and a 2.5 um PMOS in the first inverter brings it to 0.2 ps.
+* **div2 q/q_b skew.** q_b lagged q by 57 ps from a third inverter and led it
+  by 72 ps from the slave node. A fast state inverter and a weak cross-coupled
+  pair give 11.5 ps.
+* **Divider start phase.** Reset released 75 ps before a clock edge made the
+  dividers start one cycle early. Reset is released between edges, in the
+  block benches and in the lane.
+
+Pad side
+--------
+
+* **Pre-driver edges too slow.** The pod_drv gate is about 100 fF, and the
+  first cut gave 79 ps rise. A 4 um NAND and a 7/17 um last inverter give
+  48/47 ps.
+* **Pad capacitance above pad_esd.** pad_esd is 200 fF, but the whole pad in
+  write mode is 322 fF. The off pod_drv adds 48 fF and the off odt 74 fF. This
+  is kept and simulated as it is.
+* **Bench line stopped with timestep too small.** ngspice's lossless line and
+  the devices on the pad did not converge where the driver released the pad.
+  ``rel=10`` on the line fixed it.
+
+Read receiver
+-------------
+
+* **StrongARM history-dependent offset.** A NAND latch on the regeneration
+  nodes loaded them differently after each decision. Set inverters now isolate
+  them, PMOS equalisers complete the reset, and the inverters are skewed to
+  0.5 V so that both do not fire while the nodes pause near 0.59 V. A 1.1 mV
+  history-dependent offset remains open.
+* **StrongARM slow at the lowest reference.** At a 0.6 V reference the NMOS
+  pair has about 0.1 V of overdrive, and clock-to-q at 10 mV is 538 ps. This
+  is open. The read eye centre lies near 0.84 V, where it is 352 ps.
+* **Reference DAC too heavy to simulate.** A 320-unit string with a 7-level
+  tree (857 devices, two in the slice) made each receive-side run several
+  minutes long. The DAC is now a rppd R-2R ladder switched by inverters on
+  vddq and a resistive summing node (45 devices), with the same transfer and
+  DNL of 0.001 LSB. Its 63 to 64 carry gives a 2.7 LSB glitch that settles in
+  63 ns, which is accepted because the code changes only in calibration.
+
+Read clock
+----------
+
+* **Delay-line modes.** Gate loads with L = 0.5 um raised the unit delay only
+  1.3 times in half mode. Loads of 0.3/2 um give 1.9 times.
+* **Delay-line fine span.** Binary gate loads of L = 0.2 um spanned only 0.93
+  coarse units. L = 0.33 um gives about 1.3 units, kept under 2 so that the
+  fine step at slow stays under 5 ps.
+* **Long chains miss the operating point.** Newton and gmin stepping failed on
+  the line's 75 stages in series. ``.option gminsteps=40`` lets source stepping
+  converge quickly.
+* **clkdrv skew.** The first pass gate sat in front of the last inverter,
+  which then saw a slow edge, and sclk_b rose 12 ps before sclk fell. The pass
+  gate now sits at the input, matched to the first inverter of the other path,
+  and the skew is under 2 ps.
+* **Replica too slow.** Five middle stages gave 425 ps. One stage gives 199 ps.
+
+Lane
+----
+
+* **Forwarded clock start-up.** The DRAM bench clock started at a rail, which
+  charged the ck_ac coupling caps to a DC difference. The receive duty read
+  0.5 V off over the first 10 ns. The bench clock now starts at mid-level.
+* **Lane run time.** With a 2 ps maximum step and the 857-device DAC, one 7 ns
+  receive-clock run took 3 to 5 minutes. The light DAC, KLU (1.6 times faster
+  on the channel's many nodes), a time step left to ngspice and searches on
+  the clock path alone bring it to about 40 s.
+* **KLU and the rhigh filters.** Under KLU the operating point reported a
+  singular matrix inside the duty sensor's rhigh filters. A 1e12 ohm shunt on
+  every node (``rshunt``) removed it.
+* **Quick deck.** The behavioural replica's lossless line stopped with
+  timestep too small. A small cap at the line's end and a 2 ps step fixed it.
+
+Measurement code and models
+---------------------------
+
+* **Duty extractor accepted a glitch.** A glitch splits one period into two
+  and the mean duty still looked plausible. A period more than 25 % off the
+  median now raises.
+* **Eye width at mid threshold.** With linear edges and no ISI every crossing
+  sits on its boundary, so the width at mid threshold is 1 UI for any edge.
+  The tests use exact answers at a quarter-swing threshold and with known ISI.
+* **Channel dielectric loss 3.5 times too low.** The R-C branch admittance was
+  normalised with the skin cell's shape. Found by comparing the dielectric
+  loss with G·Z0/2, then corrected.
+* **Channel loss branches too stiff.** Branches up to 100 GHz gave 1.6 ps time
+  constants. The top corner is 10 GHz, which moves |S21| by under 0.6 dB to
+  5 GHz.
+* **Tests that could not fail.** ``pytest.approx`` has an absolute tolerance
+  of 1e-12, so picosecond checks passed whatever the value. They now compare
+  in ps.

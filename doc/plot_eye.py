@@ -1,0 +1,46 @@
+"""Read eye at the slicer input from a lane run: python3 doc/plot_eye.py [RUN_FOLDER]."""
+
+import json
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from nowdq import channel, lane, measure, spice  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+OUTPUT = ROOT / "doc" / "img" / "read_eye.png"
+
+folder = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "run" / "lane-typical"
+wave = spice.read_wrdata(folder / "lane.txt")
+when = json.loads((folder / "schedule.json").read_text())
+t, pad = wave["time"], wave["v(dq)"]
+vdd = float(np.max(wave["v(xdq.sclk)"]))
+
+# fold the read burst on two UI, centred on the even slicer's clock edges
+start = when["read_start"] + channel.delay()
+stop = start + lane.BURST * lane.UI
+edges, _ = measure.crossings(t, wave["v(xdq.sclk)"], vdd / 2)
+edges = edges[(edges > start + lane.UI) & (edges < stop - lane.UI)]
+figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+for edge in edges:
+    grid = np.linspace(edge - lane.UI, edge + 3 * lane.UI, 400)
+    axes.plot((grid - edge) * 1e12, np.interp(grid, t, pad), color="tab:blue", alpha=0.25, lw=0.8)
+for name, clock, vref, colour in (("even", "v(xdq.sclk)", "v(xdq.vref_e)", "tab:red"),
+                                  ("odd", "v(xdq.sclk_b)", "v(xdq.vref_o)", "tab:green")):
+    level = float(np.mean(measure.sample(t, wave[vref], edges)))
+    offset = 0.0 if name == "even" else lane.UI * 1e12
+    axes.plot([offset], [level], "o", color=colour, label=f"{name} slicer instant and reference")
+axes.set_xlabel("time from the even slicer's clock edge (ps)")
+axes.set_ylabel("pad voltage (V)")
+axes.set_title(f"read eye at the slicer input, {folder.name}, {len(edges)} clock periods", fontsize=9)
+axes.legend(fontsize=8, loc="lower right")
+axes.grid(True)
+figure.tight_layout()
+OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+figure.savefig(OUTPUT)
