@@ -126,9 +126,9 @@ class Lane:
             step = 2e-12
         lines = lines + [
             # KLU is 1.6 times faster here than the default solver on the channel's many nodes.
-            # Under KLU the operating point finds the rhigh filters singular without a tiny shunt.
-            # The delay line's long chains need early source stepping (gminsteps) to find it fast.
-            ".option klu rshunt=1e12 gminsteps=40 reltol=2e-3",
+            # The delay line's long chains need more operating-point steps to converge, and a
+            # shunt on every node (rshunt) made the first time step fail at the clock pads.
+            ".option klu gminsteps=100 itl1=500 reltol=2e-3",
             f".tran {step:.3e} {stop:.4e}",
             ".control",
             "run",
@@ -306,55 +306,55 @@ class Lane:
     def find_dll(self, codes):
         """Delay code at a phase-detector transition, the one nearest mid-range (R4).
 
-        Two runs measure the coarse unit, the detector's timing error steers the code, and the
-        detector itself must change state between the chosen code and its neighbour.
+        Two runs measure the coarse unit and the detector's timing error, which picks the coarse
+        code. The detector itself then decides: the fine code is bisected between two codes at
+        which it disagrees, so its own aperture, like the slicers', is part of the lock point.
         """
-        top_coarse, top_fine = 2 ** DLL_BITS - 1, 2 ** DLL_BITS - 1
+        top = 2 ** DLL_BITS - 1
+        cache = {}
 
         def run(coarse, fine):
-            trial = Codes(**{**codes.__dict__, "dll_coarse": coarse, "dll_fine": fine, "notes": {}})
-            return self.rx_clock(trial)
+            if (coarse, fine) not in cache:
+                trial = Codes(**{**codes.__dict__, "dll_coarse": coarse, "dll_fine": fine, "notes": {}})
+                cache[coarse, fine] = self.rx_clock(trial)
+            return cache[coarse, fine]
+
+        def state(coarse, fine):
+            return run(coarse, fine).state > 0.5
 
         low, high = run(0, 16), run(8, 16)
-        unit = (high.line_delay - low.line_delay) / 8
+        # the line delay is read modulo a period; eight units are less than one
+        unit = ((high.line_delay - low.line_delay) % PERIOD) / 8
         if not 5e-12 < unit < PERIOD / 8:
             raise SimulationError(f"delay line coarse unit of {unit * 1e12:.1f} ps is not plausible")
-        step = 2 * unit / (top_fine + 1)
-        span = top_coarse * unit + top_fine * step
 
         # lock points lie every half period; take the one nearest mid-range
-        candidates = [-low.error + k * PERIOD / 2 for k in range(-8, 9)]
-        candidates = [d for d in candidates if 0 <= d + 16 * step <= span]
-        if not candidates:
+        shifts = [-low.error + k * PERIOD / 2 for k in range(-8, 9)]
+        coarse_codes = [round(shift / unit) for shift in shifts]
+        coarse_codes = [c for c in coarse_codes if 1 <= c <= top - 1]
+        if not coarse_codes:
             raise SimulationError("no lock point within the delay line's range")
-        target = min(candidates, key=lambda d: abs(d + 16 * step - span / 2)) + 16 * step
+        coarse = min(coarse_codes, key=lambda c: abs(c - top / 2))
 
-        def split(delay):
-            coarse = int(min(max(np.floor(delay / unit) - 1, 0), top_coarse))
-            fine = int(min(max(round((delay - coarse * unit) / step), 0), top_fine))
-            return coarse, fine
-
-        coarse, fine = split(target)
-        here = run(coarse, fine)
-        coarse, fine = split(coarse * unit + fine * step - here.error)
-        here = run(coarse, fine)
-
-        # walk the fine code until the detector changes state
-        for _ in range(8):
-            direction = 1 if here.error < 0 else -1
-            nxt_fine = fine + direction
-            if not 0 <= nxt_fine <= top_fine:
+        for _ in range(4):
+            if state(coarse, 0) != state(coarse, top):
                 break
-            there = run(coarse, nxt_fine)
-            if (there.state > 0.5) != (here.state > 0.5):
-                if abs(there.error) < abs(here.error):
-                    fine, here = nxt_fine, there
-                codes.dll_coarse, codes.dll_fine = coarse, fine
-                codes.notes["dll_error_ps"] = round(here.error * 1e12, 1)
-                codes.notes["dll_unit_ps"] = round(unit * 1e12, 1)
-                return
-            fine, here = nxt_fine, there
-        raise SimulationError("the DLL phase detector did not change state near the predicted lock point")
+            # both ends agree: the transition lies in the neighbouring coarse step
+            coarse += -1 if run(coarse, 16).error > 0 else 1
+            if not 0 <= coarse <= top:
+                raise SimulationError("the DLL lock point runs off the delay line's range")
+        else:
+            raise SimulationError("the DLL phase detector did not change state over the fine range")
+
+        first, last = 0, top
+        while last - first > 1:
+            middle = (first + last) // 2
+            if state(coarse, middle) == state(coarse, first):
+                first = middle
+            else:
+                last = middle
+        codes.dll_coarse, codes.dll_fine = coarse, last
+        codes.notes["dll_unit_ps"] = round(unit * 1e12, 1)
 
     def rdac_table(self):
         lines = self.head("reference DAC transfer")
@@ -607,8 +607,8 @@ def main(argv=None):
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"# {lane.runs} ngspice runs, {children.ru_utime + children.ru_stime:.0f} s CPU in ngspice, "
-          f"{time.process_time() - started:.0f} s in Python")
+    print(f"{lane.runs} ngspice runs, {children.ru_utime + children.ru_stime:.0f} s CPU in ngspice, "
+          f"{time.process_time() - started:.0f} s in Python", file=sys.stderr)
     return 0
 
 
