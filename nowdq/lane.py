@@ -69,6 +69,14 @@ class RxClock:
     line_delay: float  # delay line output after the converter's rising edge, modulo a period, s
 
 
+# KLU is 1.6 times faster here than the default solver on the channel's many nodes. The
+# operating point of the delay line's long chains and the pad diodes converges under some
+# of these settings and not others, so a failed operating point is retried with the next.
+SOLVER_OPTIONS = [".option klu gminsteps=100 itl1=500 reltol=2e-3",
+                  ".option klu reltol=2e-3",
+                  ".option gminsteps=100 itl1=500 reltol=2e-3"]
+
+
 class Lane:
     def __init__(self, folder, corner, quick=False, cells=CELLS):
         self.folder = Path(folder)
@@ -124,20 +132,16 @@ class Lane:
         if self.quick:
             # the behavioural lines and bridges need a small step to stay stable
             step = 2e-12
-        lines = lines + [
-            # KLU is 1.6 times faster here than the default solver on the channel's many nodes.
-            # The delay line's long chains need more operating-point steps to converge, and a
-            # shunt on every node (rshunt) made the first time step fail at the clock pads.
-            ".option klu gminsteps=100 itl1=500 reltol=2e-3",
-            f".tran {step:.3e} {stop:.4e}",
-            ".control",
-            "run",
-            f"wrdata {name}.txt " + " ".join(probes),
-            ".endc",
-            ".end",
-        ]
-        self.runs += 1
-        spice.run("\n".join(lines) + "\n", self.folder, name)
+        control = [f".tran {step:.3e} {stop:.4e}", ".control", "run",
+                   f"wrdata {name}.txt " + " ".join(probes), ".endc", ".end"]
+        for number, options in enumerate(SOLVER_OPTIONS):
+            self.runs += 1
+            try:
+                spice.run("\n".join(lines + [options] + control) + "\n", self.folder, name)
+                break
+            except SimulationError as exc:
+                if "operating point" not in str(exc) or number == len(SOLVER_OPTIONS) - 1:
+                    raise
         return spice.read_wrdata(self.folder / f"{name}.txt")
 
     # TRANSMIT CLOCK
@@ -211,7 +215,8 @@ class Lane:
 
     def rx_clock(self, codes):
         """Receive clock path alone, loaded as in the slice: duty difference, common mode, detector."""
-        stop = 7e-9
+        # the first slicer clock edges come after 4 ns at slow
+        stop = 8e-9
         lines = self.dram_and_codes(codes, stop, [1, 1], 1e-9, (0.2e-9, stop + 1e-9))
         lines += ["xck rck_p rck_n half",
                   "+ drx0 drx1 drx2 drx3 drx4 drx5 drx6 chop_rx dclk_rx q_duty_rx",
