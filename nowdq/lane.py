@@ -71,8 +71,10 @@ class RxClock:
 
 # KLU is 1.6 times faster here than the default solver on the channel's many nodes. The
 # operating point of the delay line's long chains and the pad diodes converges under some
-# of these settings and not others, so a failed operating point is retried with the next.
+# of these settings and not others, so a run that fails to converge is retried with the next.
 SOLVER_OPTIONS = [".option klu gminsteps=100 itl1=500 reltol=2e-3",
+                  ".option klu gmin=1e-11 gminsteps=100 itl1=500 reltol=2e-3",
+                  ".option klu rshunt=1e9 gminsteps=100 itl1=500 reltol=2e-3",
                   ".option klu reltol=2e-3",
                   ".option gminsteps=100 itl1=500 reltol=2e-3"]
 
@@ -140,7 +142,8 @@ class Lane:
                 spice.run("\n".join(lines + [options] + control) + "\n", self.folder, name)
                 break
             except SimulationError as exc:
-                if "operating point" not in str(exc) or number == len(SOLVER_OPTIONS) - 1:
+                retry = "operating point" in str(exc) or "timestep too small" in str(exc).lower()
+                if not retry or number == len(SOLVER_OPTIONS) - 1:
                     raise
         return spice.read_wrdata(self.folder / f"{name}.txt")
 
@@ -215,8 +218,8 @@ class Lane:
 
     def rx_clock(self, codes):
         """Receive clock path alone, loaded as in the slice: duty difference, common mode, detector."""
-        # the first slicer clock edges come after 4 ns at slow
-        stop = 8e-9
+        # the first slicer clock edges come after 4 ns at slow, and settle a period later
+        stop = 9e-9
         lines = self.dram_and_codes(codes, stop, [1, 1], 1e-9, (0.2e-9, stop + 1e-9))
         lines += ["xck rck_p rck_n half",
                   "+ drx0 drx1 drx2 drx3 drx4 drx5 drx6 chop_rx dclk_rx q_duty_rx",
@@ -234,7 +237,7 @@ class Lane:
         wave = self.simulate(name, lines, stop, ["v(sclk)", "v(sclk_b)", "v(q_dll)", "v(xck.rep)",
                                                  "v(xck.cko)", "v(xck.ckd)"])
         t = wave["time"]
-        start = 3e-9
+        start = 4.5e-9
         diff = time_mean(t, wave["v(sclk)"] - wave["v(sclk_b)"], start)
         cm = time_mean(t, wave["v(sclk)"] + wave["v(sclk_b)"], start) / 2
         rep, _ = measure.crossings(t, wave["v(xck.rep)"], self.vdd / 2)
@@ -243,7 +246,7 @@ class Lane:
             raise SimulationError("phase detector gave fewer than 3 decisions")
         state = float(np.mean(measure.sample(t, wave["v(q_dll)"], rep + 0.4 * PERIOD) > self.vdd / 2))
         cko = np.sort(np.concatenate(measure.crossings(t, wave["v(xck.cko)"], self.vdd / 2)))
-        error = float(np.mean([edge - cko[np.argmin(abs(cko - edge))] for edge in rep]))
+        error = float(np.median([edge - cko[np.argmin(abs(cko - edge))] for edge in rep]))
         ckd, _ = measure.crossings(t, wave["v(xck.ckd)"], self.vdd / 2)
         ckd = ckd[ckd > start]
         cko_rise, _ = measure.crossings(t, wave["v(xck.cko)"], self.vdd / 2)
