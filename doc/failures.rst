@@ -105,9 +105,26 @@ Lane
   receive-clock run took 3 to 5 minutes. The light DAC, KLU (1.6 times faster
   on the channel's many nodes), a time step left to ngspice and searches on
   the clock path alone bring it to about 40 s.
-* **KLU and the rhigh filters.** Under KLU the operating point reported a
-  singular matrix inside the duty sensor's rhigh filters. A 1e12 ohm shunt on
-  every node (``rshunt``) removed it.
+* **Operating points that do not converge.** The slice's operating point is
+  fragile. Under KLU the duty sensor's rhigh filters reported a singular
+  matrix, a 1e12 ohm shunt then made the first time step fail at the clock
+  pads, the delay line's 75 stages in series needed many stepping iterations,
+  and the receive side with reference code 64 went to NaN under three of the
+  settings tried. No single setting converged on every deck, so a run that
+  fails to converge is retried with the next of five solver settings
+  (``SOLVER_OPTIONS`` in ``nowdq/lane.py``). The circuit is the same in each.
+* **DLL search missed the detector's transition.** Walking the fine code on
+  the measured timing error settled where the replica edge met the converter
+  edge, but the detector flipped about 40 ps earlier, at its own aperture. The
+  search now bisects the fine code between two codes at which the detector
+  disagrees, so its aperture is part of the lock point (R3).
+* **Delay-line unit read negative.** The line's delay was read modulo a
+  period, and eight coarse units wrapped past it. The difference is now taken
+  modulo a period.
+* **Detector decisions before the clock path settled.** At slow the first
+  slicer clock edge comes after 4 ns, and the first decisions were taken on an
+  unsettled edge. Decisions and the timing error (a median) now come from
+  4.5 ns on, in 9 ns runs.
 * **Quick deck.** The behavioural replica's lossless line stopped with
   timestep too small. A small cap at the line's end and a 2 ps step fixed it.
 

@@ -31,7 +31,40 @@ nulled by a current-steering DAC in a CML stage.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one `signoff run signoff/nowdq.toml` on a clean clone (the CI
+script), simulated in ngspice on the schematic netlists of the transistor leaf cells, with the
+kit's models at each corner. Nothing is extracted yet and no model figure exists yet. The lane
+compares 120 bits a corner (60 written, 60 read), which proves no low error rate.
+
+| Figure | typical | slow | fast | Specification |
+|---|---|---|---|---|
+| PRBS7 bit errors, lane (`lane.bit_errors`) | 0 | 0 | 0 | 0 |
+| bits compared (`lane.bits_checked`) | 120 | 120 | 120 | at least 120 |
+| read eye height at the slicer instant (`lane.read_eye_height_mv`) | 252 mV | 180 mV | 257 mV | at least 120 mV |
+| read eye width at the slicer reference (`lane.read_eye_width_ui`) | 0.84 UI | 0.68 UI | 0.83 UI | recorded |
+| write energy, controller supplies (`lane.write_energy_pj`) | 6.4 pJ/bit | 5.1 | 7.9 | at most 24 pJ/bit at typical |
+| read energy, termination included (`lane.read_energy_pj`) | 9.3 pJ/bit | 7.5 | 11.5 | at most 24 pJ/bit at typical |
+| capture margin of the even / odd stream at the first demux2 (R7) | 409 / 393 ps | 398 / 338 ps | 432 / 407 ps | |
+| sclk edge against the forwarded clock edge at the pad (R3) | -72 ps | -121 ps | -69 ps | |
+| clock fundamental at the multiplexer, 1 GHz (`clock.amp_1g_mvppd`) | 1229 mVppd | 1085 | 1337 | at least 400 mVppd |
+| clock fundamental at the multiplexer, 500 MHz (`clock.amp_500m_mvppd`) | 1407 mVppd | 1299 | 1491 | at least 400 mVppd |
+
+The codes of each lane run come from the lane script's own searches on short transistor benches
+(duty trip codes in both swap states of the sensor, the DLL detector clocked by the replica, and
+each slicer's reference at the centre of its sampled eye), not from the logic, which is not built
+yet. At typical they were dcc_tx 64, dcc_rx 70, DLL coarse 16 fine 20, references 71 and 68. The
+sclk edge leads the pad's clock edge because the detector, like the slicers, samples about one
+aperture after its clock edge. One lane run costs about 1,600 CPU seconds at typical, of which the
+whole-lane transient is about 700 s, and the CI script took 31 minutes on 8 cores.
+
+Rows that are not met or not built yet stand in `signoff/pending`: the duty, offset, model,
+logic and flow benches and everything that waits for them. The read eye plot (`doc/img/read_eye.png`,
+made by `doc/plot_eye.py` from the typical lane run) and the channel loss (`doc/img/channel_loss.png`,
+made by `doc/plot_channel.py` from the channel model) are committed with their scripts.
+
+The behavioural quick deck (`spice/quick/cells.spice`, `python3 -m nowdq.lane --quick`) stands in
+for every leaf cell with behavioural sources and XSPICE gates. It was used to close the lane before
+the transistor cells existed and is never used by sign-off.
 
 ## Tools
 
