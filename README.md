@@ -54,8 +54,8 @@ The codes of each lane run come from the lane script's own searches on short tra
 each slicer's reference at the centre of its sampled eye), not from the logic, which is not built
 yet. At typical they were dcc_tx 64, dcc_rx 70, DLL coarse 16 fine 20, references 71 and 68. The
 sclk edge leads the pad's clock edge because the detector, like the slicers, samples about one
-aperture after its clock edge. One lane run costs about 1,600 CPU seconds at typical, of which the
-whole-lane transient is about 700 s, and the CI script took 31 minutes on 8 cores.
+aperture after its clock edge. One lane run cost 1,573 CPU seconds of ngspice at typical, of which the
+whole-lane transient took about 14 minutes, and the CI script took 31 minutes on 8 cores.
 
 Rows that are not met or not built yet stand in `signoff/pending`: the duty, offset, model,
 logic and flow benches and everything that waits for them. The read eye plot (`doc/img/read_eye.png`,
