@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the
-specification and the plan. Each finding below is kept with its failing case,
+A review of the plan before design work, made from the specification and the
+plan alone, found the faults below. Each is kept with its failing case,
 its severity, the fix that went into the design, and the test or run that
 covers it. "Pending" means that the covering part is not built yet; its item
 stands in ``signoff/pending``.
