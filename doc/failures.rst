@@ -94,6 +94,12 @@ Read clock
   gate now sits at the input, matched to the first inverter of the other path,
   and the skew is under 2 ps.
 * **Replica too slow.** Five middle stages gave 425 ps. One stage gives 199 ps.
+* **Delay line at slow, open.** The dcdl block bench at slow gives a full-mode
+  fine step of 5.21 ps at code 15 to 16 (target 5 ps, every other step 4.0 to
+  4.7 ps), and in half mode the duty cycle drifts from 0.498 to 0.461 over the
+  fine code, because the fine loads depend on the drivers' P/N balance. A
+  shorter fine gate and matched NMOS and PMOS fine loads are the proposed
+  fixes, not yet simulated.
 
 Lane
 ----
