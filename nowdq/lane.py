@@ -49,10 +49,9 @@ class Codes:
         return {f"{name}_code": value for name, value in self.__dict__.items() if name != "notes"}
 
 
-def time_mean(t, v, start, periods=None):
+def time_mean(t, v, start):
     """Mean over whole clock periods after start, weighted by time (ngspice steps are uneven)."""
-    span = (t[-1] - start) if periods is None else periods * PERIOD
-    span = PERIOD * np.floor(span / PERIOD)
+    span = PERIOD * np.floor((t[-1] - start) / PERIOD)
     if span <= 0:
         raise SimulationError("record too short for a mean over whole periods")
     stop = t[-1]
