@@ -282,33 +282,31 @@ class Lane:
                 else:
                     high = code
             trips.append(low if abs(value(low) - threshold) < abs(value(high) - threshold) else high)
-        return trips, cache
+        return trips
 
-    def find_dcc_tx(self, codes):
-        probe = self.tx_clock(64)
-        cm = probe[1]
+    def dcc_code(self, cm, difference):
+        """Mean of the trip codes in both swap states of the duty sensor (R1)."""
         thresholds = [self.sensor_threshold(cm, chop) for chop in (0, 1)]
         # chop = 1 swaps the inputs, so its threshold in a - b terms changes sign
         thresholds[1] = -thresholds[1]
-        trips, _ = self.trip_codes(lambda c: self.tx_clock(c)[0], thresholds)
-        codes.dcc_tx = int(round(sum(trips) / 2))
+        trips = self.trip_codes(difference, thresholds)
+        return int(round(sum(trips) / 2)), trips, [round(x * 1e3, 2) for x in thresholds]
+
+    def find_dcc_tx(self, codes):
+        cm = self.tx_clock(64)[1]
+        codes.dcc_tx, trips, thresholds = self.dcc_code(cm, lambda c: self.tx_clock(c)[0])
         codes.notes["dcc_tx_trips"] = trips
-        codes.notes["tx_thresholds_mv"] = [round(x * 1e3, 2) for x in thresholds]
+        codes.notes["tx_thresholds_mv"] = thresholds
         self.ck250_rise = self.tx_clock(codes.dcc_tx)[2]
 
     def find_dcc_rx(self, codes):
-        cm = self.rx_clock(codes).cm
-        thresholds = [self.sensor_threshold(cm, chop) for chop in (0, 1)]
-        thresholds[1] = -thresholds[1]
-
         def difference(code):
             trial = Codes(**{**codes.__dict__, "dcc_rx": code, "notes": {}})
             return self.rx_clock(trial).diff
 
-        trips, _ = self.trip_codes(difference, thresholds)
-        codes.dcc_rx = int(round(sum(trips) / 2))
+        codes.dcc_rx, trips, thresholds = self.dcc_code(self.rx_clock(codes).cm, difference)
         codes.notes["dcc_rx_trips"] = trips
-        codes.notes["rx_thresholds_mv"] = [round(x * 1e3, 2) for x in thresholds]
+        codes.notes["rx_thresholds_mv"] = thresholds
 
     def find_dll(self, codes):
         """Delay code at a phase-detector transition, the one nearest mid-range (R4).
