@@ -46,3 +46,6 @@ test: build/deps.stamp netlists build/channel.spice
 
 clean:
 	rm -rf build
+
+# Block targets of their own (logic, model data, recorded sweeps)
+include $(wildcard mk/*.mk)

@@ -83,8 +83,8 @@ class Lane:
         self.folder = Path(folder)
         self.corner = corner
         self.quick = quick
-        self.vdd = float(os.environ.get("SIGNOFF_VDD", spice.CORNERS[corner]["vdd"]))
-        self.vddq = float(os.environ.get("SIGNOFF_VDDQ", self.vdd))
+        self.vdd = spice.corner_value(corner, "vdd")
+        self.vddq = spice.corner_value(corner, "vddq")
         self.runs = 0
         spice.prepare(self.folder, corner, None if quick else cells)
         if quick:
@@ -154,8 +154,9 @@ class Lane:
         lines += self.bus("dtx", code, DCC_BITS)
         lines += [f"vwd{k} wd{k} 0 {self.vdd}" for k in range(8)]
         lines += self.level("oe", 0) + self.level("chop_tx", 0) + self.level("dclk_tx", 0)
+        lines += self.level("half", int(period > 1.5 * PERIOD))
         lines += ["xbias nbias vdd 0 cml_bias",
-                  "xtx ckin_p ckin_n wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 oe rst_n",
+                  "xtx ckin_p ckin_n wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 oe rst_n half",
                   "+ dtx0 dtx1 dtx2 dtx3 dtx4 dtx5 dtx6 chop_tx dclk_tx q_duty_tx",
                   "+ ck_p ck_n ck250 ck250_b ck125 dq nbias vdd 0 tx_path",
                   "xesd dq vddq 0 pad_esd", "rterm dq vddq 60"]

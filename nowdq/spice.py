@@ -13,38 +13,64 @@ MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 OSDI = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
 STDCELL_SPICE = PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
-# CORNERS (the same settings as the locked limits file)
-CORNERS = {
-    "typical": dict(mos="mos_tt", res="res_typ", cap="cap_typ", hbt="hbt_typ", dio="dio_tt", temp=25, vdd=1.2),
-    "slow": dict(mos="mos_ss", res="res_wcs", cap="cap_wcs", hbt="hbt_wcs", dio="dio_ss", temp=105, vdd=1.14),
-    "fast": dict(mos="mos_ff", res="res_bcs", cap="cap_bcs", hbt="hbt_bcs", dio="dio_ff", temp=-20, vdd=1.26),
-}
+LIMITS = ROOT / "signoff" / "nowdq.limits.toml"
 
 
 class SimulationError(RuntimeError):
     pass
 
 
-def corner_header(corner):
-    """Model and parameter lines for a corner, as a signoff run would give them."""
-    if corner not in CORNERS:
+def corners():
+    """The locked corners, by name, as the sign-off defines them."""
+    import tomllib
+
+    if not LIMITS.exists():
+        raise SimulationError(f"missing {LIMITS}; copy the lock first")
+    table = tomllib.loads(LIMITS.read_text())
+    return {entry["name"]: entry for entry in table.get("corner", [])}
+
+
+def corner_header(corner, *, process=None, temp=None, vdd=None, vddq=None, res=None, cap=None):
+    """Model and parameter lines for a locked corner, as a signoff run would give them.
+
+    The keywords override one setting, for crossings of the locked corners outside sign-off.
+    """
+    table = corners()
+    if corner not in table:
         raise SimulationError(f"unknown corner {corner!r}")
-    c = CORNERS[corner]
-    return "\n".join([
+    entry = dict(table[corner])
+    for key, value in (("process", process), ("temp", temp), ("vdd", vdd), ("res", res), ("cap", cap)):
+        if value is not None:
+            entry[key] = value
+    mos = f"mos_{entry['process']}"
+    dio = f"dio_{entry['process'] if entry['process'] in ('ss', 'ff') else 'tt'}"
+    params = dict(entry.get("params", {}))
+    if vddq is not None:
+        params["vddq"] = vddq
+    lines = [
         f"* {corner}",
-        f".lib {MODELS}/cornerMOSlv.lib {c['mos']}",
-        f".lib {MODELS}/cornerMOShv.lib {c['mos']}",
-        f".lib {MODELS}/cornerRES.lib {c['res']}",
-        f".lib {MODELS}/cornerCAP.lib {c['cap']}",
-        f".lib {MODELS}/cornerHBT.lib {c['hbt']}",
-        f".lib {MODELS}/cornerDIO.lib {c['dio']}",
+        f".lib {MODELS}/cornerMOSlv.lib {mos}",
+        f".lib {MODELS}/cornerMOShv.lib {mos}",
+        f".lib {MODELS}/cornerRES.lib res_{entry.get('res', 'typ')}",
+        f".lib {MODELS}/cornerCAP.lib cap_{entry.get('cap', 'typ')}",
+        f".lib {MODELS}/cornerHBT.lib hbt_{entry.get('hbt', 'typ')}",
+        f".lib {MODELS}/cornerDIO.lib {dio}",
         f".include {MODELS}/sg13g2_bondpad.lib",
         ".option seed=1",
-        f".temp {c['temp']}",
-        f".param vdd={c['vdd']}",
-        f".param vddq={c['vdd']}",
-        "",
-    ])
+        f".temp {entry['temp']}",
+        f".param vdd={entry['vdd']}",
+    ]
+    lines += [f".param {name}={value}" for name, value in params.items()]
+    return "\n".join(lines + [""])
+
+
+def corner_value(corner, name):
+    """vdd, temp or a parameter of a locked corner, or of the signoff run in progress."""
+    variable = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if variable is not None:
+        return float(variable)
+    entry = corners()[corner]
+    return float(entry[name] if name in entry else entry.get("params", {})[name])
 
 
 def cells_netlist(cells=None):

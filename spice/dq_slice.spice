@@ -20,7 +20,7 @@ xw_dq dq vss cparasitic c=10f
 xw_rck_p rck_p vss cparasitic c=10f
 xw_rck_n rck_n vss cparasitic c=10f
 
-xtx ckin_p ckin_n wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 oe rst_n
+xtx ckin_p ckin_n wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 oe rst_n half
 + dtx0 dtx1 dtx2 dtx3 dtx4 dtx5 dtx6 chop_tx dclk_tx q_duty_tx
 + ck_p ck_n ck250 ck250_b ck125 dq nbias vdd vss tx_path
 

@@ -1,7 +1,7 @@
 * nowdq write path: bench clock to pad
 * Wire loads are kit cparasitic at 0.2 fF/um of estimated route.
 
-.subckt tx_path ckin_p ckin_n wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 oe rst_n
+.subckt tx_path ckin_p ckin_n wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 oe rst_n half
 + dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 chop dclk q_duty
 + ck_p ck_n ck250 ck250_b ck125 pad nbias vdd vss
 
