@@ -86,20 +86,21 @@ def cells_netlist(cells=None):
     return "\n".join(parts)
 
 
-def prepare(folder, corner="typical", cells=None):
+def prepare(folder, corner="typical", cells=None, header=None):
     """Write header.spice, cells.spice and .spiceinit into a run folder.
 
-    Under signoff the header and netlist come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
+    Under signoff the header and netlist come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST. A
+    header given here (a crossing of the locked corners) takes the place of the corner's.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     signoff_header = os.environ.get("SIGNOFF_HEADER")
     signoff_netlist = os.environ.get("SIGNOFF_NETLIST")
-    if signoff_header and signoff_netlist:
+    if signoff_header and signoff_netlist and header is None:
         header = Path(signoff_header).read_text()
         netlist = Path(signoff_netlist).read_text()
     else:
-        header = corner_header(corner)
+        header = header or corner_header(corner)
         netlist = cells_netlist(cells)
     (folder / "header.spice").write_text(header)
     (folder / "cells.spice").write_text(netlist)
