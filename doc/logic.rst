@@ -1,0 +1,373 @@
+Logic
+=====
+
+The logic of the slice is ``nowdq_ctrl`` in ``rtl/``, SystemVerilog with one
+module a file and the shared constants in ``nowdq_pkg``. It carries host words
+to and from the serialiser and deserialiser, generates and checks PRBS7 and
+PRBS15, holds the registers, and trains the slice: both duty-correction loops,
+the delay line, the two slicer references and the word alignment. After
+training it tracks the duty codes and the delay line in idle gaps.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 12 62
+
+   * - Port
+     - Dir
+     - Clock
+     - Meaning
+   * - ``clk_word``
+     - in
+     -
+     - 125 MHz word clock (62.5 MHz in half mode), from the transmit divider
+   * - ``clk_tx``
+     - in
+     -
+     - 250 MHz (ck250), rising edges aligned with those of ``clk_word``
+   * - ``clk_rx``
+     - in
+     -
+     - 250 MHz (ck_rx250) from the receive divider, any phase
+   * - ``rst_n``
+     - in
+     - async
+     - reset, active low, released synchronously in each clock domain
+   * - ``wdata[15:0]``
+     - in
+     - word
+     - host write word, bit 0 sent first
+   * - ``rdata[15:0]``, ``rvalid``
+     - out
+     - word
+     - read word after the FIFO and the word shift, bit 0 the earliest
+   * - ``idle``
+     - in
+     - word
+     - the link carries no traffic (an idle gap), may fall at any time
+   * - ``reg_addr[2:0]``, ``reg_write``, ``reg_wdata[31:0]``
+     - in
+     - word
+     - register write when ``reg_write`` is high
+   * - ``reg_rdata[31:0]``
+     - out
+     - word
+     - register read, combinational from ``reg_addr``
+   * - ``wd[7:0]``
+     - out
+     - tx
+     - to the serialiser, ``wd[0]`` sent first, ``wdata[7:0]`` before
+       ``wdata[15:8]``
+   * - ``oe``, ``odt_en``
+     - out
+     - word
+     - driver enable, termination enable
+   * - ``half``
+     - out
+     - word
+     - half-speed mode (CTRL)
+   * - ``rd[7:0]``
+     - in
+     - rx
+     - from the deserialiser, ``rd[0]`` the earliest, even positions from the
+       even slicer
+   * - ``dcc_tx[6:0]``, ``chop_tx``, ``dclk_tx``
+     - out
+     - word
+     - transmit DCC code, sensor swap state, sensor comparator clock
+   * - ``q_duty_tx``
+     - in
+     - async
+     - transmit sensor decision
+   * - ``dcc_rx[6:0]``, ``chop_rx``, ``dclk_rx``
+     - out
+     - word
+     - the same for the receive clock
+   * - ``q_duty_rx``
+     - in
+     - async
+     - receive sensor decision
+   * - ``dll_coarse[4:0]``, ``dll_fine[4:0]``
+     - out
+     - word
+     - delay line codes
+   * - ``q_dll``
+     - in
+     - async
+     - phase detector decision, 1 when the sampling clock is late
+   * - ``vref_even[6:0]``, ``vref_odd[6:0]``
+     - out
+     - word
+     - reference DAC code of each slicer
+   * - ``dram_pattern[1:0]``
+     - out
+     - word
+     - what the DRAM bench sends on reads: 0 nothing, 1 the PRBS that CTRL
+       selects, 2 ``ALIGN_WORD`` repeated
+
+Every output is a flip-flop or a multiplexer of flip-flops, except
+``reg_rdata``. The three asynchronous decisions pass through two flip-flops
+on ``clk_word`` before they are used.
+
+Data stages
+-----------
+
+The 16:8 stage registers the host word (or the PRBS generator, CTRL
+``transmit_prbs``) on ``clk_word`` and sends ``wdata[7:0]`` then
+``wdata[15:8]`` on ``wd``. Its ``clk_tx`` flip-flops take the falling edge of
+``clk_tx``, so they sample the word register half a period after it changes
+and never on a coincident edge. The serialiser's own flip-flops take ``wd`` on
+the next rising edge, a 2 ns path.
+
+On read, pairs of ``rd`` bytes become 16-bit words on ``clk_rx`` (first byte
+in bits 7:0). An 8-word FIFO with gray-coded pointers carries them into
+``clk_word``. Reading starts once 3 words wait and stops when the FIFO runs
+empty, which only a receive clock slower than the word clock can cause. The
+word shift then takes 16 bits from the current and the previous word:
+``rdata[i]`` is stream bit ``WORDSHIFT + i`` counted from bit 0 of the
+previous word. Bits at even positions of every FIFO word come from the even
+slicer whatever the shift, since 8 is even.
+
+The read latency from ``rd`` to ``rdata`` is not fixed, because the phase of
+``clk_rx`` is not.
+
+Registers
+---------
+
+``reg_rdata`` is combinational: it shows the register at ``reg_addr`` in the
+same cycle. Writes take effect on the next ``clk_word`` edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 14 12 68
+
+   * - Addr
+     - Name
+     - Reset
+     - Fields
+   * - 0
+     - CTRL
+     - 0
+     - ``[0]`` half, ``[1]`` PRBS15 (0 PRBS7), ``[2]`` start (reads 0),
+       ``[3]`` force codes, ``[4]`` drive, ``[5]`` transmit PRBS,
+       ``[7:6]`` pattern after training, ``[8]`` clear error count (reads 0),
+       ``[9]`` hold (no idle-gap tracking)
+   * - 1
+     - STATUS
+     - 0
+     - ``[0]`` ready, ``[1]`` busy, ``[4:2]`` failed step, ``[7:5]`` step in
+       progress, ``[8]`` dll_end, ``[9]`` even window clipped, ``[10]`` odd
+       window clipped, ``[11]`` PRBS lock, ``[12]`` aligned,
+       ``[31:16]`` error count (saturates)
+   * - 2
+     - CODES
+     - 64, 64, 16, 16
+     - ``[6:0]`` dcc_tx, ``[13:7]`` dcc_rx, ``[18:14]`` dll_coarse,
+       ``[23:19]`` dll_fine. A read gives the codes in use, a write sets the
+       forced codes.
+   * - 3
+     - CODES2
+     - 64, 64
+     - ``[6:0]`` vref_even, ``[13:7]`` vref_odd, read and write as CODES
+   * - 4
+     - TIMEOUT
+     - 16384
+     - ``[23:0]`` word clocks allowed to each step
+   * - 5
+     - WORDSHIFT
+     - 0
+     - ``[3:0]`` word shift (training writes it, the host may too),
+       ``[8]`` aligned (read only)
+   * - 6
+     - SETTLE
+     - 188
+     - ``[15:0]`` word clocks from a sensor code or swap change to its read
+   * - 7
+     - LIMITS
+     - 8, 32
+     - ``[7:0]`` DLL_GUARD in fine steps, ``[15:8]`` CHECK_WORDS (0 counts
+       one word)
+
+A write to CTRL with start set, or one that changes half, starts training and
+clears the error count. A start while training aborts every loop and begins
+again. With force codes set, CODES and CODES2 drive the code outputs, training
+runs word alignment alone, and nothing tracks.
+
+Outside training ``oe`` follows CTRL drive and ``odt_en`` its inverse, and
+``dram_pattern`` follows CTRL pattern. From the start write to the end of
+training ``oe`` is 0, ``odt_en`` is 1 and the sequencer sets
+``dram_pattern``.
+
+The error count and PRBS lock come from a 16-bit checker on ``rdata``. Lock
+needs 5 error-free words in a row and is lost on any error.
+
+Bring-up sequence
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 14 56
+
+   * - Step
+     - Name
+     - Pattern
+     - Pass test
+   * - 1
+     - transmit duty
+     - 0
+     - neither trip code at 0 or 127, both decisions seen in verify
+   * - 2
+     - receive duty
+     - 0
+     - the same
+   * - 3
+     - DLL lock
+     - 0
+     - a detector transition inside the guarded range
+   * - 4
+     - reference even
+     - 1
+     - a run of at least 8 error-free codes
+   * - 5
+     - reference odd
+     - 1
+     - the same
+   * - 6
+     - word alignment
+     - 2
+     - one shift matches ``ALIGN_WORD`` on 4 words in a row
+
+Steps run in this order after a start. Each has TIMEOUT word clocks from its
+own beginning, and a step that times out or fails its test stops the sequence
+with its number in STATUS failed step, busy and ready low. After step 6 ready
+is set. A stuck forwarded clock or a duty error beyond the DCC range therefore
+ends as a failed step and never as ready. Note that TIMEOUT must cover the
+longest step: a duty step takes 30 reads of SETTLE + 6 word clocks, about
+5,800 at the default SETTLE, and a reference step 128 codes of 44 word clocks
+with the default CHECK_WORDS.
+
+Duty loops
+----------
+
+The sensor of each clock pair is read as follows. After a change of code or
+swap state the loop waits SETTLE + 1 word clocks, raises ``dclk`` for 4 word
+clocks and lowers it. The decision used is ``q`` as sampled on the third
+``clk_word`` edge after ``dclk`` rose, while ``dclk`` is still high, so the
+sensor must decide within 3 word clocks. SETTLE counts word clocks, so in
+half mode the same value waits twice as long.
+
+We assume that a higher code raises the pair's difference (a - b). With
+``chop = 0``, ``q = 1`` means (a - b) above the first threshold. With
+``chop = 1`` the inputs are swapped and ``q = 1`` means (b - a) above the
+second threshold. The loop orients every decision as ``q xor chop``, which is
+1 when the code lies above that state's trip code.
+
+* A 7-bit binary search in each swap state finds the trip code, the highest
+  code whose oriented decision is 0.
+* The code becomes the mean, ``(trip0 + trip1 + 1) / 2``. A trip code of 0 or
+  127 fails the step here.
+* 16 verify reads follow, alternating the swap state on every read and the
+  code between the mean and the mean + 1 on every second read. The step
+  passes when the oriented decisions include both a 0 and a 1. The second
+  code keeps that true when the two trip codes are equal.
+
+The transmit loop runs first, then the receive loop. With the default SETTLE
+a loop takes about 46 us.
+
+Delay line
+----------
+
+The delay is ``coarse * unit + fine * step``, and 32 fine steps span about two
+coarse units. The loop works on a linear code ``n = coarse * 16 + fine``. Away
+from the ends of the line ``fine`` stays in 8 to 23, so each coarse step
+trades one unit for 16 fine steps and moves the delay by about one fine step.
+Below ``n = 8`` coarse is 0, and above ``n = 519`` coarse stays 31 and fine
+takes 24 to 31. The reset code is ``n = 264`` (coarse 16, fine 8).
+
+Each detector read waits 3 word clocks after a code change and takes the
+majority of 5 synchronised samples. Acquisition starts at ``n = DLL_GUARD``
+and steps ``n`` up one code a read. The first read whose majority differs
+from the first one gives the lock point, the least delay with a guard below
+it. A transition from 0 to 1 and one from 1 to 0 both lock, and the loop
+remembers which it was, since tracking then moves in opposite directions.
+Reaching ``n = 527 - DLL_GUARD`` without a transition sets dll_end and fails
+the step.
+
+Reference search
+----------------
+
+The DRAM bench sends the PRBS that CTRL selects. The search waits 64 word
+clocks, then sweeps the slicer's code from 0 to 127. At each code it waits 12
+word clocks for the FIFO and the checker history, then counts that slicer's
+errors over CHECK_WORDS read words. A code passes with no error. The centre
+of the longest run of passing codes becomes the slicer's code (the lower of
+two middle codes, and the lower of two equal runs). A run shorter than 8
+fails the step, and a run that touches 0 or 127 sets that slicer's clipped
+flag without failing it. The odd
+slicer sits at 64 while the even one is swept, and the even slicer keeps its
+found code during the odd sweep.
+
+Each slicer has its own checker on the 8 bits of every word that it decided.
+A PRBS decimated by 2 is the same sequence at another phase, so these
+checkers use the full polynomial.
+
+PRBS
+----
+
+PRBS7 is ``b[n] = b[n-6] xor b[n-7]`` (x^7 + x^6 + 1) and PRBS15 is
+``b[n] = b[n-14] xor b[n-15]``. The generator gives 16 bits a word clock.
+The checkers predict each bit from the received bits before it, so they need
+no seed and one wrong bit counts three errors. A run of zeros as long as the
+register counts every bit as an error, so DQ stuck low and DQ stuck high both
+read as errors and never lock.
+
+Word alignment
+--------------
+
+``ALIGN_WORD`` is ``16'hE516``, sent bit 0 first. Its 16 rotations all differ,
+and each differs from the word itself in at least 8 bits. The search compares
+all 16 shifts of the raw read stream with it on every word, and stores the
+shift in WORDSHIFT once the same shift has matched on 4 words in a row.
+
+Idle-gap tracking
+-----------------
+
+Once ready, with force codes and hold clear, the loops track in idle gaps.
+Codes move only in gaps.
+
+* The delay line reads the detector in the first 10 word clocks of every gap
+  and moves ``n`` one step toward the null. Reaching either end of the line
+  sets dll_end.
+* From the 16th word clock of a gap each duty loop applies the trip code of
+  one swap state as a trial code, with that swap state, waits SETTLE + 1
+  word clocks and reads once. The trip code moves one step down when the
+  decision is 1 and one step up when it is 0, so it dithers by one code
+  about the trip. The mean of the two trip codes is then applied again.
+* The swap state alternates from one read to the next. A gap takes at most
+  one duty read, and a gap shorter than SETTLE + 21 word clocks takes none.
+
+When ``idle`` falls before the read, the trial code is withdrawn on the first
+``clk_word`` edge that sees it low. That is the edge at which the first
+traffic word after the gap is taken, so no data leaves with a trial code when
+``idle`` comes from a flip-flop on ``clk_word``.
+
+Results
+-------
+
+On the behavioural slice of ``tests/cases/rtl/nowdq_training_tb.sv`` (Icarus,
+full mode, default registers), training takes 191.2 us from the start write to
+ready with PRBS15, and 194.1 us with PRBS7 and a lock point further up the
+line. That slice is a simple SystemVerilog stand-in, not the model: duty
+sensors with offsets of +45 and -45 mV that read the previous code when read
+within 1.2 us of a change, a line of 100 ps units and 6.5 ps steps, and a
+fixed window of reference codes for each slicer. The same bench fails step 1 for a duty null beyond the DCC range,
+step 3 for a stuck detector and step 4 for DQ stuck low, and shows the
+transmit duty loop and the delay line following a drift in idle gaps.
+
+``make rtl-check`` reads the RTL with Icarus (``-Wall``) and with Yosys
+(``read_slang``, ``synth``), and fails on any warning. ``python3 -m
+nowdq.reset_test`` runs the reset test and prints
+``reset_unknown_outputs``, the number of output bits that are X or Z after
+reset with the clocks running.
