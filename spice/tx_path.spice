@@ -8,7 +8,7 @@
 * CLOCK CHAIN
 xterm ckin_p ckin_n cm vdd vss clk_term
 xbuf ckin_p ckin_n b_p b_n nbias vdd vss cml_buf
-xdcc b_p b_n d_p d_n nbias dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 vdd vss cml_dcc
+xdcc b_p b_n d_p d_n nbias dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 half vdd vss cml_dcc
 xdrv d_p d_n ck_p ck_n nbias vdd vss cml_clkdrv
 xduty ck_p ck_n chop dclk q_duty vdd vss duty_sense
 xw_b_p b_p vss cparasitic c=4f

@@ -18,9 +18,7 @@ xr1 vdd o_p vss rppd w=1u l=4.35u m=1 b=0
 xr2 vdd o_n vss rppd w=1u l=4.35u m=1 b=0
 .ends
 
-* The operating point after each alter of the code can hit a singular matrix
-* in the rhigh model without a shunt. 1 Tohm to ground is negligible here.
-.option rshunt=1e12
+.option klu reltol=2e-3
 
 .param period=1n edge=37.5p
 vdd vdd 0 {vdd}
@@ -35,12 +33,14 @@ xterm pin_p pin_n cm vdd 0 clk_term
 
 * CHAIN
 xbuf pin_p pin_n b_p b_n nbias vdd 0 cml_buf
-xdcc b_p b_n d_p d_n nbias code0 code1 code2 code3 code4 code5 code6 vdd 0 cml_dcc
+xdcc b_p b_n d_p d_n nbias code0 code1 code2 code3 code4 code5 code6 half vdd 0 cml_dcc
 xdrv d_p d_n ck_p ck_n nbias vdd 0 cml_clkdrv
 xpmux d_even d_odd ck_p ck_n mux_p mux_n nbias vdd 0 cml_pmux
 xwm1 mux_p 0 cparasitic C=10f
 xwm2 mux_n 0 cparasitic C=10f
 xsense ck_p ck_n vdd 0 sense_load
+* filters start at the pair's mean, a microsecond from the operating point otherwise
+.ic v(xsense.fa)={vdd-0.3} v(xsense.fb)={vdd-0.3}
 xconv ck_p ck_n nbias vdd 0 converter_load
 
 * WIRES
@@ -68,6 +68,7 @@ vc3 code3 0 0
 vc4 code4 0 0
 vc5 code5 0 0
 vc6 code6 0 {vdd}
+vhalf half 0 0
 
 .control
 op
@@ -111,27 +112,38 @@ foreach code 64 63 65 0 127
   end
 end
 
-* HALF MODE, 500 MHZ AT MID-CODE
-foreach b 0 1 2 3 4 5
-  alter vc$b dc = 0
-end
-alter vc6 dc = $vdd_value
+* HALF MODE, 500 MHZ, WITH THE DCC UNIT CURRENT DOUBLED
+alter vhalf dc = $vdd_value
 alter @vsp[pulse] = [ 0.5 1.3 0 37.5p 37.5p 962.5p 2n ]
 alter @vsn[pulse] = [ 1.3 0.5 0 37.5p 37.5p 962.5p 2n ]
 alter @vde[pulse] = [ 0 $vdd_value 0.5n 50p 50p 1.95n 4n ]
 alter @vdo[pulse] = [ $vdd_value 0 0.5n 50p 50p 1.95n 4n ]
-tran 2p 24n
-let vd = v(ck_p) - v(ck_n)
-meas tran r1 when vd=0 rise=1 td=15n
-meas tran f1 when vd=0 fall=1 td=$&r1
-meas tran r2 when vd=0 rise=1 td=$&f1
-let duty_500m = 100 * (f1 - r1) / (r2 - r1)
-let wc = vd * cos(2 * pi * 0.5e9 * time)
-let ws = vd * sin(2 * pi * 0.5e9 * time)
-meas tran ic integ wc from=16n to=24n
-meas tran is integ ws from=16n to=24n
-let fundamental_500m_mvppd = 1000 * 4 * sqrt(ic^2 + is^2) / 8n
-print duty_500m fundamental_500m_mvppd
+foreach code 64 63 65 0 127
+  foreach b 0 1 2 3 4 5 6
+    let level = (floor($code / 2^$b) - 2 * floor($code / 2^($b + 1))) * $vdd_value
+    alter vc$b dc = $&level
+  end
+  tran 2p 24n
+  let vd = v(ck_p) - v(ck_n)
+  meas tran r1 when vd=0 rise=1 td=15n
+  meas tran f1 when vd=0 fall=1 td=$&r1
+  meas tran r2 when vd=0 rise=1 td=$&f1
+  meas tran f2 when vd=0 fall=1 td=$&r2
+  meas tran r3 when vd=0 rise=1 td=$&f2
+  let duty = 100 * (f1 - r1 + f2 - r2) / (r3 - r1)
+  set half_duty_$code = "$&duty"
+  if $code = 64
+    let wc = vd * cos(2 * pi * 0.5e9 * time)
+    let ws = vd * sin(2 * pi * 0.5e9 * time)
+    meas tran ic integ wc from=16n to=24n
+    meas tran is integ ws from=16n to=24n
+    let fundamental_500m_mvppd = 1000 * 4 * sqrt(ic^2 + is^2) / 8n
+    meas tran d_max max v(d_p) from=16n to=24n
+    meas tran d_min min v(d_p) from=16n to=24n
+    let half_dcc_low_mv = 1000 * d_min
+    print fundamental_500m_mvppd half_dcc_low_mv
+  end
+end
 
 echo "duty_mid = $duty_64"
 echo "duty_code0 = $duty_0"
@@ -141,5 +153,21 @@ print step_mid
 echo "dcc_duty_mid = $dcc_duty_64"
 echo "dcc_duty_code0 = $dcc_duty_0"
 echo "dcc_duty_code127 = $dcc_duty_127"
+
+* RANGE AND STEP IN PERCENT OF THE PERIOD
+* The range is the smaller of the two swings from mid-code, the duty that the DCC can
+* still correct in either direction.
+let up = $duty_127 - $duty_64
+let down = $duty_64 - $duty_0
+let range_1g_pct = (up lt down) * up + (up ge down) * down
+let step_1g_pct = ($duty_65 - $duty_63) / 2
+echo "duty_500m = $half_duty_64"
+echo "duty_500m_code0 = $half_duty_0"
+echo "duty_500m_code127 = $half_duty_127"
+let up = $half_duty_127 - $half_duty_64
+let down = $half_duty_64 - $half_duty_0
+let range_500m_pct = (up lt down) * up + (up ge down) * down
+let step_500m_pct = ($half_duty_65 - $half_duty_63) / 2
+print range_1g_pct step_1g_pct range_500m_pct step_500m_pct
 .endc
 .end

@@ -6,6 +6,8 @@
 
 .param vcm=0.9 diff=0 chop_level=0
 
+.option klu reltol=2e-3
+
 * SUPPLIES
 vdd vdd 0 {vdd}
 
