@@ -37,10 +37,11 @@ cn out_n vss 30f
 .subckt cml_clkdrv in_p in_n out_p out_n nbias vdd vss
 xs in_p in_n out_p out_n nbias vdd vss cml_buf
 .ends
-.subckt cml_dcc in_p in_n out_p out_n nbias code0 code1 code2 code3 code4 code5 code6 vdd vss
+.subckt cml_dcc in_p in_n out_p out_n nbias code0 code1 code2 code3 code4 code5 code6 half vdd vss
 bc c vss v=(v(code0)>0.6)+2*(v(code1)>0.6)+4*(v(code2)>0.6)+8*(v(code3)>0.6)+16*(v(code4)>0.6)+32*(v(code5)>0.6)+64*(v(code6)>0.6)
-bp xp vss v=v(vdd)-0.3+0.3*tanh(8*(v(in_p)-v(in_n))+0.05*(v(c)-64))
-bn xn vss v=v(vdd)-0.3-0.3*tanh(8*(v(in_p)-v(in_n))+0.05*(v(c)-64))
+bk k vss v=1+(v(half)>0.6)
+bp xp vss v=v(vdd)-0.3+0.3*tanh(8*(v(in_p)-v(in_n))+0.05*v(k)*(v(c)-64))
+bn xn vss v=v(vdd)-0.3-0.3*tanh(8*(v(in_p)-v(in_n))+0.05*v(k)*(v(c)-64))
 rp xp out_p 1k
 rn xn out_n 1k
 cp out_p vss 30f
@@ -130,6 +131,20 @@ bc c vss v=(v(code0)>0.6)+2*(v(code1)>0.6)+4*(v(code2)>0.6)+8*(v(code3)>0.6)+16*
 br x vss v=v(vddq)*(0.5+0.4*v(c)/127)
 rr x ref 1k
 cr ref vss 1p
+.ends
+.subckt edge_latch clk_set clk_reset q q_b vdd vss
+* two toggle flops, one on each clock's rising edge; q is high after a set edge
+aai [clk_set clk_reset] [ds dr] qk_adc
+afa nai ds null null na nai qk_dff
+afb nbi dr null null nb nbi qk_dff
+aax [na nb] dq qk_xor
+aan dq dqb qk_inv
+aao [dq dqb] [qx qbx] qk_dac
+rq qx q 100
+rqb qbx q_b 100
+cq q vss 5f
+cqb q_b vss 5f
+.model qk_xor d_xor(rise_delay=10p fall_delay=10p)
 .ends
 .subckt duty_sense a b chop clk q vdd vss
 ra a fa 3meg
