@@ -31,7 +31,7 @@ bench: netlists
 	$(PYTHON) -m nowdq.spice benches/blocks/$(B).sp --corner $(CORNER)
 
 lane: build/deps.stamp netlists
-	$(PYTHON) -m nowdq.lane --corner $(CORNER)
+	$(PYTHON) -m nowdq.run lane --corner $(CORNER)
 
 clock: build/deps.stamp netlists
 	$(PYTHON) -m nowdq.clock

@@ -4,16 +4,21 @@ import argparse
 import os
 import sys
 
-from nowdq import lane, measure, spice
+from nowdq import measure
+from nowdq.codes import Codes
+from nowdq.decks import CLOCK_CELLS, Deck
 from nowdq.spice import ROOT, SimulationError
 
 FREQUENCIES = {"amp_1g_mvppd": 1e9, "amp_500m_mvppd": 500e6}
 
 
-def amplitude_mvppd(bench, frequency):
-    """Fundamental of ck_p - ck_n over the last whole periods, with the transmit path as its load."""
+def amplitude_mvppd(deck, frequency):
+    """Fundamental of ck_p - ck_n over the last whole periods, with the transmit path as its load.
+
+    At 500 MHz the transmit path runs in half mode (half = 1), as it does in use.
+    """
     period = 1 / frequency
-    wave = bench.tx_wave(lane.Codes().dcc_tx, period)
+    wave = deck.tx_wave(Codes().dcc_tx, period)
     t = wave["time"]
     keep = t > t[-1] - 4 * period
     return 1e3 * measure.fundamental_vpp(t[keep], (wave["v(ck_p)"] - wave["v(ck_n)"])[keep], frequency)
@@ -25,13 +30,14 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run" / f"clock-{args.corner}"
     try:
-        bench = lane.Lane(folder, args.corner, cells=lane.CLOCK_CELLS)
-        figures = {name: amplitude_mvppd(bench, f) for name, f in FREQUENCIES.items()}
+        deck = Deck(folder, args.corner, cells=CLOCK_CELLS)
+        figures = {name: amplitude_mvppd(deck, f) for name, f in FREQUENCIES.items()}
     except (SimulationError, ValueError) as exc:
         print(f"clock bench failed: {exc}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.1f}")
+    print(f"{deck.runs} ngspice runs, {deck.cpu:.0f} s CPU in ngspice", file=sys.stderr)
     return 0
 
 

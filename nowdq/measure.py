@@ -255,6 +255,54 @@ def even_odd_ps(t, v, ui, t0, threshold):
     return (even_ui - odd_ui) * 1e12
 
 
+# CLOCK TIMING
+
+def spacing_error(t, a, b, threshold, start, stop, period):
+    """a rising to the next b rising, minus half a period, over a window: (worst absolute, mean), s.
+
+    The worst keeps its sign. A spacing off by more than a quarter period raises, because then
+    the pair is not complementary (in phase, or a missing edge).
+    """
+    t, a = _waveform(t, a)
+    _, b = _waveform(t, b)
+    period = _positive("period", period)
+    rising, _ = crossings(t, a, threshold)
+    rising_b, _ = crossings(t, b, threshold)
+    rising = rising[(rising > start) & (rising < stop)]
+    following = np.searchsorted(rising_b, rising, side="right")
+    matched = following < rising_b.size
+    if np.count_nonzero(matched) < 2:
+        raise ValueError("fewer than 2 periods to measure the spacing")
+    errors = rising_b[following[matched]] - rising[matched] - period / 2
+    if np.any(abs(errors) > period / 4):
+        raise ValueError("the second clock does not rise near half a period after the first")
+    return float(errors[np.argmax(abs(errors))]), float(errors.mean())
+
+
+def hop_delay(t, before, after, start, stop, ui, threshold_before, threshold_after):
+    """Median delay from each crossing of one node to the next crossing of another, s.
+
+    Either polarity counts, so the hop must be shorter than a UI (the time between
+    transitions) to match an edge to its own cause. A spread of the matched delays over a
+    quarter UI raises for that reason.
+    """
+    t, before = _waveform(t, before)
+    _, after = _waveform(t, after)
+    ui = _positive("ui", ui)
+    inputs = np.sort(np.concatenate(crossings(t, before, threshold_before)))
+    outputs = np.sort(np.concatenate(crossings(t, after, threshold_after)))
+    inputs = inputs[(inputs > start) & (inputs < stop)]
+    following = np.searchsorted(outputs, inputs, side="right")
+    matched = following < outputs.size
+    if np.count_nonzero(matched) < 4:
+        raise ValueError("fewer than 4 edges to measure a delay")
+    delays = outputs[following[matched]] - inputs[matched]
+    median = float(np.median(delays))
+    if np.any(abs(delays - median) > ui / 4):
+        raise ValueError(f"a delay of {median * 1e12:.0f} ps does not repeat edge for edge")
+    return median
+
+
 # ENERGY
 
 def energy_pj_per_bit(t, power_w, t_start, t_stop, bits):

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from nowdq import channel, lane
+from nowdq import channel, decks, lane, measure
+from nowdq.codes import Codes
 from nowdq.spice import SimulationError
 
 VDD = 1.2
@@ -18,22 +19,51 @@ def nrz(t, bits, start, ui=UI, low=0.48, high=1.2):
     return np.where(np.array(bits)[index] == 1, high, low)
 
 
-# TIME-WEIGHTED MEAN
-
-def test_time_mean_weights_uneven_steps():
-    # dense points in the high half would bias a plain mean upwards
-    t = np.concatenate([np.linspace(0, 0.4e-9, 400, endpoint=False),
-                        np.linspace(0.4e-9, 1e-9, 7, endpoint=False), [1e-9 - 1e-14]])
-    t = np.concatenate([t + k * 1e-9 for k in range(6)])
-    v = square(t, 1e-9, 0.4)
-    assert lane.time_mean(t, v, 0.0) == pytest.approx(0.4 * VDD, abs=0.01)
-    assert np.mean(v) > 0.9 * VDD
+def bare_deck():
+    deck = object.__new__(decks.Deck)
+    deck.vdd = deck.vddq = VDD
+    return deck
 
 
-def test_time_mean_needs_a_whole_period():
-    t = np.linspace(0, 0.5e-9, 50)
-    with pytest.raises(SimulationError):
-        lane.time_mean(t, np.ones_like(t), 0.0)
+# BENCH CLOCK
+
+def source_wave(line, t):
+    """Value of a behavioural source line of the deck over the times t."""
+    expression = line.split("v = ", 1)[1]
+    return eval(expression, {"min": np.minimum, "max": np.maximum, "floor": np.floor, "time": t})
+
+
+@pytest.mark.parametrize("duty", [0.52, 0.48])
+def test_bench_clock_high_time_is_the_stated_duty(duty):
+    lines = bare_deck().bench_clock(1e-9, duty)
+    t = np.linspace(0, 5e-9, 500001)
+    positive, negative = source_wave(lines[0], t), source_wave(lines[1], t)
+    assert positive.min() == pytest.approx(0.5) and positive.max() == pytest.approx(1.3)
+    assert np.allclose(positive + negative, 1.8)
+    rising, falling = measure.crossings(t, positive - negative, 0.0)
+    assert np.allclose(falling[:4] - rising[:4], duty * 1e-9, atol=1e-14)
+    assert np.allclose(np.diff(rising), 1e-9, atol=1e-14)
+    # the edge runs 0 to 100 % in EDGE, centred where a PULSE source's would cross
+    assert rising[0] == pytest.approx(decks.EDGE / 2, abs=1e-14)
+    low, high = measure.crossings(t, positive, 0.5 + 1e-6)[0][0], measure.crossings(t, positive, 1.3 - 1e-6)[0][0]
+    assert high - low == pytest.approx(decks.EDGE, abs=0.5e-12)
+
+
+def test_lane_clock_carries_a_two_percent_duty_error():
+    assert lane.BENCH_DUTY == pytest.approx(0.52)
+
+
+def test_bench_clock_refuses_a_duty_out_of_range():
+    with pytest.raises(ValueError):
+        bare_deck().bench_clock(1e-9, 0.95)
+
+
+def test_bus_sets_each_bit_and_refuses_a_code_too_wide():
+    lines = bare_deck().bus("ve", 0b101, 3)
+    assert [line for line in lines if line.startswith("vve")] == ["vve0 s_ve0 0 1.2", "vve1 s_ve1 0 0.0",
+                                                                  "vve2 s_ve2 0 1.2"]
+    with pytest.raises(ValueError):
+        bare_deck().bus("ve", 8, 3)
 
 
 # CAPTURE MARGIN
@@ -90,29 +120,40 @@ def test_read_words_gives_rd0_first():
 
 # SLICER SAMPLES
 
+def slicer_wave(bits, start, late=0.0, clock_shift=-0.25 * UI):
+    arrival = start + channel.delay()
+    t = np.linspace(0, arrival + (len(bits) + 4) * UI, 60001)
+    # even slicer clock: rising edges a quarter UI before the centre of even bits
+    clock = square(t, 2 * UI, 0.5, delay=arrival + UI / 2 + clock_shift)
+    return {"time": t, "v(ck)": clock, "v(pad)": nrz(t, bits, arrival + late)}
+
+
 def test_slicer_samples_labels_each_edge_with_its_bit():
     bits = [1, 0, 1, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0, 1, 0, 1]
-    start = 1e-9
-    arrival = start + channel.delay()
-    t = np.linspace(0, arrival + (len(bits) + 2) * UI, 60001)
-    # even slicer clock: rising edges at the centre of even bits
-    clock = square(t, 2 * UI, 0.5, delay=arrival + UI / 2 - 0.25 * UI)
-    wave = {"time": t, "v(ck)": clock, "v(pad)": nrz(t, bits, arrival)}
-    edges, values, sent, index = lane.slicer_samples(wave, "v(ck)", "v(pad)", start, bits, VDD)
+    wave = slicer_wave(bits, 1e-9)
+    edges, values, sent, index = lane.slicer_samples(wave, "v(ck)", "v(pad)", 1e-9, bits, VDD)
     assert list(index) == list(range(0, len(bits), 2))
     assert list(sent) == bits[::2]
     assert np.all((values > 0.84) == (sent == 1))
 
 
+def test_slicer_samples_take_the_decision_instant_after_the_edge():
+    bits = [1, 0, 1, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0, 1, 0, 1]
+    start = 1e-9
+    wave = slicer_wave(bits, start)
+    # a ramp on the pad turns the sampling time into a voltage
+    wave["v(pad)"] = wave["time"] * 1e8
+    edges, values, _, _ = lane.slicer_samples(wave, "v(ck)", "v(pad)", start, bits, VDD, aperture=100e-12)
+    plain, _, _, _ = lane.slicer_samples(wave, "v(ck)", "v(pad)", start, bits, VDD)
+    assert edges[0] - plain[0] == pytest.approx(100e-12, abs=1e-13)
+    assert values[0] == pytest.approx(edges[0] * 1e8, abs=1e-6)
+
+
 def test_slicer_samples_finds_a_one_bit_shift():
     bits = [1, 0, 0, 1, 1, 0, 1, 0, 0, 0, 1, 1, 0, 1, 1, 0]
-    start = 1e-9
-    arrival = start + channel.delay()
-    t = np.linspace(0, arrival + (len(bits) + 4) * UI, 60001)
-    clock = square(t, 2 * UI, 0.5, delay=arrival + UI / 2 - 0.25 * UI)
     # the pad arrives one bit late, so each edge sees the bit before
-    wave = {"time": t, "v(ck)": clock, "v(pad)": nrz(t, bits, arrival + UI)}
-    _, values, sent, index = lane.slicer_samples(wave, "v(ck)", "v(pad)", start, bits, VDD)
+    wave = slicer_wave(bits, 1e-9, late=UI)
+    _, values, sent, index = lane.slicer_samples(wave, "v(ck)", "v(pad)", 1e-9, bits, VDD)
     assert np.all((values > 0.84) == (sent == 1))
     assert index[0] == 1
 
@@ -125,9 +166,198 @@ def test_slicer_samples_without_clock_fails():
         lane.slicer_samples(wave, "v(ck)", "v(pad)", 1e-9, bits, VDD)
 
 
-# CODES
+# CLOCK PATH DELAY
 
-def test_code_figures_name_every_code():
-    figures = lane.Codes(dcc_tx=70, vref_odd=12).figures()
-    assert figures["dcc_tx_code"] == 70 and figures["vref_odd_code"] == 12
-    assert "notes_code" not in figures and len(figures) == 6
+def delayed(t, delay, period=1e-9, start=0.05e-9):
+    return square(t, period, 0.5, delay=start + delay)
+
+
+def test_path_delay_adds_hops_beyond_a_period():
+    t = np.linspace(0, 20e-9, 400001)
+    pad = delayed(t, 0.0) - VDD / 2
+    # 300 + 4 x 400 ps = 1.9 ns, nearly two periods, each hop under a UI
+    hops = [300e-12, 400e-12, 400e-12, 400e-12, 400e-12]
+    wave, total, nodes = {"time": t}, 0.0, []
+    for k, hop in enumerate(hops):
+        total += hop
+        nodes.append(f"n{k}")
+        # alternate polarity as inverters do
+        wave[f"v(n{k})"] = delayed(t, total) if k % 2 == 0 else VDD - delayed(t, total)
+    delay = lane.path_delay(wave, pad, nodes, VDD, 5e-9, 15e-9)
+    assert delay == pytest.approx(1.9e-9, abs=0.5e-12)
+
+
+def test_path_delay_with_a_dead_node_fails():
+    t = np.linspace(0, 20e-9, 40001)
+    wave = {"time": t, "v(n0)": delayed(t, 200e-12), "v(n1)": np.zeros_like(t)}
+    with pytest.raises(ValueError):
+        lane.path_delay(wave, delayed(t, 0.0) - VDD / 2, ["n0", "n1"], VDD, 5e-9, 15e-9)
+
+
+def test_clock_path_nodes_probe_every_chain_in_use():
+    nodes = lane.clock_path_nodes(0b10001)
+    line = lane.DELAY_LINE
+    assert nodes[:2] == ["xdq.xrx.xck.cko", f"{line}.link0"] and nodes[-1] == "xdq.sclk"
+    assert f"{line}.chain0[4]" not in nodes and f"{line}.chain0[2]" not in nodes
+    assert [n for n in nodes if "chain4" in n] == [f"{line}.chain4[{k}]" for k in range(4, 33, 4)]
+    assert not any("chain1" in n or "chain3" in n for n in nodes)
+    assert [n for n in nodes if ".link" in n] == [f"{line}.link{k}" for k in range(6)]
+
+
+# SAMPLING PHASE AND THRESHOLD
+
+@pytest.mark.parametrize("offset", [120e-12, -80e-12])
+def test_sample_phase_against_the_nearest_pad_edge(offset):
+    pad_edges = 1e-9 + UI * np.arange(20)
+    instants = pad_edges[2:18:2] + offset
+    assert lane.sample_phase(instants, pad_edges) == pytest.approx(offset, abs=1e-15)
+
+
+def test_sample_phase_without_pad_edges_fails():
+    with pytest.raises(SimulationError):
+        lane.sample_phase([1e-9], [])
+
+
+def test_write_threshold_is_the_middle_of_the_levels():
+    values = np.array([0.5] * 30 + [1.2] * 70 + [0.85])
+    assert lane.write_threshold(values) == pytest.approx(0.85)
+    with pytest.raises(SimulationError):
+        lane.write_threshold(np.full(10, 1.2))
+
+
+# LANE DECK
+
+def test_lane_deck_schedule_and_codes():
+    bits = measure.prbs7(120)
+    codes = Codes(dcc_tx=70, dcc_rx=3, dll_coarse=16, dll_fine=20, vref_even=71, vref_odd=68)
+    lines, when = lane.lane_deck(bare_deck(), codes, bits[:60], bits[60:], first_edge=4e-9)
+    assert when["launch"][0] == pytest.approx(6e-9) and len(when["launch"]) == 10
+    assert when["write_end"] == pytest.approx(when["launch"][-2] + 4e-9 + lane.WRITE_TAIL)
+    assert when["read_start"] - when["write_end"] == pytest.approx(lane.TURNAROUND)
+    assert when["stop"] == pytest.approx(when["read_start"] + 30e-9 + lane.READ_TAIL)
+    levels = {line.split()[0]: line.split()[3] for line in lines if line.startswith("v") and " s_" in line}
+    assert [levels[f"vdtx{k}"] for k in range(7)] == ["0.0", "1.2", "1.2", "0.0", "0.0", "0.0", "1.2"]
+    assert [levels[f"vdllc{k}"] for k in range(5)] == ["0.0"] * 4 + ["1.2"]
+    clock = source_wave(next(line for line in lines if line.startswith("bckp")), np.linspace(0, 2e-9, 200001))
+    assert np.mean(clock > 0.9) == pytest.approx(lane.BENCH_DUTY, abs=1e-3)
+
+
+@pytest.mark.parametrize("field, value", [("dll_coarse", 32), ("dcc_rx", -1), ("vref_even", 128)])
+def test_check_codes_refuses_a_code_off_its_bus(field, value):
+    lane.check_codes(Codes(dll_coarse=31, dcc_rx=0, vref_even=127))
+    with pytest.raises(ValueError, match=field):
+        lane.check_codes(Codes(**{field: value}))
+
+
+def test_lane_deck_refuses_a_code_out_of_range():
+    bits = measure.prbs7(120)
+    with pytest.raises(ValueError):
+        lane.lane_deck(bare_deck(), Codes(vref_odd=128), bits[:60], bits[60:], first_edge=4e-9)
+
+
+# WHOLE-LANE FIGURES ON A SYNTHETIC RECORD
+
+def levels_at(t, boundaries, levels, edge=60e-12):
+    """Piecewise-constant levels that change with linear edges centred on the boundaries."""
+    times, values = [t[0]], [levels[0]]
+    for boundary, before, after in zip(boundaries, levels[:-1], levels[1:]):
+        times += [boundary - edge / 2, boundary + edge / 2]
+        values += [before, after]
+    times.append(t[-1])
+    values.append(levels[-1])
+    return np.interp(t, times, values)
+
+
+def clock_at(t, first_rise, period=1e-9, low=0.0, high=VDD, edge=30e-12):
+    count = int((t[-1] - first_rise) / (period / 2)) + 2
+    boundaries = first_rise + np.arange(-2, count) * period / 2
+    levels = [low, high] * (len(boundaries) // 2 + 2)
+    return levels_at(t, boundaries, levels[:len(boundaries) + 1], edge)
+
+
+def synthetic_lane(weak_parity, odd_late=5e-12):
+    """A lane record with known answers; the read bits of weak_parity (0 even, 1 odd) have a lower high level."""
+    bits = measure.prbs7(120)
+    write_bits, read_bits = bits[:60], bits[60:]
+    _, when = lane.lane_deck(bare_deck(), Codes(), write_bits, read_bits, first_edge=4e-9)
+    t = np.arange(0, when["stop"], 1e-12)
+    wave = {"time": t}
+    delay = channel.delay()
+
+    # write burst: ideal at the DRAM pin, odd UI boundaries late by odd_late at the pad
+    pin_first = when["launch"][1] + 9.3e-9
+    sequence = [1] * 4 + write_bits + [1] * 4
+    boundaries = pin_first + UI * np.arange(-3, 61)
+    wave["v(dram_dq)"] = levels_at(t, boundaries, [0.5 + 0.7 * b for b in sequence])
+    pad_boundaries = boundaries - delay + np.where(np.arange(-3, 61) % 2, odd_late, 0.0)
+    pad_write = levels_at(t, pad_boundaries, [0.5 + 0.7 * b for b in sequence])
+
+    # read burst at the pad, bits centred between forwarded clock edges
+    read_first = when["read_start"] + delay
+    high = [1.1 if k % 2 == weak_parity else 1.2 for k in range(60)]
+    sequence = [1] * 4 + [0.5 + (high[k] - 0.5) * b for k, b in enumerate(read_bits)] + [1.2] * 4
+    pad_read = levels_at(t, read_first + UI * np.arange(-3, 61), [1.2 if v == 1 else v for v in sequence])
+    wave["v(dq)"] = np.where(t < when["write_end"] + 1e-9, pad_write, pad_read)
+
+    # forwarded clock at the pad and the read clock path, 1.94 ns to sclk in hops of 400 ps
+    first_rise = read_first + UI / 2 - 20e-9
+    wave["v(rck_p)"] = clock_at(t, first_rise, low=0.7, high=1.1)
+    wave["v(rck_n)"] = 1.8 - wave["v(rck_p)"]
+    nodes = ["n0", "n1", "n2", "n3", "xdq.sclk"]
+    for k, node in enumerate(nodes):
+        wave[f"v({node})"] = clock_at(t, first_rise + min(k + 1, 4) * 400e-12 + (340e-12 if k == 4 else 0.0))
+    wave["v(xdq.sclk_b)"] = clock_at(t, first_rise + 1.94e-9 + UI + 3e-12)
+
+    # captured words, three spare bits ahead of the burst and one wrong bit
+    received = [1, 1, 1] + read_bits + [1] * 20
+    received[3 + 17] ^= 1
+    words = [received[i:i + 8] for i in range(0, 80, 8)]
+    word_clock = when["read_start"] + 1e-9
+    wave["v(ck_rx250)"] = clock_at(t, word_clock, period=4e-9)
+    for k in range(8):
+        wave[f"v(rdq{k})"] = levels_at(t, word_clock + 0.15e-9 + 4e-9 * np.arange(len(words)),
+                                       [0.0] + [VDD * word[k] for word in words], edge=30e-12)
+
+    # deserialiser streams, 300 and 450 ps after the edges of ck_rx500
+    wave["v(xdq.xrx.ck_rx500)"] = clock_at(t, 3e-9, period=2e-9)
+    for node, offset in (("se_r", 300e-12), ("so", 450e-12)):
+        changes = 3e-9 + offset + 1e-9 * np.arange(int(t[-1] / 1e-9))
+        wave[f"v(xdq.xrx.{node})"] = levels_at(t, changes, [VDD * (k % 2) for k in range(len(changes) + 1)])
+
+    # references and supplies: 18 mW while writing, 30 mW while reading
+    wave["v(xdq.vref_e)"] = wave["v(xdq.vref_o)"] = np.full_like(t, 0.85)
+    wave["i(vvdd)"] = np.where(t < when["write_end"], -10e-3, -20e-3)
+    wave["i(vvddq)"] = np.full_like(t, -5e-3)
+    return wave, when, write_bits, read_bits, nodes
+
+
+@pytest.mark.parametrize("weak_parity, odd_late", [(0, 5e-12), (1, -5e-12)])
+def test_lane_figures_on_a_record_with_known_answers(weak_parity, odd_late):
+    wave, when, write_bits, read_bits, nodes = synthetic_lane(weak_parity, odd_late)
+    figures = lane.lane_figures(wave, when, VDD, VDD, write_bits, read_bits, 70e-12, nodes)
+    assert (figures["write_errors"], figures["read_errors"], figures["bits_checked"]) == (0, 1, 120)
+    weak, strong = ("even", "odd") if weak_parity == 0 else ("odd", "even")
+    assert figures[f"read_eye_height_{weak}_mv"] == pytest.approx(600, abs=1)
+    assert figures[f"read_eye_height_{strong}_mv"] == pytest.approx(700, abs=1)
+    assert figures["read_eye_height_mv"] == pytest.approx(600, abs=1)
+    # the scan reaches half a UI before the instant, which is 10 ps late, and the weaker
+    # bits fall through the reference 5 ps early: 0.5 + 235 / 500 UI
+    assert figures["read_eye_width_ui"] == pytest.approx(0.97, abs=0.01)
+    assert figures["sample_phase_even_ps"] == pytest.approx(10, abs=0.5)
+    assert figures["sample_phase_odd_ps"] == pytest.approx(13, abs=0.5)
+    assert figures["rx_spacing_error_ps"] == pytest.approx(3, abs=0.5)
+    assert figures["rx_spacing_mean_ps"] == pytest.approx(3, abs=0.5)
+    assert figures["pad_to_sclk_ps"] == pytest.approx(1940, abs=1)
+    assert figures["write_even_odd_ps"] == pytest.approx(2e12 * odd_late, abs=0.5)
+    assert figures["write_eye_height_mv"] == pytest.approx(700, abs=1)
+    assert figures["write_energy_pj"] == pytest.approx(9.0, rel=1e-3)
+    assert figures["read_energy_pj"] == pytest.approx(15.0, rel=1e-3)
+    assert figures["capture_margin_even_ps"] == pytest.approx(300, abs=1)
+    assert figures["capture_margin_odd_ps"] == pytest.approx(450, abs=1)
+
+
+def test_lane_figures_without_a_clock_path_node_fail():
+    wave, when, write_bits, read_bits, nodes = synthetic_lane(0)
+    del wave["v(n2)"]
+    with pytest.raises(KeyError):
+        lane.lane_figures(wave, when, VDD, VDD, write_bits, read_bits, 70e-12, nodes)

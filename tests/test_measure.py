@@ -415,3 +415,68 @@ def test_good_record_is_accepted(call):
 def test_garbled_record_raises(call, garble):
     with pytest.raises(ValueError):
         CALLS[call](*garbled_record(call, garble))
+
+
+# CLOCK TIMING
+
+def clock_pair(errors, period=1 * NS):
+    """A clock and a second one whose rising edge in period k comes errors[k] after half a period."""
+    stop = (len(errors) + 2) * period
+    t = np.linspace(0, stop, 200001)
+    a = np.where(((t - 0.1 * NS) % period) < period / 2, HIGH, LOW)
+    b = np.full_like(t, LOW)
+    for k, error in enumerate(errors):
+        rise = 0.1 * NS + k * period + period / 2 + error
+        b = np.where((t >= rise) & (t < rise + period / 2), HIGH, b)
+    return t, a, b
+
+
+@pytest.mark.parametrize("errors, worst", [([4 * PS, -9 * PS, 4 * PS, 4 * PS], -9 * PS),
+                                           ([-9 * PS, 12 * PS, 4 * PS, 4 * PS], 12 * PS)])
+def test_spacing_error_gives_the_worst_magnitude_with_its_sign_and_the_mean(errors, worst):
+    t, a, b = clock_pair(errors)
+    found, mean = measure.spacing_error(t, a, b, MID, 0, t[-1], 1 * NS)
+    assert found == pytest.approx(worst, abs=0.2 * PS)
+    assert mean == pytest.approx(np.mean(errors), abs=0.2 * PS)
+
+
+def test_spacing_error_of_a_late_second_clock_is_positive():
+    t, a, b = clock_pair([20 * PS] * 5)
+    worst, mean = measure.spacing_error(t, a, b, MID, 0, t[-1], 1 * NS)
+    assert worst == pytest.approx(20 * PS, abs=0.2 * PS) and mean == pytest.approx(20 * PS, abs=0.2 * PS)
+
+
+@pytest.mark.parametrize("second", ["in phase", "flat"])
+def test_spacing_error_of_a_broken_pair_fails(second):
+    t, a, b = clock_pair([0.0] * 4)
+    b = a.copy() if second == "in phase" else np.full_like(t, LOW)
+    with pytest.raises(ValueError):
+        measure.spacing_error(t, a, b, MID, 0, t[-1], 1 * NS)
+
+
+def toggling(t, delay, period=1 * NS):
+    return np.where(((t - 0.05 * NS - delay) % period) < period / 2, HIGH, LOW)
+
+
+@pytest.mark.parametrize("delay, inverted", [(180 * PS, False), (420 * PS, True)])
+def test_hop_delay_matches_each_edge_to_the_next(delay, inverted):
+    t = np.linspace(0, 20 * NS, 200001)
+    after = toggling(t, delay)
+    if inverted:
+        after = HIGH + LOW - after
+    found = measure.hop_delay(t, toggling(t, 0.0), after, 5 * NS, 15 * NS, 0.5 * NS, MID, MID)
+    assert found == pytest.approx(delay, abs=0.2 * PS)
+
+
+def test_hop_delay_of_an_output_that_skips_edges_fails():
+    t = np.linspace(0, 20 * NS, 200001)
+    # the output toggles at half the input rate, so its matched delays do not repeat
+    with pytest.raises(ValueError):
+        measure.hop_delay(t, toggling(t, 0.0), toggling(t, 100 * PS, period=2 * NS), 5 * NS, 15 * NS,
+                          0.5 * NS, MID, MID)
+
+
+def test_hop_delay_of_a_dead_output_fails():
+    t = np.linspace(0, 20 * NS, 2001)
+    with pytest.raises(ValueError):
+        measure.hop_delay(t, toggling(t, 0.0), np.full_like(t, LOW), 5 * NS, 15 * NS, 0.5 * NS, MID, MID)

@@ -1,0 +1,159 @@
+"""Pieces of ngspice decks shared by the lane, the characterisation and the block benches."""
+
+import resource
+from pathlib import Path
+
+from nowdq import channel, dram, spice
+from nowdq.codes import DCC_BITS, DLL_BITS
+from nowdq.spice import ROOT
+
+UI = 0.5e-9
+PERIOD = 2 * UI
+T_RESET = 2.6e-9  # between edges of the divided clocks, so the dividers start in a known phase
+EDGE = 30e-12
+
+CELLS = ["cml_bias", "clk_term", "ck_ac", "cml_buf", "cml_dcc", "cml_clkdrv",
+         "cml2cmos", "cml2cmos_diff", "div2", "mux2_latch", "cml_pmux",
+         "predrv", "pod_drv", "pad_esd", "odt",
+         "rdac", "strongarm", "retime_lat", "demux2", "duty_sense", "edge_latch",
+         "dcdl", "clkdrv", "replica"]
+
+# transmit path and its bias, for the clock bench
+CLOCK_CELLS = ["cml_bias", "clk_term", "cml_buf", "cml_dcc", "cml_clkdrv", "duty_sense", "strongarm",
+               "cml2cmos_diff", "div2", "mux2_latch", "cml_pmux", "cml2cmos", "predrv", "pod_drv", "pad_esd"]
+
+# KLU is 1.6 times faster than the default solver on the channel's many nodes. Every deck
+# runs under this one setting, and a run that does not converge under it fails. The default
+# truncation tolerance is not converged for timing: against reltol=5e-4 the lane's sclk edges
+# sat 68 ps late at trtol=7, 10 ps late at trtol=3 (1.45 times the Newton iterations) and 2 ps
+# late at trtol=2 (1.7 times), the error growing along the delay line in use.
+SOLVER = ".option klu reltol=2e-3 trtol=3"
+
+
+def cpu_seconds():
+    """CPU time of every finished child process so far, ngspice runs included."""
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return children.ru_utime + children.ru_stime
+
+
+def smoothstep(x):
+    """ngspice expression rising from 0 to 1 as x goes from 0 to 1, with a continuous slope."""
+    clamped = f"min(max({x}, 0), 1)"
+    return f"({clamped} * {clamped} * (3 - 2 * {clamped}))"
+
+
+class Deck:
+    def __init__(self, folder, corner, cells=CELLS, quick=False):
+        self.folder = Path(folder)
+        self.corner = corner
+        self.quick = quick
+        self.vdd = spice.corner_value(corner, "vdd")
+        self.vddq = spice.corner_value(corner, "vddq")
+        self.runs = 0
+        self.cpu = 0.0  # ngspice CPU seconds of this deck's runs
+        self.last_cpu = 0.0
+        spice.prepare(self.folder, corner, None if quick else cells)
+        if quick:
+            (self.folder / "cells.spice").write_text((ROOT / "spice/quick/cells.spice").read_text())
+        channel.write_spice(self.folder / "channel.spice")
+
+    # DECK PIECES
+    def head(self, title):
+        lines = [f"* {title}",
+                 ".include header.spice",
+                 ".include cells.spice",
+                 f".include {spice.STDCELL_SPICE}",
+                 ".include channel.spice"]
+        for level in ("tx_path", "rx_clock", "rx_path", "dq_slice"):
+            lines.append(f".include {ROOT / 'spice' / (level + '.spice')}")
+        lines += [f"vvdd vdd 0 {self.vdd}", f"vvddq vddq 0 {self.vddq}"]
+        return lines
+
+    def bench_clock(self, period=PERIOD, duty=0.5):
+        """Differential bench clock, 50 ohm a leg, 0.9 V common mode; duty is the high time of ckin_p.
+
+        Each edge is a smoothstep of EDGE from 0 to 100 %, whose 50 % crossings fall where a
+        PULSE source's would.
+        """
+        if not 0.1 < duty < 0.9:
+            raise ValueError(f"bench clock duty {duty} outside 0.1 to 0.9")
+        hi, lo = 1.3, 0.5
+        # A PULSE source sets four breakpoints a period, and ngspice cuts its step to a tenth
+        # after each one. A behavioural source sets none, which saves the lane an eighth of its
+        # Newton iterations.
+        phase = f"(time - {period:.6e} * floor(time / {period:.6e}))"
+        level = f"({smoothstep(f'{phase} / {EDGE:.6e}')} - {smoothstep(f'({phase} - {duty * period:.6e}) / {EDGE:.6e}')})"
+        return [f"bckp sckp 0 v = {lo} + {hi - lo:.6g} * {level}",
+                f"bckn sckn 0 v = {hi} - {hi - lo:.6g} * {level}",
+                "rckp sckp ckin_p 50", "rckn sckn ckin_n 50"]
+
+    def level(self, node, value, source_ohm=100):
+        volts = self.vdd if value else 0.0
+        return [f"v{node} s_{node} 0 {volts}", f"r{node} s_{node} {node} {source_ohm}"]
+
+    def bus(self, prefix, code, bits):
+        if not 0 <= code < 2 ** bits:
+            raise ValueError(f"code {code} of {prefix} does not fit {bits} bits")
+        lines = []
+        for k in range(bits):
+            lines += self.level(f"{prefix}{k}", (code >> k) & 1)
+        return lines
+
+    def pwl(self, node, points, source_ohm=100):
+        body = " ".join(f"{t:.4e} {v:.4f}" for t, v in points)
+        return [f"v{node} s_{node} 0 pwl({body})", f"r{node} s_{node} {node} {source_ohm}"]
+
+    def reset(self):
+        return self.pwl("rst_n", [(0, 0), (T_RESET, 0), (T_RESET + 50e-12, self.vdd)])
+
+    def simulate(self, name, lines, stop, probes, step=50e-12):
+        """One transient under the project's solver setting; raises SimulationError if it fails."""
+        if self.quick:
+            # the behavioural lines and bridges need a small step to stay stable
+            step = 2e-12
+        control = [f".tran {step:.3e} {stop:.4e}", ".control", "run",
+                   f"wrdata {name}.txt " + " ".join(probes), ".endc", ".end"]
+        before = cpu_seconds()
+        self.runs += 1
+        try:
+            spice.run("\n".join(lines + [SOLVER] + control) + "\n", self.folder, name)
+        finally:
+            self.last_cpu = cpu_seconds() - before
+            self.cpu += self.last_cpu
+        return spice.read_wrdata(self.folder / f"{name}.txt")
+
+    # TRANSMIT CLOCK
+    def tx_wave(self, code, period=PERIOD, duty=0.5, stop=None, probes=("v(ck_p)", "v(ck_n)", "v(ck250)")):
+        """Transmit path with the bench clock, idle data and the driver off, as loaded in the slice.
+
+        A period longer than 1.5 times the full-rate period runs the path in half mode.
+        """
+        lines = self.head(f"transmit clock, dcc code {code}, period {period * 1e12:.0f} ps")
+        lines += self.bench_clock(period, duty) + self.reset()
+        lines += self.bus("dtx", code, DCC_BITS)
+        lines += [f"vwd{k} wd{k} 0 {self.vdd}" for k in range(8)]
+        lines += self.level("oe", 0) + self.level("chop_tx", 0) + self.level("dclk_tx", 0)
+        lines += self.level("half", int(period > 1.5 * PERIOD))
+        lines += ["xbias nbias vdd 0 cml_bias",
+                  "xtx ckin_p ckin_n wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 oe rst_n half",
+                  "+ dtx0 dtx1 dtx2 dtx3 dtx4 dtx5 dtx6 chop_tx dclk_tx q_duty_tx",
+                  "+ ck_p ck_n ck250 ck250_b ck125 dq nbias vdd 0 tx_path",
+                  "xesd dq vddq 0 pad_esd", "rterm dq vddq 60"]
+        stop = stop or T_RESET + 3e-9 + 6 * period
+        name = f"txclk{code}_{period * 1e12:.0f}" + (f"_d{duty * 1e3:.0f}" if duty != 0.5 else "")
+        return self.simulate(name, lines, stop, list(probes), step=min(50e-12, period / 40))
+
+    # RECEIVE SIDE
+    def dram_and_codes(self, codes, stop, bits, start, read_window):
+        """DRAM bench through the channel to the clock pads, with the receive codes as sources."""
+        lines = self.head("receive side")
+        lines += self.reset()
+        lines += self.bus("drx", codes.dcc_rx, DCC_BITS)
+        lines += self.bus("dllc", codes.dll_coarse, DLL_BITS) + self.bus("dllf", codes.dll_fine, DLL_BITS)
+        lines += self.level("half", 0) + self.level("chop_rx", 0) + self.level("dclk_rx", 0)
+        lines += dram.dram_end(bits, UI, start, read_windows=[read_window], write_windows=(),
+                               pin="dram_dq", clock_pins=("dram_ck_p", "dram_ck_n")).splitlines()
+        lines += ["xch_ckp rck_p dram_ck_p channel", "xch_ckn rck_n dram_ck_n channel",
+                  "xbias nbias vdd 0 cml_bias",
+                  "xesdp rck_p vddq 0 pad_esd", "xesdn rck_n vddq 0 pad_esd"]
+        return lines
