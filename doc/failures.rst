@@ -27,6 +27,12 @@ CML clock chain
   a 3 % clock error at slow, where one trip code clips and the mean leaves
   21 ps of even/odd. cml_dcc has 7 bits and +-11.6 % at typical.
 
+* **DCC half mode disturbed full mode.** A second switched current source on
+  each bit's source node moved the code-0 end by 0.4 % and the mid-code step
+  from 0.21 to 0.26 % at slow, through the extra drain junctions on the
+  steering nodes. The bit sources are left as they were, and their gates are
+  switched between nbias and a local 2:1 mirror when ``half`` is high.
+
 Write multiplexer and converters
 --------------------------------
 
@@ -101,6 +107,30 @@ Read clock
   shorter fine gate and matched NMOS and PMOS fine loads are the proposed
   fixes, not yet simulated.
 
+* **Receive operating point.** Every receive clock run reached source stepping
+  after both gmin methods failed, with a singular-matrix warning at an internal
+  node of duty_sense's rhigh. The forwarded clock is AC coupled, so at DC the
+  converter sits at its switching point and the delay line, driver and sensor
+  start metastable. Newton then drove the high-impedance sensor filter to
+  kilovolts, where the kit's rhigh loses its conductance and its internal node
+  goes singular. ``rx_clock`` now starts the transient from a decided state
+  with ``.ic`` (converter low, latch reset, sensor filters at vdd/2), and one
+  solver setting converges on every deck at all three corners.
+* **Spacing latch race.** With minimum-size latch devices the nulled spacing
+  error reached -7 ps over 8 mismatch samples. The latch node rose 67 ps after
+  the pulse, so the set pulse ended while the latch was still flipping. An
+  8 um pulse-input PMOS, 4/2 um output buffers and a 3-stage pulse chain now
+  cover the flip about three times at every corner.
+* **Unsettled sensor filters offset the spacing reading.** In the receive deck
+  the sp pair read 4 mV (about 1.7 ps) off the measured spacing, because the
+  filters started at the rails and their charging currents loaded sp and sp_b
+  unequally. The filters start at vdd/2, which leaves 0.3 ps.
+* **Simulated timing not converged.** At ``reltol=2e-3`` and the default
+  truncation tolerance the lane's sclk edges came out 68 ps late against a
+  ``reltol=5e-4`` run, growing along the delay line, which showed up as about
+  100 ps of apparent sclk jitter. Every deck now runs with ``trtol=3``, which
+  leaves about 10 ps on the longest clock path at 1.45 times the iterations.
+
 Lane
 ----
 
@@ -133,6 +163,43 @@ Lane
   4.5 ns on, in 9 ns runs.
 * **Quick deck.** The behavioural replica's lossless line stopped with
   timestep too small. A small cap at the line's end and a 2 ps step fixed it.
+
+* **Write even/odd read half a UI off.** The measurement first failed with
+  more than one crossing near one UI boundary, because the bit start was taken
+  as the write sampler's instant minus its phase. It is now the mid-eye sample
+  minus half a UI, which also moved the write-energy window (energy unchanged
+  to 0.01 pJ).
+* **Lane run time, second pass.** Load time was 87 % of the transient. A
+  bench clock with smooth edges (same 50 % crossings) removed the step cuts at
+  the pulse source's breakpoints, and a shorter schedule cut 6.5 ns of
+  simulated time. Fewer channel sections, a step limit, saving only the probes
+  and a smooth forwarded clock each gained under 3 %.
+
+Logic
+-----
+
+* **The odd reference search read the even checker.** Icarus bound a package
+  constant in an instance port expression as an implicit wire, so the odd step
+  never selected the odd checker, and only ``-Wall`` showed it. The select is a
+  continuous assignment now, and the RTL check and the reset test fail on any
+  Icarus warning.
+* **Logic too slow for the bench.** The PRBS checkers were bit loops in
+  functions, and 200 us of training took 72 s in Icarus. They are whole-vector
+  operations now (shifted ORs for zero runs, ``$countones``), and the same run
+  takes 3 to 5 s.
+* **oe pulsed during training.** Writing drive and start together raised oe for
+  one word clock, because busy rises a cycle after the start pulse. oe and
+  ``dram_pattern`` are gated by the start pulse too.
+
+Model
+-----
+
+* **Sensor reads saw the old code.** The plant first dated a code change at the
+  read that revealed it, so every read after a change saw the old filter
+  level. The bench now tells the plant the time of each code change.
+* **Setup plus hold hid a bad sampling point.** The sum of the worst setup and
+  the worst hold can be positive with the sampling point outside the eye. The
+  margin is the negative slack alone when either is negative.
 
 Measurement code and models
 ---------------------------
