@@ -182,7 +182,7 @@ same cycle. Writes take effect on the next ``clk_word`` edge.
        ``[8]`` aligned (read only)
    * - 6
      - SETTLE
-     - 188
+     - 256
      - ``[15:0]`` word clocks from a sensor code or swap change to its read
    * - 7
      - LIMITS
@@ -245,7 +245,7 @@ with its number in STATUS failed step, busy and ready low. After step 6 ready
 is set. A stuck forwarded clock or a duty error beyond the DCC range therefore
 ends as a failed step and never as ready. Note that TIMEOUT must cover the
 longest step: a duty step takes 30 reads of SETTLE + 6 word clocks, about
-5,800 at the default SETTLE, and a reference step 128 codes of 44 word clocks
+7,900 at the default SETTLE, and a reference step 128 codes of 44 word clocks
 with the default CHECK_WORDS.
 
 Duty loops
@@ -269,12 +269,13 @@ second threshold. The loop orients every decision as ``q xor chop``, which is
 * The code becomes the mean, ``(trip0 + trip1 + 1) / 2``. A trip code of 0 or
   127 fails the step here.
 * 16 verify reads follow, alternating the swap state on every read and the
-  code between the mean and the mean + 1 on every second read. The step
-  passes when the oriented decisions include both a 0 and a 1. The second
-  code keeps that true when the two trip codes are equal.
+  code between the mean - 2 and the mean + 2 on every second read. The step
+  passes when the oriented decisions include both a 0 and a 1. The two codes
+  either side keep that true when a trip code was found one code off.
 
 The transmit loop runs first, then the receive loop. With the default SETTLE
-a loop takes about 46 us.
+(5 filter time constants of 410 ns, above the slow corner's 378 ns) a loop
+takes about 62 us.
 
 Delay line
 ----------

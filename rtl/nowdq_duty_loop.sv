@@ -38,6 +38,12 @@ module nowdq_duty_loop
   assign trip_sum = trip_plain + trip_swapped + 8'd1;
   assign mean = trip_sum[7:1];
 
+  // Verify codes two steps either side of the mean, held off the rails
+  logic [6:0]  verify_low, verify_high;
+
+  assign verify_low = (mean < 7'd2) ? 7'd0 : mean - 7'd2;
+  assign verify_high = (mean > 7'd125) ? 7'd127 : mean + 7'd2;
+
   // Orient each decision so that 1 means the code lies above the trip code.
   assign decision = q ^ chop;
   assign found = decision ? result : code;
@@ -155,14 +161,14 @@ module nowdq_duty_loop
                 end
               end
 
-              // Reads alternate the swap state and step between the mean and the code above
-              // it, so that equal trip codes still show both decisions.
+              // Reads alternate the swap state and step two codes either side of the mean, so
+              // that a trip code found one code off still shows both decisions.
               VERIFY: begin
                 seen_low <= seen_low | ~decision;
                 seen_high <= seen_high | decision;
                 verify_reads <= verify_reads + 1'b1;
                 chop <= ~chop;
-                code <= mean + {6'd0, verify_reads[1] ^ verify_reads[0]};
+                code <= (verify_reads[1] ^ verify_reads[0]) ? verify_high : verify_low;
                 if (verify_reads == 4'd15) begin
                   pass <= (seen_low | ~decision) & (seen_high | decision);
                   done <= 1'b1;

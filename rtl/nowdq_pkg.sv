@@ -33,7 +33,7 @@ package nowdq_pkg;
 
   // REGISTER DEFAULTS
   localparam logic [23:0] TIMEOUT_DEFAULT = 24'd16384;
-  localparam logic [15:0] SETTLE_DEFAULT = 16'd188;  // 5 filter time constants, 1.5 us
+  localparam logic [15:0] SETTLE_DEFAULT = 16'd256;  // 5 filter time constants of 410 ns, the slow corner's 378 ns with room
   localparam logic [7:0] GUARD_DEFAULT = 8'd8;
   localparam logic [7:0] CHECK_WORDS_DEFAULT = 8'd32;
 

@@ -122,7 +122,7 @@ module nowdq_training_tb;
   always @(posedge dclk_tx) begin
     if (dut.ready) begin
       gap_reads++;
-      if (idle_run < 188)
+      if (idle_run < SETTLE_DEFAULT)
         late_reads++;
     end
   end
@@ -231,7 +231,7 @@ module nowdq_training_tb;
         path_ps = path_ps + 13.0;
         for (int gap = 0; gap < 24; gap++) begin
           idle <= 1'b1;
-          repeat (gap % 3 == 0 ? 100 : 240) @(posedge clk_word);
+          repeat (gap % 3 == 0 ? 100 : 320) @(posedge clk_word);
           idle <= 1'b0;
           repeat (30) @(posedge clk_word);
         end
