@@ -21,7 +21,7 @@ class Steps:
         python = time.process_time() - self.started
         children = decks.cpu_seconds()
         self.rows.append((name, python, children))
-        print(f"[{name}] done: {children:.0f} s CPU in ngspice, {python:.0f} s in Python so far",
+        print(f"[{name}] done: {children:.0f} s CPU in ngspice and Icarus, {python:.0f} s in Python so far",
               file=sys.stderr, flush=True)
 
     def total(self):
