@@ -36,10 +36,20 @@ def cpu_seconds():
     return children.ru_utime + children.ru_stime
 
 
-def smoothstep(x):
-    """ngspice expression rising from 0 to 1 as x goes from 0 to 1, with a continuous slope."""
-    clamped = f"min(max({x}, 0), 1)"
-    return f"({clamped} * {clamped} * (3 - 2 * {clamped}))"
+def bench_clock(period=PERIOD, duty=0.5):
+    """Differential bench clock, 50 ohm a leg, 0.8 V a leg about 0.9 V; duty is the high time of ckin_p.
+
+    PULSE sources put a breakpoint, and so a time point, on every edge. A behavioural clock
+    sets none, and at a 50 ps step the mean of the pair behind it moved by up to 15 mV from
+    period to period, which the duty loop reads as a duty error.
+    """
+    if not 0.1 < duty < 0.9:
+        raise ValueError(f"bench clock duty {duty} outside 0.1 to 0.9")
+    high, low = 1.3, 0.5
+    width = duty * period - EDGE  # high time at mid-level is the width plus one edge
+    return [f"vckp sckp 0 pulse({low} {high} 0 {EDGE} {EDGE} {width:.6e} {period})",
+            f"vckn sckn 0 pulse({high} {low} 0 {EDGE} {EDGE} {width:.6e} {period})",
+            "rckp sckp ckin_p 50", "rckn sckn ckin_n 50"]
 
 
 class Deck:
@@ -70,22 +80,7 @@ class Deck:
         return lines
 
     def bench_clock(self, period=PERIOD, duty=0.5):
-        """Differential bench clock, 50 ohm a leg, 0.9 V common mode; duty is the high time of ckin_p.
-
-        Each edge is a smoothstep of EDGE from 0 to 100 %, whose 50 % crossings fall where a
-        PULSE source's would.
-        """
-        if not 0.1 < duty < 0.9:
-            raise ValueError(f"bench clock duty {duty} outside 0.1 to 0.9")
-        hi, lo = 1.3, 0.5
-        # A PULSE source sets four breakpoints a period, and ngspice cuts its step to a tenth
-        # after each one. A behavioural source sets none, which saves the lane an eighth of its
-        # Newton iterations.
-        phase = f"(time - {period:.6e} * floor(time / {period:.6e}))"
-        level = f"({smoothstep(f'{phase} / {EDGE:.6e}')} - {smoothstep(f'({phase} - {duty * period:.6e}) / {EDGE:.6e}')})"
-        return [f"bckp sckp 0 v = {lo} + {hi - lo:.6g} * {level}",
-                f"bckn sckn 0 v = {hi} - {hi - lo:.6g} * {level}",
-                "rckp sckp ckin_p 50", "rckn sckn ckin_n 50"]
+        return bench_clock(period, duty)
 
     def level(self, node, value, source_ohm=100):
         volts = self.vdd if value else 0.0

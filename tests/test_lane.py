@@ -27,26 +27,20 @@ def bare_deck():
 
 # BENCH CLOCK
 
-def source_wave(line, t):
-    """Value of a behavioural source line of the deck over the times t."""
-    expression = line.split("v = ", 1)[1]
-    return eval(expression, {"min": np.minimum, "max": np.maximum, "floor": np.floor, "time": t})
+def pulse_fields(line):
+    """low, high, delay, rise, fall, width and period of a PULSE source line."""
+    return [float(x) for x in line.split("pulse(")[1].rstrip(")").split()]
 
 
-@pytest.mark.parametrize("duty", [0.52, 0.48])
+@pytest.mark.parametrize("duty", [0.53, 0.47])
 def test_bench_clock_high_time_is_the_stated_duty(duty):
     lines = bare_deck().bench_clock(1e-9, duty)
-    t = np.linspace(0, 5e-9, 500001)
-    positive, negative = source_wave(lines[0], t), source_wave(lines[1], t)
-    assert positive.min() == pytest.approx(0.5) and positive.max() == pytest.approx(1.3)
-    assert np.allclose(positive + negative, 1.8)
-    rising, falling = measure.crossings(t, positive - negative, 0.0)
-    assert np.allclose(falling[:4] - rising[:4], duty * 1e-9, atol=1e-14)
-    assert np.allclose(np.diff(rising), 1e-9, atol=1e-14)
-    # the edge runs 0 to 100 % in EDGE, centred where a PULSE source's would cross
-    assert rising[0] == pytest.approx(decks.EDGE / 2, abs=1e-14)
-    low, high = measure.crossings(t, positive, 0.5 + 1e-6)[0][0], measure.crossings(t, positive, 1.3 - 1e-6)[0][0]
-    assert high - low == pytest.approx(decks.EDGE, abs=0.5e-12)
+    low, high, delay, rise, fall, width, period = pulse_fields(lines[0])
+    assert (low, high, delay, period) == (0.5, 1.3, 0.0, 1e-9)
+    # mid-level crossings at rise / 2 and rise + width + fall / 2
+    assert (rise + width + fall / 2 - rise / 2) / period == pytest.approx(duty)
+    assert pulse_fields(lines[1])[:2] == [1.3, 0.5]
+    assert lines[2:] == ["rckp sckp ckin_p 50", "rckn sckn ckin_n 50"]
 
 
 def test_lane_clock_carries_a_two_percent_duty_error():
@@ -238,8 +232,8 @@ def test_lane_deck_schedule_and_codes():
     levels = {line.split()[0]: line.split()[3] for line in lines if line.startswith("v") and " s_" in line}
     assert [levels[f"vdtx{k}"] for k in range(7)] == ["0.0", "1.2", "1.2", "0.0", "0.0", "0.0", "1.2"]
     assert [levels[f"vdllc{k}"] for k in range(5)] == ["0.0"] * 4 + ["1.2"]
-    clock = source_wave(next(line for line in lines if line.startswith("bckp")), np.linspace(0, 2e-9, 200001))
-    assert np.mean(clock > 0.9) == pytest.approx(lane.BENCH_DUTY, abs=1e-3)
+    low, high, delay, rise, fall, width, period = pulse_fields(next(line for line in lines if line.startswith("vckp")))
+    assert (width + rise) / period == pytest.approx(lane.BENCH_DUTY)
 
 
 @pytest.mark.parametrize("field, value", [("dll_coarse", 32), ("dcc_rx", -1), ("vref_even", 128)])
