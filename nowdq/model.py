@@ -437,54 +437,21 @@ def dcc_code(sensor, extra=0.0, offset=0.0):
 
 
 # DLL ACQUISITION
-def lock_points(clock, char, temp=None, vdd=None):
-    """(coarse, fine, rising) at every detector transition along the fine code.
+def acquire(clock, char, guard=8):
+    """Lock point as the logic acquires it: the least delay with a guard below it.
 
-    The fine code is the first past the transition; rising is True when the decision goes
-    from 0 to 1 as the delay grows.
+    Review finding D1: every picosecond of delay in use moves with the supply, so the linear
+    code n walks up from the guard and the first change of the detector's decision is taken,
+    of either polarity. Tracking later walks the whole line, so no room is kept above.
     """
-    coarse, fine = np.meshgrid(np.arange(DLL_TOP + 1), np.arange(DLL_TOP + 1), indexing="ij")
-    temp = char.temp if temp is None else temp
-    vdd = char.vdd if vdd is None else vdd
-    state = detector_state(clock, char, coarse.ravel(), fine.ravel(), temp, vdd).reshape(coarse.shape)
-    points = []
-    for c in range(DLL_TOP + 1):
-        for f in np.flatnonzero(state[c, 1:] != state[c, :-1]) + 1:
-            points.append((c, int(f), bool(state[c, f])))
-    return points
-
-
-def null_fine(clock, char, coarse, whole, temp, vdd):
-    """Fine code, as a real number, at which the detector nulls at this coarse code."""
-    terms = clock.at(temp, vdd)
-    target = terms[:, 3] - terms[:, 4] - char.slicer.aperture + whole * char.ui
-    return (target - terms[:, 0] - coarse * terms[:, 1]) / terms[:, 2]
-
-
-def acquire(clock, char):
-    """Lock with the least delay whose null stays inside the fine range over the ramp and the supply step.
-
-    Review finding D1: every picosecond of delay in use moves with the supply. When no lock
-    point keeps its null inside, the one with the most room is taken, and the ramp then shows
-    the fine code at its end as lost margin.
-    """
-    temps = np.linspace(RAMP_LOW, RAMP_HIGH, 26)
-    vdds = char.vdd * np.array([1 - SUPPLY_STEP, 1.0, 1 + SUPPLY_STEP])
-    temps, vdds = [a.ravel() for a in np.meshgrid(temps, vdds)]
-    terms = clock.at()[0]
-    guarded, roomiest = None, None
-    for coarse, fine, rising in lock_points(clock, char):
-        delay = float(clock.pad_to_sclk(coarse, fine)[0])
-        whole = round((delay + terms[4] + char.slicer.aperture - terms[3]) / char.ui)
-        needed = null_fine(clock, char, coarse, whole, temps, vdds)
-        room = min(needed.min() - 1, DLL_TOP - 1 - needed.max())
-        if room >= 0 and (guarded is None or delay < guarded[0]):
-            guarded = (delay, coarse, fine, rising)
-        if roomiest is None or room > roomiest[0]:
-            roomiest = (room, coarse, fine, rising)
-    if roomiest is None:
+    codes = np.arange(guard, DLL_LINEAR_TOP - guard + 1)
+    coarse, fine = dll_split(codes)
+    state = detector_state(clock, char, coarse, fine)
+    changed = np.flatnonzero(state[1:] != state[0])
+    if changed.size == 0:
         raise ValueError("the DLL phase detector never changes state over the delay line's codes")
-    return (guarded or roomiest)[1:]
+    first = changed[0] + 1
+    return int(coarse[first]), int(fine[first]), bool(state[first])
 
 
 def ideal_codes(char):
@@ -668,15 +635,29 @@ class Margin:
     codes: Codes
 
 
+# DLL CODE AS THE LOGIC WALKS IT
+DLL_LINEAR_TOP = 31 * 16 + DLL_TOP  # n = 527, coarse 31 and fine 31
+
+
+def dll_split(n):
+    """Coarse and fine codes of the logic's linear delay code n = coarse * 16 + fine.
+
+    fine stays in 8 to 23 away from the line's ends, so a coarse step trades one unit for 16
+    fine steps; below n = 8 coarse is 0, and above n = 519 coarse stays 31.
+    """
+    n = np.clip(np.asarray(n), 0, DLL_LINEAR_TOP)
+    coarse = np.minimum(np.where(n < 8, 0, (n - 8) // 16), 31)
+    return coarse, n - 16 * coarse
+
+
 def _ramp(clock, char, codes, step_sign, step_gap, direction, gaps):
     """Even slicer's decision instants through the ramp, one scenario per array element.
 
-    The fine code moves one step toward the detector's null in each idle gap, and the supply
-    steps right after gap step_gap where step_sign is not 0. Returns the least and greatest
-    instant after the forwarded clock edge over each run.
+    The linear delay code moves one step toward the detector's null in each idle gap, as the
+    logic tracks, and the supply steps right after gap step_gap where step_sign is not 0.
+    Returns the least and greatest instant after the forwarded clock edge over each run.
     """
     ui = char.ui
-    coarse = codes.dll_coarse
     aperture = char.slicer.aperture
 
     # terms at every gap, per direction and supply: (direction, supply, gap, term)
@@ -688,32 +669,36 @@ def _ramp(clock, char, codes, step_sign, step_gap, direction, gaps):
     stepped_supply = np.where(step_sign > 0, 1, 2)
 
     # lock polarity and the UIs taken off, from the start codes at the corner
-    _, whole = residual(sampling_instant(clock, char, coarse, codes.dll_fine), ui)
-    below = detector_state(clock, char, coarse, max(codes.dll_fine - 1, 0))[0]
-    above = detector_state(clock, char, coarse, min(codes.dll_fine + 1, DLL_TOP))[0]
+    start = 16 * codes.dll_coarse + codes.dll_fine
+    _, whole = residual(sampling_instant(clock, char, codes.dll_coarse, codes.dll_fine), ui)
+    below = detector_state(clock, char, *(int(x) for x in dll_split(start - 1)))[0]
+    above = detector_state(clock, char, *(int(x) for x in dll_split(start + 1)))[0]
     rising = bool(above) and not bool(below)
 
-    def move(fine, terms):
-        instant = terms[:, 0] + coarse * terms[:, 1] + fine * terms[:, 2] + terms[:, 4] + aperture
-        state = np.mod(instant - terms[:, 3], 2 * ui) < ui
-        return np.clip(fine + np.where(state == rising, -1, 1), 0, DLL_TOP)
+    def delay(n, terms):
+        coarse, fine = dll_split(n)
+        return terms[:, 0] + coarse * terms[:, 1] + fine * terms[:, 2] + aperture
 
-    def instants(fine, terms):
-        return terms[:, 0] + coarse * terms[:, 1] + fine * terms[:, 2] + aperture - whole * ui
+    def move(n, terms):
+        state = np.mod(delay(n, terms) + terms[:, 4] - terms[:, 3], 2 * ui) < ui
+        return np.clip(n + np.where(state == rising, -1, 1), 0, DLL_LINEAR_TOP)
+
+    def instants(n, terms):
+        return delay(n, terms) - whole * ui
 
     # tracking at the start temperature before the ramp
-    fine = np.full(step_sign.size, codes.dll_fine)
+    code = np.full(step_sign.size, start)
     for _ in range(SETTLE_GAPS):
-        fine = move(fine, table[way, 0, 0])
+        code = move(code, table[way, 0, 0])
 
     low = np.full(step_sign.size, np.inf)
     high = np.full(step_sign.size, -np.inf)
     for gap in range(gaps):
         during = np.where((step_sign != 0) & (gap > step_gap), stepped_supply, 0)
         after = np.where((step_sign != 0) & (gap >= step_gap), stepped_supply, 0)
-        fine = move(fine, table[way, during, gap])
+        code = move(code, table[way, during, gap])
         for edge in (gap, gap + 1):
-            values = instants(fine, table[way, after, edge])
+            values = instants(code, table[way, after, edge])
             low = np.minimum(low, values)
             high = np.maximum(high, values)
     return low, high
