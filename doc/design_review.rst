@@ -24,10 +24,10 @@ First review of the plan
        twice its offset, up to 27 ps of even/odd on a 0.55 V pair.
      - serious
      - The trip code is found in each swap state and their mean is applied.
-     - The lane's transmit and receive duty searches find the sensor's
-       threshold in both swap states and apply the mean trip code (printed
-       as ``dcc_tx_code`` and ``dcc_rx_code``). The logic bench with
-       +-45 mV offsets is pending.
+     - The logic bench's cases ``sensor_offset_plus`` and
+       ``sensor_offset_minus`` (+-45 mV on the model), the characterisation's
+       thresholds in both swap states, and the duty bench's 45 mV offset
+       made as a threshold shift of one comparator input device.
    * - R2
      - Duty error after the sensing point (selector clock pair offset,
        converter pulse-width distortion) is invisible to the loop.
@@ -36,17 +36,19 @@ First review of the plan
        of at most 2 mV, and even/odd is measured on the PRBS averaging rising
        and falling transitions at each boundary.
      - ``even_odd_ps`` in ``nowdq/measure.py`` and its tests (a pure
-       pulse-width distortion reads 0 ps). The duty bench and its mismatch
-       run are pending.
+       pulse-width distortion reads 0 ps), the duty bench at both temperature
+       ends, and the recorded ``duty-mismatch`` make target.
    * - R3
      - A phase detector clocked by the converter output doubles the slicer's
        aperture delay, so the slicers sample 0.12 to 0.18 UI late.
      - serious
      - The detector is a ``strongarm`` clocked by the ``replica`` output that
        samples the converter output.
-     - The lane prints ``sample_offset_ps``, the sampling clock edge against
-       the forwarded clock edge at the pad. The model's aperture line is
-       pending.
+     - The lane prints each slicer's decision instant against the forwarded
+       clock edge at the pad (``sample_phase_even_ps``,
+       ``sample_phase_odd_ps``). The model's detector nulls at
+       pad_to_sclk + replica + aperture = pad_to_cko, so the aperture
+       cancels by construction.
    * - R4
      - A 0.35 ns delay line has no lock point in half mode at fast and runs
        into its end on the slow ramp.
@@ -55,23 +57,26 @@ First review of the plan
        1.6 ns (half) at fast, and acquisition takes the lock point nearest
        mid-range.
      - The dcdl block bench prints range and step at slow and fast in both
-       modes. The lane's DLL search takes the phase-detector transition
-       nearest mid-range. The model's ramp is pending.
+       modes. The RTL sets ``dll_end`` at a line end (stuck-clock case of the
+       logic bench), and the model's ramp tracks the code through the
+       temperature ramp and the supply step.
    * - R5
      - A calibration that cannot succeed (stuck forwarded clock) still ends
        in ready.
      - serious
      - Every step of the sequencer has a pass test and a time-out, and a
        failure names the step.
-     - Pending (logic bench, stuck-clock and duty-beyond-range cases).
+     - The logic bench's cases ``forwarded_clock_stuck``,
+       ``duty_beyond_range``, ``dq_stuck_low`` and ``dq_stuck_high``, each
+       ending in a named failed step and never in ready.
    * - R6
      - A separate offset trim against the pad level rails, because a
        terminated idle pad sits at vddq, above every DAC code.
      - serious
      - No separate trim. The per-slicer reference search absorbs the offset.
-     - The lane's reference search centres each slicer's reference on its
-       own sampled eye. The offset bench with 20 mismatch samples is
-       pending.
+     - The offset bench: 20 fixed-seed mismatch samples, a known level at
+       the pad through the bench source, and the reference search as the
+       logic does it (``slicer_offset`` row).
    * - R7
      - The even slicer races the first deserialiser stage, whose clock comes
        from the same sclk edge.
@@ -97,8 +102,8 @@ First review of the plan
      - serious
      - The sensor's threshold is found with DC inputs in both swap states,
        and the clock is simulated only at the codes that the search visits.
-     - CI time of the lane bench. The closed-loop duty make target is
-       pending.
+     - The duty bench follows this method and prints its CPU seconds. The
+       closed-loop duty make target is pending (``closed_loop_duty``).
    * - R11
      - A 550 mVppd clock target leaves the multiplexer's latches about
        0.28 V.
@@ -109,7 +114,7 @@ First review of the plan
      - The residual offset target of 4 mV ignores DAC step and DNL.
      - minor
      - Target 5 mV.
-     - Pending (offset bench).
+     - The offset bench (``slicer_offset`` row).
    * - R13
      - A DRAM-end termination on the controller's vddq puts 3.6 pJ/bit
        into the write energy.
@@ -121,17 +126,20 @@ First review of the plan
        point.
      - minor
      - Worst setup plus worst hold over the run, per slicer.
-     - Pending (model).
+     - The model's ``read_margin`` and its tests (setup and hold swap with
+       the sign of the drift, the worse slicer is picked in both orders).
    * - R15
      - The supply-step line assumed a short delay line.
      - minor
      - Budgeted at the longest delay in use, 0.08 UI.
-     - Pending (model).
+     - The model's ``read_margin`` steps the supply by +-5 % at the worst
+       instant, on delays characterised at the corner's supply +-5 %.
    * - R16
      - In half mode at fast the eye can be wider than the DAC range.
      - minor
      - A window touching a DAC end is flagged as clipped.
-     - Pending (logic).
+     - The RTL's reference search sets ``clipped`` (the logic's unit tests
+       of the search).
 
 Second review of the plan
 -------------------------
@@ -158,8 +166,9 @@ so their rules are written into the pending list.
      - serious
      - After the reference search, train on a fixed word whose 16 rotations
        all differ, set the shift from it, and fail the step if none is found.
-     - Pending (``word_alignment``). The lane compares bits after a lag
-       search, which does not stand in for this.
+     - The logic bench's cases ``word_rotation_0``, ``word_rotation_5`` and
+       ``word_rotation_11`` (2,048 PRBS15 bits checked after ready), and the
+       unit test that the 16 rotations of ``ALIGN_WORD`` differ.
    * - S2
      - Idle-gap duty tracking reads a filter that has not settled (tau
        300 ns) and walks both trip codes to their rails, so their mean
@@ -167,7 +176,9 @@ so their rules are written into the pending list.
      - serious
      - A duty read only in gaps of at least 5 tau, one swap state per gap,
        and the filter's lag in the model that drives the logic bench.
-     - Pending (``idle_gap_duty``).
+     - The logic bench's cases ``idle_gaps_short`` (no read) and
+       ``idle_gaps_long`` (one read a gap, codes follow a duty drift), with
+       the filter's lag in the model's plant.
    * - S3
      - A 6-bit DCC of +-5 % cannot hold a 45 mV sensor offset plus a 3 %
        clock error at slow. One trip code clips, the mean applies 1.95 %
@@ -175,9 +186,9 @@ so their rules are written into the pending list.
      - serious
      - cml_dcc has a 7-bit code with a 0.177 %/LSB step. The duty step must
        fail when either trip code reaches a rail.
-     - The cml_chain block bench gives 38.2 to 61.4 % duty over the code at
-       typical and 38.8 to 60.6 % at slow (+-10.9 %, against the +-9.5 %
-       needed). The rail test is pending (``duty_rail_test``).
+     - The cml_chain block bench gives +-11.3 % at typical and +-10.5 % at
+       slow at 1 GHz, against the +-9.5 % needed. The logic bench's cases
+       ``trip_code_at_rail`` and ``duty_beyond_range`` fail the step.
    * - S4
      - With DQ stuck low, both slicers output 0 at every code, an all-zero
        stream satisfies the PRBS recurrences, the window spans all 128 codes
@@ -185,11 +196,132 @@ so their rules are written into the pending list.
      - serious
      - The checker counts an all-zero state as an error and refuses lock.
        Logic bench cases with DQ stuck low and stuck high.
-     - Pending (``stuck_dq``).
+     - The logic bench's cases ``dq_stuck_low`` and ``dq_stuck_high``, and
+       the checker's unit tests on all-zero and all-one streams.
    * - S5
      - A duty bench with no input duty error and no sensor offset passes a
        DCC with almost no range.
      - serious
      - Run the duty bench with +-3 % input duty error and a 45 mV sensor
        offset, and report the worst even/odd.
-     - Pending (``duty_bench`` and the ``even_odd`` row).
+     - The duty bench: +3 % and -3 % input duty and a 45 mV sensor offset,
+       at -20 and 105 C at every corner, worst case printed.
+
+Review of the first lane
+------------------------
+
+The first lane was read from its own decks, logs and waveforms at the three
+corners. Each item names the run that now shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The receive duty code found on a 9 ns clock-path run did not hold in
+       the lane (slow: 1.5 mV and 499.4 ps there, 50 mV and 518.4 ps in the
+       lane), and the short run was not monotonic in the code.
+     - serious
+     - The slow element is the forwarded clock's AC coupling in ``ck_ac``
+       (cap_cmim into rhigh, tau 1.6 to 2.3 ns), kicked by the first clock
+       edges. Characterisation holds the clock for 16 ns, checks that the
+       sensed pair's two-period means agree to 2 mV, and starts the duty
+       sensor's filters at the pair's mean.
+     - The characterisation's ``--settling`` run (slow, 60 ns: -20.36 mV at
+       16 ns, -19.71 mV at 60 ns). The lane prints ``rx_spacing_error_ps``,
+       ``write_even_odd_ps`` and ``pad_to_sclk_ps``.
+   * - L2
+     - The bench clock had no duty error, so the transmit loop had nothing
+       to correct.
+     - serious
+     - The lane's bench clock runs at 52 % duty.
+     - The lane's ``dcc_tx_code`` and ``write_even_odd_ps``, and the duty
+       bench at +-3 %.
+   * - L3
+     - Eye height was taken at the clock edge, 70 to 120 ps before the
+       slicers decide.
+     - minor
+     - Model and lane take the eye at the clock edge plus the aperture that
+       the characterisation measures on the strongarm.
+     - The lane's ``read_eye_height_mv`` and the model's ``lane_eye``.
+   * - L4
+     - Every receive run warned of a singular matrix in duty_sense's rhigh,
+       and failed operating points were retried under five settings.
+     - moderate
+     - ``rx_clock`` starts from a decided state with ``.ic``; one solver
+       setting serves every deck and a run that fails, fails.
+     - Every bench of the sign-off runs under ``decks.SOLVER``.
+   * - L5
+     - 1,014 to 1,214 CPU s a lane corner; CI past 120 minutes on 2 cores.
+     - serious
+     - The lane characterises only what training needs, the searches left
+       the signed-off path, and the whole-lane transient was cut.
+     - Each bench prints its CPU seconds. The lane is still over its 1,000 s
+       budget (``lane_cpu`` in ``signoff/pending``).
+   * - L6
+     - The read margin is the tightest row.
+     - serious
+     - The model's margin was built at slow first, and margin is recovered
+       in the design.
+     - The model bench's ``read_margin`` row, pending with its best figure.
+   * - L7
+     - ``make lane`` was silent, the corners were typed twice, the write eye
+       was not printed.
+     - minor
+     - Each step prints its CPU seconds, corners are read from the locked
+       limits, and the lane prints the write eye at the DRAM pin.
+     - ``make lane``; ``nowdq/spice.py`` reads ``signoff/nowdq.limits.toml``.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A mid-range DLL lock leaves about 1.9 ns from pad to sclk, and a 5 %
+       supply step moves the sampling point by about 0.17 UI.
+     - serious
+     - The RTL takes the lock point with the least delay that still leaves
+       a guard of DLL_GUARD fine steps on each side.
+     - The model's ``read_margin`` with the RTL's codes; the lane prints
+       ``pad_to_sclk_ps``.
+   * - D2
+     - The CI budget did not fit on 2 cores.
+     - serious
+     - The model bench characterises the receive clock path in one run per
+       temperature with codes and supply stepped inside it, and slow nodes
+       start settled.
+     - Each bench prints its CPU seconds.
+   * - D3
+     - The drawn blocks' rows would fail at slow on the first sizing.
+     - serious
+     - Each block row is checked on the schematic before drawing.
+     - Pending with the drawn blocks (``layout``). The crossed corners show
+       cml_bias at 0.562 V at slow.
+   * - D4
+     - In half mode the DCC range is +-5.8 % of a 2 ns period and a trip code
+       rails under +3 % duty and a 45 mV offset.
+     - serious
+     - ``cml_dcc`` has a ``half`` input that doubles the DAC unit current.
+     - The cml_chain bench (+-11.76 % at 500 MHz at slow) and the logic
+       bench's case ``half_mode_duty_and_offset``.
+   * - D5
+     - The receive sensor could not see skew between sclk and sclk_b.
+     - serious
+     - The sensor reads ``edge_latch``, set by the rising edge of sclk and
+       reset by the rising edge of sclk_b.
+     - The edge_latch block bench (the sign follows +-10 ps of spacing at
+       every corner, 2.3 to 2.5 mV/ps) and the lane's
+       ``rx_spacing_error_ps``.

@@ -131,6 +131,24 @@ Read clock
   100 ps of apparent sclk jitter. Every deck now runs with ``trtol=3``, which
   leaves about 10 ps on the longest clock path at 1.45 times the iterations.
 
+* **Delay in use too long for the supply step.** The model's read margin is
+  lost to the 5 % supply step: the read clock path from the converter to sclk
+  is about 1 ns at the smallest delay code at typical (1.5 ns at slow), so the
+  DLL's first lock point leaves 1.2 to 2 ns of CMOS delay in use, which moves
+  by 160 ps (typical) to 280 ps (slow) for a 5 % step before the next idle
+  gap. A folded NAND delay line with switched-capacitor fine loads and a
+  two-stage clkdrv was designed on copies of the cells (332 / 468 / 242 ps
+  from converter to sclk at code 0 at typical / slow / fast, against about
+  970 ps). A tap chain with a 5-level mux tree first gave 731 ps, because each
+  tree level cost about 70 ps. The folded line is not installed: at slow in
+  full mode its fine node's fall and rise delays differ by 133 ps at the top
+  fine code, and its fine section spans 1.0 to 1.5 coarse units where the
+  logic's linear code needs about two.
+* **Switched-off gate loads.** Fine-step gate loads that are switched off
+  still carry about 30 % of their on capacitance, which added about 60 ps at
+  code 0 in the folded line. Switched capacitors behind full-drive switches
+  took 30 ps of it back.
+
 Lane
 ----
 
@@ -200,6 +218,71 @@ Model
 * **Setup plus hold hid a bad sampling point.** The sum of the worst setup and
   the worst hold can be positive with the sampling point outside the eye. The
   margin is the negative slack alone when either is negative.
+
+Characterisation
+----------------
+
+* **Forwarded clock not settled on a 9 ns run.** The first clock edges kick
+  the ck_ac coupling (cap_cmim into rhigh) by up to 55 mV differential, and it
+  decays with a time constant of 1.6 to 2.3 ns. Every receive clock run holds
+  its first codes for 16 ns and checks that the sensed pair's two-period means
+  agree to 2 mV before it measures.
+* **The duty sensor's filter pulled on its own input.** Starting at the rails,
+  the filter loaded the pair it reads through 260 kohm for microseconds (-39
+  instead of -32 mV at slow). The filter nodes start at the pair's common mode.
+* **Write pulse baseline sloped.** The DRAM bench's termination switched on at
+  0.2 ns, and the line then charged through its slow dielectric branches over
+  about 10 ns. The write deck has the termination on from the operating point.
+* **Slicer decisions read too early.** At slow the strongarm's output settles
+  more than 400 ps after the edge, so a read at +400 ps returned the previous
+  decision. Decisions are read just before the next edge.
+* **Receive sensor dead band at fast.** At its 0.59 V common mode and -20 C the
+  receive sensor's decisions flip back and forth over -3.3 to +3.6 mV, because
+  each strobe kicks its 1 pF filter nodes. The record holds the band and takes
+  its centre as the threshold. The cell is not changed.
+* **Logic bench lost its receive duty step.** With a settle of 188 word clocks
+  (4.0 time constants at slow) the search read a code just past the trip on the
+  previous code's side, both trip codes ended one code off, and verify saw one
+  decision only. SETTLE is 256 word clocks (5 time constants of 410 ns) and
+  verify steps two codes either side of the mean.
+
+Duty bench
+----------
+
+* **Nulling the pair's DC does not null its duty.** After correction the clock
+  pair at the multiplexer is within 3 mV of the sensor's null, but its
+  crossing duty is 50.7 to 50.9 % at +3 % input duty, and the sign follows the
+  input duty. The pair is not square, so the DCC's injected offset and the
+  input duty error give different DC for the same edge shift. Sensing after a
+  limiting stage, or moving the DCC earlier in the chain, are the proposed
+  fixes, not yet simulated.
+* **cml_pmux edge asymmetry at slow and 105 C.** An output rising edge after a
+  rising clock edge comes 16 ps earlier than the other three edge types, and
+  the converter delay alternates by 11 ps. Together they give 32.6 ps of
+  even/odd. Open.
+* **Coarse time step.** At a 50 ps step the pad crossings scattered by +-8 ps.
+  The pad run uses a 10 ps step, which agrees with a 32 ns run to 0.1 ps.
+* **A behavioural bench clock moved the pair's mean.** A bench clock with no
+  breakpoints read -82 and -66 mV at code 32 against -49 mV from a PULSE
+  source at a 50 ps step. Every deck now uses one PULSE bench clock.
+* **Pad operating point with the driver on.** It failed with the driver on and
+  the DRAM termination off at time zero. The driver is enabled at 1 ns and the
+  DRAM terminates from the start.
+
+Offset bench and crossed corners
+--------------------------------
+
+* **Full code sweep over budget.** Sweeping all 128 codes cost about 3 CPU s a
+  code. Each slicer's code now walks from the nominal edge code until its
+  decision changes, at both window edges, and the flip level is bisected at
+  the centre code, about 23 s a sample.
+* **Comparisons dropped in ngspice control.** ``let x = a < b`` is read as a
+  redirection and the figure is silently lost. Decks use ``lt`` and ``gt``.
+* **cml_pmux at slow and cold.** At ss, -20 C and 1.14 V the multiplexer's
+  block bench shows 10 bit errors and a latch swing of 535 mV. Open.
+* **cml2cmos_diff skew at the crossings.** 18 ps at slow and cold, -7.5 ps at
+  fast and hot with low supply, against 5 ps; the two mirror amplifiers do not
+  track. Open.
 
 Measurement code and models
 ---------------------------
