@@ -127,9 +127,12 @@ Read clock
   unequally. The filters start at vdd/2, which leaves 0.3 ps.
 * **Simulated timing not converged.** At ``reltol=2e-3`` and the default
   truncation tolerance the lane's sclk edges came out 68 ps late against a
-  ``reltol=5e-4`` run, growing along the delay line, which showed up as about
-  100 ps of apparent sclk jitter. Every deck now runs with ``trtol=3``, which
-  leaves about 10 ps on the longest clock path at 1.45 times the iterations.
+  ``reltol=5e-4`` run, growing along the delay line, which shows up as tens of
+  ps of apparent sclk jitter. ``trtol=3`` cut that to 10 ps at 1.45 times the
+  iterations, but then the characterisation's sensor ramp at fast stopped with
+  a time step of 1e-22 s in a metastable comparator. The single setting keeps
+  the default, so the lane's timing figures (receive spacing, pad to sclk)
+  carry this error. Open.
 
 * **Delay in use too long for the supply step.** The model's read margin is
   lost to the 5 % supply step: the read clock path from the converter to sclk

@@ -23,11 +23,13 @@ CLOCK_CELLS = ["cml_bias", "clk_term", "cml_buf", "cml_dcc", "cml_clkdrv", "duty
                "cml2cmos_diff", "div2", "mux2_latch", "cml_pmux", "cml2cmos", "predrv", "pod_drv", "pad_esd"]
 
 # KLU is 1.6 times faster than the default solver on the channel's many nodes. Every deck
-# runs under this one setting, and a run that does not converge under it fails. The default
-# truncation tolerance is not converged for timing: against reltol=5e-4 the lane's sclk edges
-# sat 68 ps late at trtol=7, 10 ps late at trtol=3 (1.45 times the Newton iterations) and 2 ps
-# late at trtol=2 (1.7 times), the error growing along the delay line in use.
-SOLVER = ".option klu reltol=2e-3 trtol=3"
+# runs under this one setting, and a run that does not converge under it fails. Note that the
+# default truncation tolerance is not converged for timing on long clock paths: against
+# reltol=5e-4 the lane's sclk edges sat 68 ps late at the end of a 2.4 ns path, growing along
+# the delay line in use. trtol=3 cut that to 10 ps but stopped the characterisation's sensor
+# ramp at fast with a time step of 1e-22 s in a metastable comparator, so the lane's timing
+# figures carry that error. Decks that measure timing set their own maximum step.
+SOLVER = ".option klu reltol=2e-3"
 
 
 def cpu_seconds():
