@@ -107,7 +107,8 @@ def pad_figures(wave, start, settle=PAD_SETTLE, window=PAD_WINDOW, ui=UI):
     """Even/odd at the pad and the pair's mean difference at the multiplexer over the window.
 
     The window opens half a UI before the first transition after start, so that it holds
-    whole pattern periods and no transition sits on its edges.
+    whole pattern periods and no transition sits on its edges. A pattern that reaches the pad
+    late moves start on, so that the line has settled for a whole settle time before it.
     """
     t, pad = wave["time"], wave["v(dq)"]
     late = t >= start
@@ -116,8 +117,9 @@ def pad_figures(wave, start, settle=PAD_SETTLE, window=PAD_WINDOW, ui=UI):
     level = (np.percentile(pad[late], 2) + np.percentile(pad[late], 98)) / 2
     rising, falling = measure.crossings(t, pad, level)
     edges = np.sort(np.concatenate([rising, falling]))
-    if edges.size == 0 or edges[0] + settle > start:
-        raise DutyError("the pattern reaches the pad too late for the measurement window")
+    if edges.size == 0:
+        raise DutyError("no transition at the pad")
+    start = max(start, edges[0] + settle)
     if not (edges >= start).any():
         raise DutyError("no transition at the pad after the start of the window")
     opening = edges[edges >= start][0] - ui / 2
@@ -251,7 +253,8 @@ class DutyBench:
             raise DutyError("no word clock edge from the transfer runs")
         first = condition.ck250_rise[0]
         start = first + PAD_LATENCY + PAD_SETTLE
-        stop = start + PAD_WINDOW + 1.5 * UI
+        # a whole UI of spare for a pattern that reaches the pad late
+        stop = start + PAD_WINDOW + 2.5 * UI
         count = int(np.ceil((stop - first) / WORD)) + 2
         words = pattern_words(count)
 

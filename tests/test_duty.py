@@ -196,11 +196,19 @@ def test_pad_record_shorter_than_the_window_fails():
         duty.pad_figures(wave, 22 * NS)
 
 
-def test_pad_figures_with_a_late_pattern_fail():
+def test_pad_window_waits_for_a_late_pattern():
+    # a start before the pattern has settled gives the window that a settled start gives
     t, v = pattern_wave(6 * PS)
     wave = {"time": t, "v(dq)": v, "v(ck_p)": np.full_like(t, 1.0), "v(ck_n)": np.full_like(t, 0.8)}
-    with pytest.raises(duty.DutyError, match="too late"):
-        duty.pad_figures(wave, 2.2 * NS)
+    assert duty.pad_figures(wave, 2.2 * NS)[0] == pytest.approx(duty.pad_figures(wave, 6 * NS)[0], abs=0.1)
+
+
+def test_pad_without_a_transition_fails():
+    t, _ = pattern_wave(6 * PS)
+    flat = np.full_like(t, 1.2)
+    wave = {"time": t, "v(dq)": flat, "v(ck_p)": np.full_like(t, 1.0), "v(ck_n)": np.full_like(t, 0.8)}
+    with pytest.raises(duty.DutyError):
+        duty.pad_figures(wave, 6 * NS)
 
 
 def test_hurting_offset_in_both_orders():

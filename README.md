@@ -15,16 +15,17 @@ nulled by a current-steering DAC in a CML stage.
                                      ^ dcc_tx[6:0]         +-> duty_sense -> q_duty_tx          |
                                                            +-> cml2cmos_diff -> div2 x3         |
                                                                  ck500, ck250, ck125            |
- wd[7:0] (kit flip-flops on ck250) -> mux2_latch x6 (8:2) -> even, odd 1 Gb/s -> cml_pmux <----+
+ wdata[15:0] -> RTL 16:8 -> wd[7:0] (kit flops, ck250) -> mux2_latch x6 -> cml_pmux <-----------+
                                         -> cml2cmos -> predrv -> pod_drv (40 ohm, oe) --+
                                                                                         |
                         odt (60 ohm to vddq, odt_en) -------------- dq + pad_esd <=> channel <=> DRAM bench
                                                                                         |
  ve[6:0] -> rdac -> strongarm (sclk)   -> retime_lat -+                                 |
  vo[6:0] -> rdac -> strongarm (sclk_b) --------------+-> demux2 x6 (2:8) -> rd[7:0] (kit flip-flops on ck_rx250)
+                                                          -> RTL 8:16, read FIFO, word shift -> rdata[15:0]
                                                           ck_rx500, ck_rx250 from div2 of sclk
  rck_p/n (forwarded, centre-aligned) -> pad_esd x2 -> ck_ac -> cml_buf -> cml_dcc -> cml2cmos_diff
-     -> dcdl (coarse and fine) -> clkdrv -> sclk, sclk_b -> duty_sense -> q_duty_rx
+     -> dcdl (coarse and fine) -> clkdrv -> sclk, sclk_b -> edge_latch -> duty_sense -> q_duty_rx
                                     sclk -> replica -> clocks the phase-detector strongarm,
                                             which samples the converter output -> q_dll
 ```
