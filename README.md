@@ -32,59 +32,82 @@ nulled by a current-steering DAC in a CML stage.
 
 ## Results
 
-All figures below come from one `signoff run signoff/nowdq.toml` on a clean clone (the CI
-script), simulated in ngspice on the schematic netlists of the transistor leaf cells, with the
-kit's models at each corner. Nothing is extracted yet and no model figure exists yet. The lane
-compares 120 bits a corner (60 written, 60 read), which proves no low error rate.
+All figures below come from one run of the CI script (`.ci/run`) on a clean clone, which runs
+`signoff run signoff/nowdq.toml` whole. The lane, clock, duty and offset figures are ngspice
+simulations of the schematic netlists of the transistor leaf cells with the kit's models at each
+corner. The model figures come from the Python model built from that corner's own block
+characterisation. Nothing is extracted yet. The lane compares 120 bits a corner (60 written, 60
+read), which proves no low error rate.
 
-| Figure | typical | slow | fast | Specification |
-|---|---|---|---|---|
-| PRBS7 bit errors, lane (`lane.bit_errors`) | 0 | 0 | 0 | 0 |
-| bits compared (`lane.bits_checked`) | 120 | 120 | 120 | at least 120 |
-| read eye height at the slicer instant (`lane.read_eye_height_mv`) | 252 mV | 180 mV | 257 mV | at least 120 mV |
-| read eye width at the slicer reference (`lane.read_eye_width_ui`) | 0.84 UI | 0.68 UI | 0.83 UI | recorded |
-| write energy, controller supplies (`lane.write_energy_pj`) | 6.4 pJ/bit | 5.1 | 7.9 | at most 24 pJ/bit at typical |
-| read energy, termination included (`lane.read_energy_pj`) | 9.3 pJ/bit | 7.5 | 11.5 | at most 24 pJ/bit at typical |
-| capture margin of the even / odd stream at the first demux2 (R7) | 409 / 393 ps | 398 / 338 ps | 432 / 407 ps | |
-| sclk edge against the forwarded clock edge at the pad (R3) | -72 ps | -121 ps | -69 ps | |
-| clock fundamental at the multiplexer, 1 GHz (`clock.amp_1g_mvppd`) | 1229 mVppd | 1085 | 1337 | at least 400 mVppd |
-| clock fundamental at the multiplexer, 500 MHz (`clock.amp_500m_mvppd`) | 1407 mVppd | 1299 | 1491 | at least 400 mVppd |
+RESULTS_TABLE
 
-The codes of each lane run come from the lane script's own searches on short transistor benches
-(duty trip codes in both swap states of the sensor, the DLL detector clocked by the replica, and
-each slicer's reference at the centre of its sampled eye), not from the logic, which is not built
-yet. At typical they were dcc_tx 64, dcc_rx 70, DLL coarse 16 fine 20, references 71 and 68. The
-sclk edge leads the pad's clock edge because the detector, like the slicers, samples about one
-aperture after its clock edge. One lane run cost 1,573 CPU seconds of ngspice at typical, of which the
-whole-lane transient took about 14 minutes, and the CI script took 31 minutes on 8 cores.
+Each lane and model run trains the SystemVerilog logic in Icarus under cocotb, with the model of
+that corner closing every loop (duty sensors with their filter lag, the DLL detector, the slicers'
+decisions from the model's eye at the DAC and DLL codes, PRBS from the DRAM side). The lane then
+simulates the whole transistor deck with the codes that the logic found. The read eye is taken at
+each slicer's own decision instant, the clock's 50 % crossing plus the aperture measured on the
+strongarm (33 ps at typical, 48 ps at slow, 22 ps at fast), and the model's eye of the same burst
+at the same codes is compared with it. The lane's bench clock carries a 2 % duty error (52 %), so
+the transmit duty loop has work to do.
 
-Rows that are not met or not built yet stand in `signoff/pending`: the duty, offset, model,
-logic and flow benches and everything that waits for them. The read eye plot (`doc/img/read_eye.png`,
-made by `doc/plot_eye.py` from the typical lane run) and the channel loss (`doc/img/channel_loss.png`,
-made by `doc/plot_channel.py` from the channel model) are committed with their scripts.
+The read margin is the model's: a -20 to 105 C ramp at 10 C/ms with a 5 % supply step at the
+worst instant, codes moving only in idle gaps every 4 us, worst setup over the run plus worst hold
+over the run for each slicer, with 3 ps rms random jitter at 1e-12 (7.03 sigma each side) and the
+slicer's window. It is not met at typical and slow, because the read clock path keeps 1.2 to 2 ns
+of CMOS delay in use and a 5 % supply step moves it by 160 to 280 ps before the next idle gap.
+`doc/failures.rst` holds the attempts made so far.
 
-The behavioural quick deck (`spice/quick/cells.spice`, `python3 -m nowdq.lane --quick`) stands in
-for every leaf cell with behavioural sources and XSPICE gates. It was used to close the lane before
-the transistor cells existed and is never used by sign-off.
+| Logic bench (Icarus, cocotb, on the model's committed parameter sets) | Result |
+|---|---|
+| cases passed / failed (`logic.tests_passed`, `logic.failures`) | LOGIC_CASES |
+| outputs unknown after reset (`logic.reset_unknown_outputs`) | 0 |
+| training from reset to ready, full mode (typical / slow / fast parameters) | 226 / 224 / 224 us |
+| training from reset to ready, half mode (typical parameters) | 467 us |
+
+The cases cover training at each corner's parameters, +-45 mV sensor offsets, a duty error
+beyond the DCC range, a stuck forwarded clock, DQ stuck low and high, read words rotated by 0, 5
+and 11 bits with ordinary PRBS15 words checked after ready, idle gaps shorter and longer than
+5 tau, a trip code at a rail, half mode with +3 % input duty and a 45 mV offset, and a change from
+full to half mode and back. The cases that must fail end in a named failed step and never in
+ready. The training trace is `doc/img/training_trace.png` (`doc/plot_training.py`).
+
+Every bench prints its CPU seconds. BENCH_CPU
+
+Rows that are not met or not built yet stand in `signoff/pending`, each with its reason and best
+figure. The crossed corners (slow and cold, fast and hot at low supply, and passives against
+transistors) were run once outside CI by `make crossed`, with results in
+`doc/results/crossed_corners.md`. The duty bench over 20 mismatch samples at typical is recorded
+in `doc/results/duty_mismatch.md` (`make duty-mismatch`). Plots, each with its script: the read
+eye (`doc/plot_eye.py`), the channel loss (`doc/plot_channel.py`), the margin scan of the read
+eye (`doc/plot_margin.py`) and the training trace (`doc/plot_training.py`).
+
+The behavioural quick deck (`spice/quick/cells.spice`) stands in for every leaf cell with
+behavioural sources and XSPICE gates. It was used to close the lane before the transistor cells
+existed and is never used by sign-off.
 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`).
 `signoff run signoff/nowdq.toml` is the sign-off. Its last line gives the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list in
-`signoff/pending`, which CI prints. It also needs ngspice 45, xschem, the IHP SG13G2 kit under
-`$PDK_ROOT`, GNU make and Python 3.11 with the packages in `requirements.txt`.
+`signoff/pending`, which CI prints. It also needs ngspice 45, xschem, Icarus Verilog, Yosys (with read_slang), the IHP
+SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3.11 with the packages in `requirements.txt`
+(cocotb among them).
 
 ## Use
 
 ```
-make lane      # netlists, then the lane at the typical corner; prints its figures
+make lane      # netlists, then characterisation, training and the lane at the typical corner
 make test      # installs the Python packages, builds the netlists and runs the tests
 ```
 
-`make bench B=NAME [CORNER=slow]` runs one block bench from `benches/blocks/`. `make clock` runs
-the clock bench at typical. `.ci/run` runs the tests, then `signoff run signoff/nowdq.toml` whole,
-then prints the pending list.
+`make lane CORNER=slow` runs another corner. `python3 -m nowdq.run model --corner slow` runs the
+model bench, `python3 -m nowdq.logic` the logic bench, `python3 -m nowdq.duty --corner slow --temp
+105` and `python3 -m nowdq.offset --seed 3` the duty and offset benches. `make bench B=NAME
+[CORNER=slow]` runs one block bench from `benches/blocks/`, and `make clock` the clock bench.
+`make rtl-check` reads the logic with Icarus and Yosys. Recorded runs outside CI: `make
+char-cases` (the logic bench's parameter sets), `make crossed` and `make duty-mismatch`. `.ci/run`
+runs the tests, then `signoff run signoff/nowdq.toml` whole, then prints the pending list.
 
 ## Layout of the repository
 
@@ -92,8 +115,9 @@ then prints the pending list.
 |---|---|
 | `cells/` | xschem leaf cells, one block a file, with the reason for each size beside the device |
 | `spice/` | the levels above the cells (`tx_path`, `rx_clock`, `rx_path`, `dq_slice`) and the behavioural quick deck |
-| `nowdq/` | lane and clock benches, channel, DRAM bench model, measurement code |
+| `rtl/` | SystemVerilog logic, one module a file (`doc/logic.rst` has its ports and registers) |
+| `nowdq/` | characterisation, model, training on the logic, lane, clock, duty and offset benches, channel, DRAM bench model, measurement code |
 | `benches/blocks/` | block benches, plain ngspice decks |
-| `tests/` | tests of the measurement code, the channel and the DRAM bench |
-| `doc/` | design review table, design failures, plots |
+| `tests/` | tests of the measurement code, model, channel, DRAM bench and logic; the cocotb cases in `tests/logic/`; planted faults in `tests/faults/` |
+| `doc/` | design review table, design failures, logic notes, recorded results, plots |
 | `signoff/` | sign-off configuration, the locked limits, the pending list |
