@@ -212,6 +212,16 @@ Logic
   one word clock, because busy rises a cycle after the start pulse. oe and
   ``dram_pattern`` are gated by the start pulse too.
 
+* **Logic bench could not see a rotated word.** PRBS7 repeats every 127 bits,
+  so a rotated read stream still matched it somewhere. The check after ready
+  uses PRBS15.
+* **Logic bench too slow.** Driving every receive clock edge from Python cost
+  about 46 CPU s a training. The SystemVerilog bench top now holds 256 receive
+  cycles of slicer decisions, and Python runs once a buffer or code change,
+  about 5 s a training.
+* **Register writes lost after reset.** Writes just after reset release fell
+  inside the logic's reset synchronisers. The bench waits four word clocks.
+
 Model
 -----
 
