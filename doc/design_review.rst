@@ -48,7 +48,9 @@ First review of the plan
        clock edge at the pad (``sample_phase_even_ps``,
        ``sample_phase_odd_ps``). The model's detector nulls at
        pad_to_sclk + replica + aperture = pad_to_cko, so the aperture
-       cancels by construction.
+       cancels by construction. The planted fault ``replica_trim`` (the
+       replica's trim capacitors at ten times their area) takes the fast
+       corner's model read margin from 0.44 to -0.19 UI.
    * - R4
      - A 0.35 ns delay line has no lock point in half mode at fast and runs
        into its end on the slow ramp.

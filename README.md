@@ -101,6 +101,11 @@ at typical / slow / fast (the plan's budget is 1,000), of which the characterisa
 all; the 20 offset samples and three clock runs 603; the logic bench 109. The whole CI script
 took 22 minutes on 8 cores and 102 CPU minutes, which puts it near 55 minutes on 2 cores.
 
+Two planted faults run in CI, each a patch under `tests/faults/` applied to a copy: the duty
+loop's mean taken from one trip code twice, which the logic bench's offset cases catch, and the
+replica's trim capacitors at ten times their area, which takes the model's read margin at fast
+from 0.44 to -0.19 UI (a run of the model bench outside CI on the patched copy).
+
 Rows that are not met or not built yet stand in `signoff/pending`, each with its reason and best
 figure. The crossed corners (slow and cold, fast and hot at low supply, and passives against
 transistors) were run once outside CI by `make crossed`, with results in
