@@ -50,7 +50,8 @@ First review of the plan
        pad_to_sclk + replica + aperture = pad_to_cko, so the aperture
        cancels by construction. The planted fault ``replica_trim`` (the
        replica's trim capacitors at ten times their area) takes the fast
-       corner's model read margin from 0.44 to -0.19 UI.
+       corner's model read margin from 0.44 to -0.19 UI. It counts as a catch
+       only once the row is met at every corner, so it stands pending.
    * - R4
      - A 0.35 ns delay line has no lock point in half mode at fast and runs
        into its end on the slow ramp.

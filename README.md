@@ -104,7 +104,9 @@ took 22 minutes on 8 cores and 102 CPU minutes, which puts it near 55 minutes on
 Two planted faults run in CI, each a patch under `tests/faults/` applied to a copy: the duty
 loop's mean taken from one trip code twice, which the logic bench's offset cases catch, and the
 replica's trim capacitors at ten times their area, which takes the model's read margin at fast
-from 0.44 to -0.19 UI (a run of the model bench outside CI on the patched copy).
+from 0.44 to -0.19 UI (a run of the model bench outside CI on the patched copy). Since the read
+margin already fails at typical and slow, signoff counts no catch for the second one, and it
+stands in `signoff/pending` until the row is met.
 
 Rows that are not met or not built yet stand in `signoff/pending`, each with its reason and best
 figure. The crossed corners (slow and cold, fast and hot at low supply, and passives against
