@@ -2,6 +2,7 @@ cml_pmux fed by the mux2_latch tree, clocked by a 1 GHz CML clock, loaded by cml
 * cells: cml_bias cml_pmux cml2cmos cml2cmos_diff div2 mux2_latch
 .include header.spice
 .include cells.spice
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 vdd vdd 0 {vdd}
 xbias nbias vdd 0 cml_bias
@@ -28,23 +29,32 @@ xwire5 clock250 0 cparasitic C=30f
 xwire6 clock250_b 0 cparasitic C=30f
 
 * WORDS
-* launched about 120 ps after each rising edge of clock250, words 4 and 5 are 1010
-vwd0 wd0_source 0 pwl(0 0 3.62n 0 3.70n {vdd} 7.62n {vdd} 7.70n 0 11.62n 0 11.70n {vdd} 15.62n {vdd} 15.70n 0 19.62n 0 19.70n {vdd} 23.62n {vdd} 23.70n {vdd})
-rwd0 wd0_source wd0 500
-vwd1 wd1_source 0 pwl(0 0 3.62n 0 3.70n 0 7.62n 0 7.70n {vdd} 11.62n {vdd} 11.70n {vdd} 15.62n {vdd} 15.70n 0 19.62n 0 19.70n 0 23.62n 0 23.70n 0)
-rwd1 wd1_source wd1 500
-vwd2 wd2_source 0 pwl(0 0 3.62n 0 3.70n {vdd} 7.62n {vdd} 7.70n {vdd} 11.62n {vdd} 11.70n 0 15.62n 0 15.70n {vdd} 19.62n {vdd} 19.70n {vdd} 23.62n {vdd} 23.70n {vdd})
-rwd2 wd2_source wd2 500
-vwd3 wd3_source 0 pwl(0 0 3.62n 0 3.70n {vdd} 7.62n {vdd} 7.70n 0 11.62n 0 11.70n 0 15.62n 0 15.70n 0 19.62n 0 19.70n 0 23.62n 0 23.70n 0)
-rwd3 wd3_source wd3 500
-vwd4 wd4_source 0 pwl(0 0 3.62n 0 3.70n 0 7.62n 0 7.70n {vdd} 11.62n {vdd} 11.70n 0 15.62n 0 15.70n {vdd} 19.62n {vdd} 19.70n {vdd} 23.62n {vdd} 23.70n {vdd})
-rwd4 wd4_source wd4 500
-vwd5 wd5_source 0 pwl(0 0 3.62n 0 3.70n 0 7.62n 0 7.70n 0 11.62n 0 11.70n {vdd} 15.62n {vdd} 15.70n {vdd} 19.62n {vdd} 19.70n 0 23.62n 0 23.70n 0)
-rwd5 wd5_source wd5 500
-vwd6 wd6_source 0 pwl(0 0 3.62n 0 3.70n {vdd} 7.62n {vdd} 7.70n 0 11.62n 0 11.70n {vdd} 15.62n {vdd} 15.70n {vdd} 19.62n {vdd} 19.70n {vdd} 23.62n {vdd} 23.70n {vdd})
-rwd6 wd6_source wd6 500
-vwd7 wd7_source 0 pwl(0 0 3.62n 0 3.70n 0 7.62n 0 7.70n {vdd} 11.62n {vdd} 11.70n 0 15.62n 0 15.70n {vdd} 19.62n {vdd} 19.70n 0 23.62n 0 23.70n 0)
-rwd7 wd7_source wd7 500
+* Kit flip-flops on clock250 launch each word, as in the slice, so that the launch follows the
+* divider delay at every corner. The sources change between clock250 edges, words 4 and 5 are 1010.
+vwd0 wd0_source 0 pwl(0 0 1.62n 0 1.70n {vdd} 5.62n {vdd} 5.70n 0 9.62n 0 9.70n {vdd} 13.62n {vdd} 13.70n 0 17.62n 0 17.70n {vdd} 21.62n {vdd} 21.70n {vdd})
+rwd0 wd0_source wd0_d 500
+xflop0 wd0 wd0_b clock250 wd0_d vdd vdd 0 sg13g2_dfrbp_1
+vwd1 wd1_source 0 pwl(0 0 1.62n 0 1.70n 0 5.62n 0 5.70n {vdd} 9.62n {vdd} 9.70n {vdd} 13.62n {vdd} 13.70n 0 17.62n 0 17.70n 0 21.62n 0 21.70n 0)
+rwd1 wd1_source wd1_d 500
+xflop1 wd1 wd1_b clock250 wd1_d vdd vdd 0 sg13g2_dfrbp_1
+vwd2 wd2_source 0 pwl(0 0 1.62n 0 1.70n {vdd} 5.62n {vdd} 5.70n {vdd} 9.62n {vdd} 9.70n 0 13.62n 0 13.70n {vdd} 17.62n {vdd} 17.70n {vdd} 21.62n {vdd} 21.70n {vdd})
+rwd2 wd2_source wd2_d 500
+xflop2 wd2 wd2_b clock250 wd2_d vdd vdd 0 sg13g2_dfrbp_1
+vwd3 wd3_source 0 pwl(0 0 1.62n 0 1.70n {vdd} 5.62n {vdd} 5.70n 0 9.62n 0 9.70n 0 13.62n 0 13.70n 0 17.62n 0 17.70n 0 21.62n 0 21.70n 0)
+rwd3 wd3_source wd3_d 500
+xflop3 wd3 wd3_b clock250 wd3_d vdd vdd 0 sg13g2_dfrbp_1
+vwd4 wd4_source 0 pwl(0 0 1.62n 0 1.70n 0 5.62n 0 5.70n {vdd} 9.62n {vdd} 9.70n 0 13.62n 0 13.70n {vdd} 17.62n {vdd} 17.70n {vdd} 21.62n {vdd} 21.70n {vdd})
+rwd4 wd4_source wd4_d 500
+xflop4 wd4 wd4_b clock250 wd4_d vdd vdd 0 sg13g2_dfrbp_1
+vwd5 wd5_source 0 pwl(0 0 1.62n 0 1.70n 0 5.62n 0 5.70n 0 9.62n 0 9.70n {vdd} 13.62n {vdd} 13.70n {vdd} 17.62n {vdd} 17.70n 0 21.62n 0 21.70n 0)
+rwd5 wd5_source wd5_d 500
+xflop5 wd5 wd5_b clock250 wd5_d vdd vdd 0 sg13g2_dfrbp_1
+vwd6 wd6_source 0 pwl(0 0 1.62n 0 1.70n {vdd} 5.62n {vdd} 5.70n 0 9.62n 0 9.70n {vdd} 13.62n {vdd} 13.70n {vdd} 17.62n {vdd} 17.70n {vdd} 21.62n {vdd} 21.70n {vdd})
+rwd6 wd6_source wd6_d 500
+xflop6 wd6 wd6_b clock250 wd6_d vdd vdd 0 sg13g2_dfrbp_1
+vwd7 wd7_source 0 pwl(0 0 1.62n 0 1.70n 0 5.62n 0 5.70n {vdd} 9.62n {vdd} 9.70n 0 13.62n 0 13.70n {vdd} 17.62n {vdd} 17.70n 0 21.62n 0 21.70n 0)
+rwd7 wd7_source wd7_d 500
+xflop7 wd7 wd7_b clock250 wd7_d vdd vdd 0 sg13g2_dfrbp_1
 
 * SERIALISER TREE
 xmux_a wd0 wd4 clock250 clock250_b stream_a vdd 0 mux2_latch
@@ -75,17 +85,23 @@ let out = v(out_p) - v(out_n)
 let clock_diff = v(ck_p) - v(ck_n)
 
 * SWING
-* settled differential levels while each latch holds, before the next input change
+* settled differential levels while each latch holds, before its next input change
 let even_diff = v(xpmux.even_p) - v(xpmux.even_n)
 let odd_diff = v(xpmux.odd_p) - v(xpmux.odd_n)
+let odd_early_diff = v(xpmux.odd_early_p) - v(xpmux.odd_early_n)
 meas tran even_level find even_diff at=13.35n
 meas tran odd_level find odd_diff at=12.85n
+meas tran odd_early_level find odd_early_diff at=13.35n
 meas tran out_level find out at=12.35n
 let even_latch_swing = abs(even_level)
 let odd_latch_swing = abs(odd_level)
+let odd_early_latch_swing = abs(odd_early_level)
+let latch_swing_mv = 1000 * min(min(even_latch_swing, odd_latch_swing), odd_early_latch_swing)
 let out_swing = abs(out_level)
 echo "even_latch_swing_v = $&even_latch_swing"
 echo "odd_latch_swing_v = $&odd_latch_swing"
+echo "odd_early_latch_swing_v = $&odd_early_latch_swing"
+echo "latch_swing_mv = $&latch_swing_mv"
 echo "out_swing_single_v = $&out_swing"
 
 * INPUT TIMING
@@ -102,12 +118,24 @@ echo "input_setup_even_ps = $&setup_even_ps"
 echo "input_setup_odd_ps = $&setup_odd_ps"
 
 * BIT CHECK AT THE CONVERTER OUTPUT
-* word n bit b leaves in the UI from 10 + 4n + b/2 ns, sampled 300 ps into it
+* Word n bit b leaves the multiplexer in the UI from 10 + 4n + b/2 ns. Each bit is sampled half a
+* UI after the mean crossing phase of the converter output, because the multiplexer and the
+* converter together take about 300 ps at slow.
+let phase_sum = 0
+let index = 1
+while index <= 8
+  meas tran data_crossing when v(data)=0.6 cross=$&index td=10n
+  let phase_sum = phase_sum + (data_crossing - 10e-9) - floor((data_crossing - 10e-9) * 2e9) * 0.5e-9
+  let index = index + 1
+end
+let data_phase = phase_sum / 8
+let data_phase_ps = data_phase * 1e12
+echo "data_phase_ps = $&data_phase_ps"
 compose expected values 1 0 1 1 0 0 1 0 0 1 1 0 1 0 0 1 1 1 0 0 0 1 1 0 0 0 1 0 1 1 1 1
 let errors = 0
 let index = 0
 while index < 32
-  let sample_time = (10 + index / 2 + 0.3) * 1e-9
+  let sample_time = (10 + index / 2 + 0.25) * 1e-9 + data_phase
   meas tran data_level find v(data) at=$&sample_time
   let bit = data_level gt 0.6
   let errors = errors + abs(bit - expected[index])
