@@ -34,10 +34,14 @@ First review of the plan
      - serious
      - The selector clock pair of ``cml_pmux`` is sized for an offset sigma
        of at most 2 mV, and even/odd is measured on the PRBS averaging rising
-       and falling transitions at each boundary.
+       and falling transitions at each boundary. The multiplexer's latches
+       run on a local clock one stage behind the selector, and a limiting
+       stage in ``cml_clkdrv`` makes the sensed pair square, so that its DC
+       null is its duty null.
      - ``even_odd_ps`` in ``nowdq/measure.py`` and its tests (a pure
        pulse-width distortion reads 0 ps), the duty bench at both temperature
-       ends, and the recorded ``duty-mismatch`` make target.
+       ends, and the recorded ``duty-mismatch`` make target (run on the cells
+       before these two changes).
    * - R3
      - A phase detector clocked by the converter output doubles the slicer's
        aperture delay, so the slicers sample 0.12 to 0.18 UI late.

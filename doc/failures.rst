@@ -151,6 +151,58 @@ Read clock
   still carry about 30 % of their on capacitance, which added about 60 ps at
   code 0 in the folded line. Switched capacitors behind full-drive switches
   took 30 ps of it back.
+* **Floating mode-load plates.** A MIM mode load behind a series switch left
+  its plate with no DC path while the switch was open, and with 62 of them
+  neither gmin nor source stepping found the operating point. The MIM now sits
+  on the signal node with its other plate switched to ground.
+* **Start-up clamp on ground-switched caps.** With the switch open, the first
+  falling edge of a node that starts high drove the plate below ground and the
+  switch junction clamped it, which single-pulse benches read as a duty error
+  growing by about 8 ps a cell. Delays are measured on the third edge of a
+  running clock, after the plates have biased themselves.
+* **Select trees and pass-gate returns are slow.** Each tristate or pass-gate
+  select level cost 40 to 90 ps at typical, and a pass-gate return step 84 ps.
+  Only a folded line of NAND gates reaches a short code 0.
+* **Folded unit against fine step.** An inverter pair costs 50 / 72 / 36 ps
+  and a NAND2 pair 70 / 99 / 52 ps at typical / slow / fast (FO1), so a folded
+  unit is over 80 ps at slow, while the plan's fine step of 5 ps at slow with a
+  fine section spanning two units needs a unit of 80 ps or less. Two folded
+  lines half a cell apart average 68 ps at slow, but the half-cell offset
+  cannot be matched by two inverters over corners and modes (steps of 41 and
+  127 ps in half mode at typical).
+
+Read margin attempts
+~~~~~~~~~~~~~~~~~~~~
+
+The specification's read margin (at least 0.30 UI, from the model) is missed
+at typical and slow. Three attempts were made, each scored by the model bench.
+
+1. **Least-delay DLL acquisition** (review finding D1) in the logic and the
+   model, with a guard of 8 linear codes. Read margin at the logic's codes
+   -0.09 / -0.28 / 0.44 UI at typical / slow / fast (clean-clone CI run), with
+   1.48 / 1.96 / 1.03 ns from pad to sclk in use. This is the installed design.
+2. **Folded NAND delay line and a two-stage clkdrv**, on copies of the cells:
+   332 / 468 / 242 ps from converter to sclk at code 0 on the block bench,
+   against about 977 / 1405 / 698 ps. Not installed and not scored on the
+   model, because its fine node's fall and rise delays differed by 133 ps at
+   slow at the top fine code and its fine section spanned 1.0 to 1.5 coarse
+   units.
+3. **Two NAND folded lines half a cell apart, chosen by coarse0, fine loads
+   on two nodes of opposite edge, clkdrv driving sclk through its pass gate**
+   (640 transistors against 266), on a copy of the tree: 404 / 571 / 293 ps
+   from converter to sclk at code 0 on the block bench, a mean coarse step of
+   48 / 68 / 35 ps. The model bench on that copy gave 0.44 UI at typical (lock
+   at 0.93 ns from pad to sclk) and -0.17 UI at slow. At slow the first lock
+   point (0.95 ns) lay 3 ps below code 0 plus the guard, so the DLL took the
+   next one, 1.45 ns from the pad, where the -5 % step moves the sampling
+   instant by 211 ps. A margin at slow needs code 0 about 80 ps shorter still,
+   so that the first lock point clears the guard at every temperature. Not
+   installed: it fails at slow, its duty error alternates by about 15 ps with
+   the parity of the coarse code, its half-mode steps alternate between 41 and
+   127 ps, and it adds 370 transistors to the lane's transient.
+
+The row stays pending with its best figures, 0.44 UI at typical (attempt 3)
+and at fast (attempt 1), and -0.17 UI at slow (attempt 3).
 
 Lane
 ----
@@ -263,16 +315,30 @@ Duty bench
 ----------
 
 * **Nulling the pair's DC does not null its duty.** After correction the clock
-  pair at the multiplexer is within 3 mV of the sensor's null, but its
-  crossing duty is 50.7 to 50.9 % at +3 % input duty, and the sign follows the
-  input duty. The pair is not square, so the DCC's injected offset and the
-  input duty error give different DC for the same edge shift. Sensing after a
-  limiting stage, or moving the DCC earlier in the chain, are the proposed
-  fixes, not yet simulated.
+  pair at the multiplexer was within 3 mV of the sensor's null, but its
+  crossing duty was 50.7 to 50.9 % at +3 % input duty, and the sign followed
+  the input duty. At slow the pair was close to a 1 GHz sine (200 ps edges),
+  so the DCC's injected offset and the input duty error gave different DC for
+  the same edge shift. A limiting stage (1 mA, 600 ohm) now sits in front of
+  the cml_clkdrv driver, the edges are about 130 ps and the error at the null
+  is about 0.15 %.
+* **A lighter clock-driver input cost DCC range.** With a 16 um input pair on
+  the limiting stage the DCC output sped up and its range at slow fell from
+  10.5 % to 8.3 %. The stage keeps the old 32 um pair, so the DCC sees the
+  same load as before.
 * **cml_pmux edge asymmetry at slow and 105 C.** An output rising edge after a
-  rising clock edge comes 16 ps earlier than the other three edge types, and
-  the converter delay alternates by 11 ps. Together they give 32.6 ps of
-  even/odd. Open.
+  rising clock edge came 16 ps early. At slow the even latch's input arrived
+  about 645 ps after the rising clock and changed late in its deselected
+  half, while the odd latch changed about 70 ps after the selector edge with
+  the selector still steering part of the tail to it. At fast both latches
+  changed early, so the corners disagreed. The latches now run from a local
+  CML clock buffer one stage behind the selector clock, so a deselected latch
+  changes only after the selector has let it go. The duty bench's worst
+  even/odd fell from 31.6 to 12.6 ps.
+* **Five-latch multiplexer.** Holding both selector inputs in latches was
+  symmetric (2.5 ps at slow and 105 C) but added one UI of latency, and the
+  duty bench's pad window then fell 60 ps short at fast and -20 C. The
+  three-latch form was kept.
 * **Coarse time step.** At a 50 ps step the pad crossings scattered by +-8 ps.
   The pad run uses a 10 ps step, which agrees with a 32 ns run to 0.1 ps.
 * **A behavioural bench clock moved the pair's mean.** A bench clock with no
@@ -292,7 +358,14 @@ Offset bench and crossed corners
 * **Comparisons dropped in ngspice control.** ``let x = a < b`` is read as a
   redirection and the figure is silently lost. Decks use ``lt`` and ``gt``.
 * **cml_pmux at slow and cold.** At ss, -20 C and 1.14 V the multiplexer's
-  block bench shows 10 bit errors and a latch swing of 535 mV. Open.
+  block bench showed 10 bit errors and a latch swing of 535 mV (18 errors and
+  532 mV at slow). The latch swing was short because cml_bias holds I.R at
+  vdd/2. The latch loads are now 1.3 kohm, 561 mV at slow and 573 mV at slow
+  and cold. The errors came from the bench: words launched at fixed times were
+  captured one word early at slow, and a fixed 300 ps sample sat on data
+  transitions. Kit flip-flops on clock250 now launch the words and the bits
+  are sampled half a UI after the measured crossing phase, 0 errors at every
+  corner and at slow and cold.
 * **cml2cmos_diff skew at the crossings.** 18 ps at slow and cold, -7.5 ps at
   fast and hot with low supply, against 5 ps; the two mirror amplifiers do not
   track. Open.

@@ -154,9 +154,8 @@ CAUSES = {
     ("strongarm", "fast"): "Cause not isolated. The aperture search gave 274 ps here and 39 ps at typical.",
     ("write_drive", "fast"): "Cause: the pull-down is sized for ss, so ff transistors at 1.26 V take it under 36 ohm.",
     ("cml_pmux", "slow_cold"): (
-        "The latch swing is short because of cml_bias. The cause of the bit errors and of the converter's "
-        "pulse-width distortion was not isolated, and the deck stopped at its input timing measure because the "
-        "even stream crossed 0.6 V fewer than nine times."),
+        "The cause of the converter's pulse-width distortion here was not isolated. It does not add to "
+        "even/odd, which averages rising and falling edges."),
     ("demux2", "slow_cold"): (
         "Cause not isolated. The same 6 errors come at the locked slow corner. The deck's divided clocks are "
         "sources placed 100 ps after sclk, while the div2 bench gives 261 ps here, and the slicer's "
