@@ -722,7 +722,9 @@ def sensor_thresholds(run, tau, cm_tx, cm_rx, span=8e-3, rate=0.15e-3 / 1e-9):
     probes = ["v(clk_txup0)"]
     for name in instances:
         probes += [f"v(q_{name})", f"v(xs_{name}.filter_a)", f"v(xs_{name}.filter_b)"]
-    wave = run.transient(deck, "sensor", lines, stop, probes, step=10e-12)
+    # At 100 ps steps a decision at the comparator's balance point at fast stopped the run with a
+    # time step of 1e-22 s on the transmit input, so the step is held to 50 ps.
+    wave = run.transient(deck, "sensor", lines, stop, probes, step=10e-12, maximum=50e-12)
     t = wave["time"]
     edges, _ = measure.crossings(t, wave["v(clk_txup0)"], run.vdd / 2)
     edges = edges[(edges > start + 2e-9) & (edges < t[-1] - SENSOR_PERIOD)]
