@@ -43,31 +43,31 @@ read), which proves no low error rate.
 |---|---|---|---|---|
 | PRBS7 bit errors, lane (`lane.bit_errors`), schematic | 0 | 0 | 0 | 0 |
 | bits compared (`lane.bits_checked`) | 120 | 120 | 120 | at least 120 |
-| read eye height at the decision instant (`lane.read_eye_height_mv`) | 335 mV | 339 mV | 350 mV | at least 120 mV |
-| read eye width at the reference (`lane.read_eye_width_ui`) | 0.85 UI | 0.85 UI | 0.81 UI | recorded |
-| model against transistors, eye height (`lane.model_height_error_pct`) | 15.7 % | 15.1 % | 9.2 % | at most 20 % |
-| model against transistors, eye width (`lane.model_width_error_pct`) | 2.5 % | 0.9 % | 4.1 % | at most 20 % |
-| write energy, controller supplies (`lane.write_energy_pj`) | 6.6 pJ/bit | 5.3 pJ/bit | 8.1 pJ/bit | at most 24 pJ/bit at typical |
-| read energy, termination included (`lane.read_energy_pj`) | 9.5 pJ/bit | 7.7 pJ/bit | 11.7 pJ/bit | at most 24 pJ/bit at typical |
-| write eye at the DRAM pin, height | 247 mV | 212 mV | 282 mV |  |
-| write eye at the DRAM pin, width | 0.63 UI | 0.62 UI | 0.65 UI |  |
-| write even/odd on the lane's burst at 52 % bench duty | 9.2 ps | 32.6 ps | 1.3 ps |  |
-| receive spacing error, worst over the burst (`rx_spacing_error_ps`) | 14.3 ps | 11.2 ps | 23.8 ps | 10 ps (plan) |
-| pad to sclk, delay in use (`pad_to_sclk_ps`) | 1484 ps | 1962 ps | 1026 ps |  |
-| capture margin, even / odd stream at the first demux2 (R7) | 417 / 401 ps | 390 / 347 ps | 440 / 421 ps |  |
+| read eye height at the decision instant (`lane.read_eye_height_mv`) | 332 mV | 338 mV | 353 mV | at least 120 mV |
+| read eye width at the reference (`lane.read_eye_width_ui`) | 0.85 UI | 0.86 UI | 0.81 UI | recorded |
+| model against transistors, eye height (`lane.model_height_error_pct`) | 16.6 % | 15.6 % | 8.5 % | at most 20 % |
+| model against transistors, eye width (`lane.model_width_error_pct`) | 2.7 % | 1.5 % | 4.1 % | at most 20 % |
+| write energy, controller supplies (`lane.write_energy_pj`) | 7.8 pJ/bit | 6.3 pJ/bit | 9.6 pJ/bit | at most 24 pJ/bit at typical |
+| read energy, termination included (`lane.read_energy_pj`) | 10.7 pJ/bit | 8.7 pJ/bit | 13.2 pJ/bit | at most 24 pJ/bit at typical |
+| write eye at the DRAM pin, height | 248 mV | 203 mV | 283 mV |  |
+| write eye at the DRAM pin, width | 0.62 UI | 0.63 UI | 0.66 UI |  |
+| write even/odd on the lane's burst at 52 % bench duty | -15.4 ps | -6.2 ps | -7.9 ps |  |
+| receive spacing error, worst over the burst (`rx_spacing_error_ps`) | 13.7 ps | 12.7 ps | 27.0 ps | 10 ps (plan) |
+| pad to sclk, delay in use (`pad_to_sclk_ps`) | 1484 ps | 1964 ps | 1027 ps |  |
+| capture margin, even / odd stream at the first demux2 (R7) | 415 / 404 ps | 381 / 349 ps | 440 / 425 ps |  |
 | read margin through the ramp and step (`model.read_margin_ui`), model | -0.09 UI | -0.28 UI | 0.44 UI | at least 0.30 UI |
 | peak-distortion read eye height (`model.read_eye_height_mv`), model | 352 mV | 358 mV | 334 mV | recorded |
 | peak-distortion read eye width (`model.read_eye_width_ui`), model | 0.85 UI | 0.84 UI | 0.82 UI | recorded |
 | training from reset (`model.training_us`), logic on the model | 226 us | 224 us | 224 us | stretch 400 us |
-| clock fundamental at the multiplexer, 1 GHz (`clock.amp_1g_mvppd`) | 1228 mVppd | 1085 mVppd | 1338 mVppd | at least 400 mVppd |
-| clock fundamental at the multiplexer, 500 MHz (`clock.amp_500m_mvppd`) | 1361 mVppd | 1250 mVppd | 1446 mVppd | at least 400 mVppd |
-| even/odd at the write pad after correction, -20 / 105 C (`duty.even_odd_ps`) | 15.6 / 15.8 ps | 18.9 / 31.6 ps | 13.8 / 15.1 ps | at most 20 ps |
+| clock fundamental at the multiplexer, 1 GHz (`clock.amp_1g_mvppd`) | 1388 mVppd | 1276 mVppd | 1476 mVppd | at least 400 mVppd |
+| clock fundamental at the multiplexer, 500 MHz (`clock.amp_500m_mvppd`) | 1486 mVppd | 1399 mVppd | 1562 mVppd | at least 400 mVppd |
+| even/odd at the write pad after correction, -20 / 105 C (`duty.even_odd_ps`) | 12.6 / 11.1 ps | 6.8 / 5.3 ps | 7.6 / 8.4 ps | at most 20 ps (stretch 10 ps) |
 | slicer residual offset, worst of 20 of 20 mismatch samples (`offset.residual_mv`) | 3.3 mV | | | at most 12 mV |
 
 Each lane and model run trains the SystemVerilog logic in Icarus under cocotb, with the model of
 that corner closing every loop (duty sensors with their filter lag, the DLL detector, the slicers'
 decisions from the model's eye at the DAC and DLL codes, PRBS from the DRAM side). The lane then
-simulates the whole transistor deck with the codes that the logic found. The codes in that run were dcc_tx 57 / 58 / 56, dcc_rx 62 / 69 /
+simulates the whole transistor deck with the codes that the logic found. The codes in that run were dcc_tx 54 / 55 / 54, dcc_rx 62 / 69 /
 65, DLL coarse and fine 3, 16 at typical and 2, 8 at slow and fast, and references 67 / 61 / 71
 (even) and 67 / 60 / 71 (odd). The read eye is taken at each slicer's own decision instant, the clock's 50 % crossing plus the aperture measured on the
 strongarm (33 ps at typical, 48 ps at slow, 22 ps at fast), and the model's eye of the same burst
@@ -77,9 +77,14 @@ the transmit duty loop has work to do.
 The read margin is the model's: a -20 to 105 C ramp at 10 C/ms with a 5 % supply step at the
 worst instant, codes moving only in idle gaps every 4 us, worst setup over the run plus worst hold
 over the run for each slicer, with 3 ps rms random jitter at 1e-12 (7.03 sigma each side) and the
-slicer's window. It is not met at typical and slow, because the read clock path keeps 1.2 to 2 ns
+slicer's window. It is not met at typical and slow, because the read clock path keeps 1.5 to 2 ns
 of CMOS delay in use and a 5 % supply step moves it by 160 to 280 ps before the next idle gap.
-`doc/failures.rst` holds the attempts made so far.
+Three attempts are recorded in `doc/failures.rst`. The best, two folded NAND delay lines on a copy
+of the tree (not installed), gave 0.44 UI at typical and -0.17 UI at slow on the model bench.
+
+Even/odd at the write pad is met at every corner and both temperature ends since the multiplexer's
+latches run on a local clock one stage behind the selector and a limiting stage in cml_clkdrv makes
+the sensed clock pair square. The stretch figure of 10 ps is missed at typical.
 
 | Logic bench (Icarus, cocotb, on the model's committed parameter sets) | Result |
 |---|---|
@@ -95,11 +100,11 @@ and 11 bits with ordinary PRBS15 words checked after ready, idle gaps shorter an
 full to half mode and back. The cases that must fail end in a named failed step and never in
 ready. The training trace is `doc/img/training_trace.png` (`doc/plot_training.py`).
 
-Every bench prints its CPU seconds. In that CI run the lane bench took 1,034 / 991 / 1,154 CPU s
+Every bench prints its CPU seconds. In that CI run the lane bench took 1,022 / 896 / 1,145 CPU s
 at typical / slow / fast (the plan's budget is 1,000), of which the characterisation takes about
-230 s and training 10 s; the model bench 501 / 425 / 419 (budget 450); the six duty runs 763 in
-all; the 20 offset samples and three clock runs 603; the logic bench 109. The whole CI script
-took 22 minutes on 8 cores and 102 CPU minutes, which puts it near 55 minutes on 2 cores.
+200 s and training 6 s; the model bench 408 / 349 / 356 (budget 450); the six duty runs 723 in
+all; the 20 offset samples 463; the three clock runs 83; the logic bench 77; the two faults about
+860. The whole CI script took 27 minutes on 8 cores, about 6,700 CPU s with the build and tests.
 
 Two planted faults run in CI, each a patch under `tests/faults/` applied to a copy: the duty
 loop's mean taken from one trip code twice, which the logic bench's offset cases catch, and the
@@ -111,8 +116,10 @@ stands in `signoff/pending` until the row is met.
 Rows that are not met or not built yet stand in `signoff/pending`, each with its reason and best
 figure. The crossed corners (slow and cold, fast and hot at low supply, and passives against
 transistors) were run once outside CI by `make crossed`, with results in
-`doc/results/crossed_corners.md`. The duty bench over 20 mismatch samples at typical is recorded
-in `doc/results/duty_mismatch.md` (`make duty-mismatch`). Plots, each with its script: the read
+`doc/results/crossed_corners.md` (the page was last written from the stored runs, and the locked
+slow and fast columns of the changed benches were not run again). The duty bench over 20 mismatch samples at typical is recorded
+in `doc/results/duty_mismatch.md` (`make duty-mismatch`), on the write clock driver and
+multiplexer from before the even/odd repair. Plots, each with its script: the read
 eye (`doc/plot_eye.py`, from a lane run at typical outside CI on the same circuits and codes), the channel loss (`doc/plot_channel.py`), the margin scan of the read
 eye (`doc/plot_margin.py`) and the training trace (`doc/plot_training.py`).
 
