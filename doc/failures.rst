@@ -310,6 +310,11 @@ Characterisation
   previous code's side, both trip codes ended one code off, and verify saw one
   decision only. SETTLE is 256 word clocks (5 time constants of 410 ns) and
   verify steps two codes either side of the mean.
+* **Sensor deck stopped at fast.** With the limiting stage in cml_clkdrv the
+  transmit pair's common mode rose to about 0.95 V, and at fast one strobe fell
+  at the comparator's balance point. At 100 ps maximum steps the run stopped
+  there with a time step of 1e-22 s on the transmit input. The sensor deck now
+  holds its steps to 50 ps, at about 1.6 times the time points of that run.
 
 Duty bench
 ----------
