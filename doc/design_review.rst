@@ -61,10 +61,11 @@ First review of the plan
        into its end on the slow ramp.
      - serious
      - ``dcdl`` has coarse and fine sections sized for 0.8 ns (full) and
-       1.6 ns (half) at fast, and acquisition takes the lock point nearest
-       mid-range.
+       1.6 ns (half) at fast, and acquisition takes the lock point with the
+       least delay above a guard (D1).
      - The dcdl block bench prints range and step at slow and fast in both
-       modes. The RTL sets ``dll_end`` at a line end (stuck-clock case of the
+       modes (its largest fine step at slow, 5.21 ps against 5 ps, is on the
+       pending list). The RTL sets ``dll_end`` at a line end (stuck-clock case of the
        logic bench), and the model's ramp tracks the code through the
        temperature ramp and the supply step.
    * - R5
