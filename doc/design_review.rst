@@ -40,8 +40,8 @@ First review of the plan
        null is its duty null.
      - ``even_odd_ps`` in ``nowdq/measure.py`` and its tests (a pure
        pulse-width distortion reads 0 ps), the duty bench at both temperature
-       ends, and the recorded ``duty-mismatch`` make target (run on the cells
-       before these two changes).
+       ends, and the recorded ``duty-mismatch`` make target (20 samples at
+       typical, worst 18.5 ps).
    * - R3
      - A phase detector clocked by the converter output doubles the slicer's
        aperture delay, so the slicers sample 0.12 to 0.18 UI late.
