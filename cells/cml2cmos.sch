@@ -59,7 +59,3 @@ C {devices/lab_pin.sym} 1620 270 0 0 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 1580 300 0 0 {name=l34 lab=amp_b}
 C {devices/lab_pin.sym} 1620 330 0 0 {name=l35 lab=out}
 C {devices/lab_pin.sym} 1620 300 0 0 {name=l36 lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 2000 300 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 2000 270 0 0 {name=l37 lab=amp}
-C {devices/lab_pin.sym} 2000 330 0 0 {name=l38 lab=vss}
-T {10 um wire} 2050 340 0 0 0.2 0.2 {}

@@ -7,11 +7,11 @@ E {}
 C {devices/opin.sym} -400 0 0 0 {name=p1 lab=nbias}
 C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=vdd}
 C {devices/iopin.sym} -400 80 0 0 {name=p3 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=1u l=2.04u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=1u l=1.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=tap}
-T {unit load split at its middle} 50 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=R2 w=1u l=2.04u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {unit load split 0.45 : 0.55, so the tap at vdd/4 below vdd puts 0.55 vdd (0.62 V at slow) across the whole load} 50 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=R2 w=1u l=2.28u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 -30 0 0 {name=l3 lab=tap}
 C {devices/lab_pin.sym} 400 30 0 0 {name=l4 lab=replica}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M1 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -29,7 +29,7 @@ T {unit tail} 1250 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1600 0 0 0 {name=R3 w=0.5u l=6.6u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1600 -30 0 0 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 1600 30 0 0 {name=l14 lab=reference}
-T {0.75 vdd, so the load drops 0.5 vdd} 1650 40 0 0 0.2 0.2 {}
+T {0.75 vdd, the tap reference} 1650 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2000 0 0 0 {name=R4 w=0.5u l=6.6u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2000 -30 0 0 {name=l15 lab=reference}
 C {devices/lab_pin.sym} 2000 30 0 0 {name=l16 lab=lower1}

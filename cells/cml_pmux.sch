@@ -78,17 +78,10 @@ C {devices/lab_pin.sym} 820 600 0 0 {name=l44 lab=vss}
 C {sg13g2_pr/rppd.sym} 1200 600 0 0 {name=R101 w=1u l=4.7u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1200 570 0 0 {name=l45 lab=vdd}
 C {devices/lab_pin.sym} 1200 630 0 0 {name=l46 lab=even_p}
-T {1.3 kOhm, 8 % over the bias replica's load so that the held swing clears 550 mV where cml_bias gives vdd/2} 1250 640 0 0 0.2 0.2 {}
+T {1.3 kOhm, 8 % over the bias replica's load so that the held swing clears 550 mV with margin for extraction (cml_bias gives 0.55 vdd)} 1250 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1600 600 0 0 {name=R102 w=1u l=4.7u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1600 570 0 0 {name=l47 lab=vdd}
 C {devices/lab_pin.sym} 1600 630 0 0 {name=l48 lab=even_n}
-C {sg13g2_pr/cap_cpara.sym} 0 900 0 0 {name=C101 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 0 870 0 0 {name=l49 lab=even_p}
-C {devices/lab_pin.sym} 0 930 0 0 {name=l50 lab=vss}
-T {25 um wire} 50 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 900 0 0 {name=C102 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 400 870 0 0 {name=l51 lab=even_n}
-C {devices/lab_pin.sym} 400 930 0 0 {name=l52 lab=vss}
 T {ODD LATCHES} 800 900 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 900 0 0 {name=M201 l=0.3u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 870 0 0 {name=l53 lab=odd_early_source}
@@ -132,17 +125,10 @@ C {devices/lab_pin.sym} 1620 1200 0 0 {name=l80 lab=vss}
 C {sg13g2_pr/rppd.sym} 0 1500 0 0 {name=R201 w=1u l=4.7u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 1470 0 0 {name=l81 lab=vdd}
 C {devices/lab_pin.sym} 0 1530 0 0 {name=l82 lab=odd_early_p}
-T {1.3 kOhm, 8 % over the bias replica's load so that the held swing clears 550 mV where cml_bias gives vdd/2} 50 1540 0 0 0.2 0.2 {}
+T {1.3 kOhm, 8 % over the bias replica's load so that the held swing clears 550 mV with margin for extraction (cml_bias gives 0.55 vdd)} 50 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 1500 0 0 {name=R202 w=1u l=4.7u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 1470 0 0 {name=l83 lab=vdd}
 C {devices/lab_pin.sym} 400 1530 0 0 {name=l84 lab=odd_early_n}
-C {sg13g2_pr/cap_cpara.sym} 800 1500 0 0 {name=C201 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 800 1470 0 0 {name=l85 lab=odd_early_p}
-C {devices/lab_pin.sym} 800 1530 0 0 {name=l86 lab=vss}
-T {25 um wire} 850 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 1500 0 0 {name=C202 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1200 1470 0 0 {name=l87 lab=odd_early_n}
-C {devices/lab_pin.sym} 1200 1530 0 0 {name=l88 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1500 0 0 {name=M301 l=0.3u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1470 0 0 {name=l89 lab=odd_source}
 C {devices/lab_pin.sym} 1580 1500 0 0 {name=l90 lab=nbias}
@@ -185,17 +171,10 @@ C {devices/lab_pin.sym} 20 2100 0 0 {name=l116 lab=vss}
 C {sg13g2_pr/rppd.sym} 400 2100 0 0 {name=R301 w=1u l=4.7u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 2070 0 0 {name=l117 lab=vdd}
 C {devices/lab_pin.sym} 400 2130 0 0 {name=l118 lab=odd_p}
-T {1.3 kOhm, 8 % over the bias replica's load so that the held swing clears 550 mV where cml_bias gives vdd/2} 450 2140 0 0 0.2 0.2 {}
+T {1.3 kOhm, 8 % over the bias replica's load so that the held swing clears 550 mV with margin for extraction (cml_bias gives 0.55 vdd)} 450 2140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 2100 0 0 {name=R302 w=1u l=4.7u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 800 2070 0 0 {name=l119 lab=vdd}
 C {devices/lab_pin.sym} 800 2130 0 0 {name=l120 lab=odd_n}
-C {sg13g2_pr/cap_cpara.sym} 1200 2100 0 0 {name=C301 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1200 2070 0 0 {name=l121 lab=odd_p}
-C {devices/lab_pin.sym} 1200 2130 0 0 {name=l122 lab=vss}
-T {25 um wire} 1250 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 2100 0 0 {name=C302 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1600 2070 0 0 {name=l123 lab=odd_n}
-C {devices/lab_pin.sym} 1600 2130 0 0 {name=l124 lab=vss}
 T {LATCH CLOCK} 0 2400 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 2400 0 0 {name=M501 l=0.3u w=16u ng=4 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 2370 0 0 {name=l125 lab=latch_clock_source}
@@ -221,13 +200,6 @@ T {600 Ohm, 0.6 V swing at 1 mA} 1650 2440 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 2700 0 0 {name=R502 w=1u l=4.35u model=rppd body=vss spiceprefix=X b=0 m=2}
 C {devices/lab_pin.sym} 0 2670 0 0 {name=l139 lab=vdd}
 C {devices/lab_pin.sym} 0 2730 0 0 {name=l140 lab=lck_n}
-C {sg13g2_pr/cap_cpara.sym} 400 2700 0 0 {name=C501 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 400 2670 0 0 {name=l141 lab=lck_p}
-C {devices/lab_pin.sym} 400 2730 0 0 {name=l142 lab=vss}
-T {50 um wire to six switches} 450 2740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 2700 0 0 {name=C502 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 800 2670 0 0 {name=l143 lab=lck_n}
-C {devices/lab_pin.sym} 800 2730 0 0 {name=l144 lab=vss}
 T {SELECTOR} 1200 2700 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2700 0 0 {name=M40 l=0.3u w=16u ng=4 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 2670 0 0 {name=l145 lab=select_source}

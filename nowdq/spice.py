@@ -90,7 +90,10 @@ def prepare(folder, corner="typical", cells=None, header=None):
     """Write header.spice, cells.spice and .spiceinit into a run folder.
 
     Under signoff the header and netlist come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST. A
-    header given here (a crossing of the locked corners) takes the place of the corner's.
+    configuration of one drawn block gives only that block's extracted netlist there; the listed
+    cells that it lacks (the block's sources and loads) are added from their schematics. A header
+    given here (a crossing of the locked corners) takes the place of the corner's. stdcells.spice
+    includes the kit's standard cells, for benches that launch words from its flip-flops.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -99,11 +102,18 @@ def prepare(folder, corner="typical", cells=None, header=None):
     if signoff_header and signoff_netlist and header is None:
         header = Path(signoff_header).read_text()
         netlist = Path(signoff_netlist).read_text()
+        defined = set(re.findall(r"^\.subckt\s+(\S+)", netlist, re.M | re.I))
+        missing = [name for name in cells or [] if name not in defined]
+        if missing:
+            netlist += "\n" + cells_netlist(missing)
     else:
         header = header or corner_header(corner)
         netlist = cells_netlist(cells)
     (folder / "header.spice").write_text(header)
     (folder / "cells.spice").write_text(netlist)
+    if not STDCELL_SPICE.exists():
+        raise SimulationError(f"missing the kit's standard cells {STDCELL_SPICE}")
+    (folder / "stdcells.spice").write_text(f".include {STDCELL_SPICE}\n")
     (folder / ".spiceinit").write_text("\n".join([
         "set num_threads=1",
         "set ngbehavior=hsa",
@@ -179,7 +189,9 @@ def main(argv=None):
     parser.add_argument("--folder")
     args = parser.parse_args(argv)
     deck = Path(args.deck)
-    folder = Path(args.folder or ROOT / "build" / "run" / f"{deck.stem}-{args.corner}")
+    # under signoff each corner's run has its own folder
+    folder = Path(args.folder or os.environ.get("SIGNOFF_DIR")
+                  or ROOT / "build" / "run" / f"{deck.stem}-{args.corner}")
     text = deck.read_text()
     listed = re.search(r"^\*\s*cells:\s*(.+)$", text, re.M)
     prepare(folder, args.corner, listed.group(1).split() if listed else None)

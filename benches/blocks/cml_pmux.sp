@@ -2,7 +2,7 @@ cml_pmux fed by the mux2_latch tree, clocked by a 1 GHz CML clock, loaded by cml
 * cells: cml_bias cml_pmux cml2cmos cml2cmos_diff div2 mux2_latch
 .include header.spice
 .include cells.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include stdcells.spice
 
 vdd vdd 0 {vdd}
 xbias nbias vdd 0 cml_bias

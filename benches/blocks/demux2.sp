@@ -2,7 +2,7 @@
 * cells: strongarm demux2
 .include header.spice
 .include cells.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include stdcells.spice
 
 .param vref={vddq*224/320} vlow={vref-0.1} vhigh={vref+0.1}
 

@@ -2,7 +2,7 @@
 * cells: duty_sense strongarm
 .include header.spice
 .include cells.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include stdcells.spice
 
 .param vcm=0.9 diff=0 chop_level=0
 
