@@ -3,6 +3,7 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -202,6 +203,8 @@ def main(argv=None):
         return 1
     for key, value in values.items():
         print(f"{key} = {value:.6g}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"{deck.stem}: {used.ru_utime + used.ru_stime:.1f} CPU s in ngspice", file=sys.stderr)
     return 0
 
 
