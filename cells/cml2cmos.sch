@@ -42,8 +42,8 @@ C {devices/lab_pin.sym} 420 270 0 0 {name=l21 lab=amp_b}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l22 lab=amp}
 C {devices/lab_pin.sym} 420 330 0 0 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 420 300 0 0 {name=l24 lab=vss}
-T {PMOS 2.5 um centres the threshold for equal edge delays} 450 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 300 0 0 {name=M6p l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PMOS 2.2 um sets the threshold for equal edge delays, between the schematic and the extracted load on amp} 450 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 300 0 0 {name=M6p l=0.13u w=2.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 270 0 0 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l26 lab=amp}
 C {devices/lab_pin.sym} 820 330 0 0 {name=l27 lab=amp_b}
