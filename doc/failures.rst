@@ -27,6 +27,14 @@ CML clock chain
   a 3 % clock error at slow, where one trip code clips and the mean leaves
   21 ps of even/odd. cml_dcc has 7 bits and +-11.6 % at typical.
 
+* **I·R_L under 0.6 V at slow.** The replica loop held the drop of half its
+  load at a quarter of vdd, so I·R_L followed vdd/2 and came out at 0.562 V at
+  slow. The input latches of cml_pmux settle to about 95 % of it, which left
+  11 mV above the 550 mV row before any extraction. The replica load is now
+  split 0.45 to 0.55 at the tap, so the whole load drops 0.55 vdd: 0.622,
+  0.664 and 0.700 V at slow, typical and fast on the cml_bias block bench, and
+  0.6 V or more at every crossing.
+
 * **DCC half mode disturbed full mode.** A second switched current source on
   each bit's source node moved the code-0 end by 0.4 % and the mid-code step
   from 0.21 to 0.26 % at slow, through the extra drain junctions on the
@@ -395,3 +403,54 @@ Measurement code and models
 * **Tests that could not fail.** ``pytest.approx`` has an absolute tolerance
   of 1e-12, so picosecond checks passed whatever the value. They now compare
   in ps.
+
+Layout
+------
+
+The drawn blocks are built by Magic scripts from the kit's device generators,
+and checked by the kit's KLayout DRC deck and by Magic and netgen for LVS.
+
+* **predrv too slow for extraction.** The first sizing gave 64 ps at slow on
+  the schematic against the 75 ps row, and enlarging the output stage alone
+  gained little because the NAND stage set the edge. The NAND devices went to
+  6 and 8 um and the output stage to 24 and 12 um, for 49 ps at slow on the
+  schematic and 51 ps extracted. The input inverter, the converter's load, is
+  unchanged.
+* **predrv, generator vias.** By default the generator puts via1 and metal2 on
+  every finger. The script's metal2 straps then shorted out to vdd in LVS, and
+  the merged cuts broke the via rules. The devices are now generated without
+  vias and the script draws every via.
+* **predrv, pSD clearance.** With gate contacts on one end only, the generator
+  pulls its guard ring in on the other end and the pSD came 0.30 um from the
+  gate. Gate contacts are now drawn at both ends.
+* **predrv, small metal1.** Without vias the generator's gate bars are 0.16 um
+  high, too thin for a via1 cut and, on single fingers, under the metal1 area
+  rule. The script widens the metal1 at each gate via to 0.21 um.
+* **predrv, wide metal1 spacing.** A wide metal1 rail merged with the guard
+  ring became a wide line 0.21 um from a gate bar, under the 0.22 um rule for
+  wide lines. The rails now stand 0.25 um clear of the rings and join them
+  through narrow tabs at the corners.
+
+* **cml2cmos over 10 ps extracted.** The first drawing gave -10.4 ps of
+  pulse-width distortion at slow on 1010, against +0.9 ps on the schematic.
+  About 7 fF of wiring on the amp node slows its edges, which the mirror
+  amplifier drives with only about 0.16 mA, so the first inverter's threshold
+  offset costs more time. A second floorplan left 6.7 fF and -11.5 ps. The
+  first inverter's pull-up went from 2.5 to 2.2 um, which gives -1.9, -3.9 and
+  +0.7 ps extracted and +5.8, +8.4 and +5.4 ps on the schematic at typical,
+  slow and fast. The figure moves about 30 ps per um of that pull-up at slow.
+* **cml2cmos, metal2 end rules.** A metal2 riser ended flush with its via1,
+  and another entered a two-finger gate pad between the generator's via stubs
+  and left 0.055 um notches. The riser now runs 0.05 um past the via, and a
+  metal2 strip spans the stubs.
+* **cml2cmos, 0.5 um gate pad.** On the 0.5 um tail the generator's metal2 gate
+  pad came 0.105 um from the drain strip. The tail is generated without gate
+  vias, and the script draws its own via1 on a 0.3 um metal1 pad.
+* **cml2cmos, metal3 landing pads.** Tall metal3 pads of the via stacks came
+  0.15 um from the tail bus. They are now drawn across, 0.5 by 0.3 um.
+* **cml2cmos, contact to implant.** After the pull-up resize its p+ implant
+  came 0.09 um from the n-well tap contacts. The vdd rail and tap moved up
+  0.2 um.
+* **Generator gate pads.** With separate gates (conn_gates 0) and more than one
+  finger, the generator draws gate pads 0.08 um apart, under the metal1 space.
+  Each half of the converter's pairs is therefore its own one-finger device.
