@@ -42,44 +42,44 @@ C {devices/lab_pin.sym} 380 300 0 0 {name=l18 lab=nbias}
 C {devices/lab_pin.sym} 420 330 0 0 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 420 300 0 0 {name=l20 lab=vss}
 T {unit tail 0.5 mA} 450 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=M102 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=M102 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 270 0 0 {name=l21 lab=even_track}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l22 lab=lck_n}
 C {devices/lab_pin.sym} 820 330 0 0 {name=l23 lab=even_source}
 C {devices/lab_pin.sym} 820 300 0 0 {name=l24 lab=vss}
 T {unit switch} 850 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=M103 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=M103 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 270 0 0 {name=l25 lab=even_hold}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l26 lab=lck_p}
 C {devices/lab_pin.sym} 1220 330 0 0 {name=l27 lab=even_source}
 C {devices/lab_pin.sym} 1220 300 0 0 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=M104 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=M104 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 270 0 0 {name=l29 lab=even_n}
 C {devices/lab_pin.sym} 1580 300 0 0 {name=l30 lab=d_even}
 C {devices/lab_pin.sym} 1620 330 0 0 {name=l31 lab=even_track}
 C {devices/lab_pin.sym} 1620 300 0 0 {name=l32 lab=vss}
 T {CMOS driven, small against kickback} 1650 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M105 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M105 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l33 lab=even_p}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l34 lab=d_even_b}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l35 lab=even_track}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=M106 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=M106 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 570 0 0 {name=l37 lab=even_n}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l38 lab=even_p}
 C {devices/lab_pin.sym} 420 630 0 0 {name=l39 lab=even_hold}
 C {devices/lab_pin.sym} 420 600 0 0 {name=l40 lab=vss}
 T {unit regeneration pair} 450 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=M107 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=M107 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 570 0 0 {name=l41 lab=even_p}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l42 lab=even_n}
 C {devices/lab_pin.sym} 820 630 0 0 {name=l43 lab=even_hold}
 C {devices/lab_pin.sym} 820 600 0 0 {name=l44 lab=vss}
-C {sg13g2_pr/rppd.sym} 1200 600 0 0 {name=R101 w=1u l=4.7u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 600 0 0 {name=R101 w=1u l=5.1u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1200 570 0 0 {name=l45 lab=vdd}
 C {devices/lab_pin.sym} 1200 630 0 0 {name=l46 lab=even_p}
-T {1.3 kOhm, 8 % over the bias replica's load so that the held swing clears 550 mV with margin for extraction (cml_bias gives 0.55 vdd)} 1250 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 600 0 0 {name=R102 w=1u l=4.7u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1.38 kOhm, 16 % over the bias replica's load so that the held swing clears 550 mV after extraction (cml_bias gives 0.55 vdd)} 1250 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 600 0 0 {name=R102 w=1u l=5.1u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1600 570 0 0 {name=l47 lab=vdd}
 C {devices/lab_pin.sym} 1600 630 0 0 {name=l48 lab=even_n}
 T {ODD LATCHES} 800 900 0 0 0.3 0.3 {}
@@ -89,44 +89,44 @@ C {devices/lab_pin.sym} 1180 900 0 0 {name=l54 lab=nbias}
 C {devices/lab_pin.sym} 1220 930 0 0 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 1220 900 0 0 {name=l56 lab=vss}
 T {unit tail 0.5 mA} 1250 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 900 0 0 {name=M202 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 900 0 0 {name=M202 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 870 0 0 {name=l57 lab=odd_early_track}
 C {devices/lab_pin.sym} 1580 900 0 0 {name=l58 lab=lck_n}
 C {devices/lab_pin.sym} 1620 930 0 0 {name=l59 lab=odd_early_source}
 C {devices/lab_pin.sym} 1620 900 0 0 {name=l60 lab=vss}
 T {unit switch} 1650 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M203 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M203 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1170 0 0 {name=l61 lab=odd_early_hold}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l62 lab=lck_p}
 C {devices/lab_pin.sym} 20 1230 0 0 {name=l63 lab=odd_early_source}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=M204 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=M204 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 1170 0 0 {name=l65 lab=odd_early_n}
 C {devices/lab_pin.sym} 380 1200 0 0 {name=l66 lab=d_odd}
 C {devices/lab_pin.sym} 420 1230 0 0 {name=l67 lab=odd_early_track}
 C {devices/lab_pin.sym} 420 1200 0 0 {name=l68 lab=vss}
 T {CMOS driven, small against kickback} 450 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1200 0 0 {name=M205 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1200 0 0 {name=M205 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 1170 0 0 {name=l69 lab=odd_early_p}
 C {devices/lab_pin.sym} 780 1200 0 0 {name=l70 lab=d_odd_b}
 C {devices/lab_pin.sym} 820 1230 0 0 {name=l71 lab=odd_early_track}
 C {devices/lab_pin.sym} 820 1200 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=M206 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=M206 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1170 0 0 {name=l73 lab=odd_early_n}
 C {devices/lab_pin.sym} 1180 1200 0 0 {name=l74 lab=odd_early_p}
 C {devices/lab_pin.sym} 1220 1230 0 0 {name=l75 lab=odd_early_hold}
 C {devices/lab_pin.sym} 1220 1200 0 0 {name=l76 lab=vss}
 T {unit regeneration pair} 1250 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1200 0 0 {name=M207 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1200 0 0 {name=M207 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1170 0 0 {name=l77 lab=odd_early_p}
 C {devices/lab_pin.sym} 1580 1200 0 0 {name=l78 lab=odd_early_n}
 C {devices/lab_pin.sym} 1620 1230 0 0 {name=l79 lab=odd_early_hold}
 C {devices/lab_pin.sym} 1620 1200 0 0 {name=l80 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 1500 0 0 {name=R201 w=1u l=4.7u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1500 0 0 {name=R201 w=1u l=5.1u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 1470 0 0 {name=l81 lab=vdd}
 C {devices/lab_pin.sym} 0 1530 0 0 {name=l82 lab=odd_early_p}
-T {1.3 kOhm, 8 % over the bias replica's load so that the held swing clears 550 mV with margin for extraction (cml_bias gives 0.55 vdd)} 50 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 1500 0 0 {name=R202 w=1u l=4.7u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1.38 kOhm, 16 % over the bias replica's load so that the held swing clears 550 mV after extraction (cml_bias gives 0.55 vdd)} 50 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 1500 0 0 {name=R202 w=1u l=5.1u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 1470 0 0 {name=l83 lab=vdd}
 C {devices/lab_pin.sym} 400 1530 0 0 {name=l84 lab=odd_early_n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1500 0 0 {name=M301 l=0.3u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -135,44 +135,44 @@ C {devices/lab_pin.sym} 1580 1500 0 0 {name=l90 lab=nbias}
 C {devices/lab_pin.sym} 1620 1530 0 0 {name=l91 lab=vss}
 C {devices/lab_pin.sym} 1620 1500 0 0 {name=l92 lab=vss}
 T {unit tail 0.5 mA} 1650 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=M302 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=M302 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1770 0 0 {name=l93 lab=odd_track}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l94 lab=lck_p}
 C {devices/lab_pin.sym} 20 1830 0 0 {name=l95 lab=odd_source}
 C {devices/lab_pin.sym} 20 1800 0 0 {name=l96 lab=vss}
 T {unit switch} 50 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1800 0 0 {name=M303 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1800 0 0 {name=M303 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 1770 0 0 {name=l97 lab=odd_hold}
 C {devices/lab_pin.sym} 380 1800 0 0 {name=l98 lab=lck_n}
 C {devices/lab_pin.sym} 420 1830 0 0 {name=l99 lab=odd_source}
 C {devices/lab_pin.sym} 420 1800 0 0 {name=l100 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1800 0 0 {name=M304 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1800 0 0 {name=M304 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 1770 0 0 {name=l101 lab=odd_n}
 C {devices/lab_pin.sym} 780 1800 0 0 {name=l102 lab=odd_early_p}
 C {devices/lab_pin.sym} 820 1830 0 0 {name=l103 lab=odd_track}
 C {devices/lab_pin.sym} 820 1800 0 0 {name=l104 lab=vss}
 T {unit switch} 850 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1800 0 0 {name=M305 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1800 0 0 {name=M305 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1770 0 0 {name=l105 lab=odd_p}
 C {devices/lab_pin.sym} 1180 1800 0 0 {name=l106 lab=odd_early_n}
 C {devices/lab_pin.sym} 1220 1830 0 0 {name=l107 lab=odd_track}
 C {devices/lab_pin.sym} 1220 1800 0 0 {name=l108 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1800 0 0 {name=M306 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1800 0 0 {name=M306 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1770 0 0 {name=l109 lab=odd_n}
 C {devices/lab_pin.sym} 1580 1800 0 0 {name=l110 lab=odd_p}
 C {devices/lab_pin.sym} 1620 1830 0 0 {name=l111 lab=odd_hold}
 C {devices/lab_pin.sym} 1620 1800 0 0 {name=l112 lab=vss}
 T {unit regeneration pair} 1650 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2100 0 0 {name=M307 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2100 0 0 {name=M307 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 2070 0 0 {name=l113 lab=odd_p}
 C {devices/lab_pin.sym} -20 2100 0 0 {name=l114 lab=odd_n}
 C {devices/lab_pin.sym} 20 2130 0 0 {name=l115 lab=odd_hold}
 C {devices/lab_pin.sym} 20 2100 0 0 {name=l116 lab=vss}
-C {sg13g2_pr/rppd.sym} 400 2100 0 0 {name=R301 w=1u l=4.7u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 2100 0 0 {name=R301 w=1u l=5.1u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 2070 0 0 {name=l117 lab=vdd}
 C {devices/lab_pin.sym} 400 2130 0 0 {name=l118 lab=odd_p}
-T {1.3 kOhm, 8 % over the bias replica's load so that the held swing clears 550 mV with margin for extraction (cml_bias gives 0.55 vdd)} 450 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 2100 0 0 {name=R302 w=1u l=4.7u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1.38 kOhm, 16 % over the bias replica's load so that the held swing clears 550 mV after extraction (cml_bias gives 0.55 vdd)} 450 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 2100 0 0 {name=R302 w=1u l=5.1u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 800 2070 0 0 {name=l119 lab=vdd}
 C {devices/lab_pin.sym} 800 2130 0 0 {name=l120 lab=odd_n}
 T {LATCH CLOCK} 0 2400 0 0 0.3 0.3 {}
