@@ -37,11 +37,14 @@ First review of the plan
        and falling transitions at each boundary. The multiplexer's latches
        run on a local clock one stage behind the selector, and a limiting
        stage in ``cml_clkdrv`` makes the sensed pair square, so that its DC
-       null is its duty null.
+       null is its duty null. In the layout the selector's clock pair, the
+       latch pairs and the converter's pairs are drawn as interleaved units
+       with dummies, and both halves of each stage are mirrored.
      - ``even_odd_ps`` in ``nowdq/measure.py`` and its tests (a pure
        pulse-width distortion reads 0 ps), the duty bench at both temperature
-       ends, and the recorded ``duty-mismatch`` make target (20 samples at
-       typical, worst 18.5 ps).
+       ends on the extracted drawn blocks in CI, and the recorded
+       ``duty-mismatch`` make target (20 samples at typical on the
+       schematics before the layout, worst 18.5 ps).
    * - R3
      - A phase detector clocked by the converter output doubles the slicer's
        aperture delay, so the slicers sample 0.12 to 0.18 UI late.
@@ -315,9 +318,13 @@ Review of the changed plan
    * - D3
      - The drawn blocks' rows would fail at slow on the first sizing.
      - serious
-     - Each block row is checked on the schematic before drawing.
-     - Pending with the drawn blocks (``layout``). The crossed corners show
-       cml_bias at 0.562 V at slow.
+     - cml_bias holds I·R_L at 0.55 vdd, and predrv was resized. Each block
+       row was run on the schematic at every corner before drawing, then
+       extracted.
+     - The cml_bias block bench (0.622 V at slow, 0.6 V or more at every
+       crossing), the predriver bench on the schematic (49 ps at slow), and
+       ``signoff run`` of each drawn block's configuration in CI, which runs
+       its row at every corner on the extracted netlist.
    * - D4
      - In half mode the DCC range is +-5.8 % of a 2 ns period and a trip code
        rails under +3 % duty and a 45 mV offset.

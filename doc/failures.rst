@@ -454,3 +454,45 @@ and checked by the kit's KLayout DRC deck and by Magic and netgen for LVS.
 * **Generator gate pads.** With separate gates (conn_gates 0) and more than one
   finger, the generator draws gate pads 0.08 um apart, under the metal1 space.
   Each half of the converter's pairs is therefore its own one-finger device.
+* **cml_clkdrv, generator vias.** The generator's via1 and metal2 on every
+  source, drain and gate strap met the script's metal2 drain stripes, so LVS
+  found the ports shorted to the substrate, and the two via grids merged into
+  cuts of the wrong size and space. The devices are now generated without vias
+  and the script draws them. The rppd terminals keep the generator's vias.
+* **cml_clkdrv, gate strap too thin for a via.** Without gate vias the
+  generator's strap is 0.16 um tall. A 0.22 um metal1 patch under each gate
+  via, the most that fits at the 0.18 um space, encloses it.
+* **cml_clkdrv, pSD to gate.** Tails drawn with gate contacts at one end only
+  had the diffusion moved to 0.22 um from the ring's pSD, against 0.30 um.
+  Contacts are at both ends again, and the tail sources reach the outer ring on
+  metal2.
+* **cml_clkdrv, unequal wiring.** The first floorplan ran every track on one
+  side of the pair row, and extraction gave 41.9 fF on mid_p against 33.2 fF on
+  mid_n. The rows are now mirrored about the pairs, with each tail track
+  between the two phases: 34.9 and 36.2 fF on mid, 24.6 and 24.3 fF on out.
+* **cml_pmux latch swing extracted.** The first drawing gave 538 mV at slow
+  against the 550 mV row. The latch outputs carried 36 to 57 fF of wiring,
+  because they ran about 75 um to the selector. With the selector placed
+  between the latches that feed it even_p fell from 57 to 28 fF, but the odd
+  latch, the slowest to settle, still gave 536 mV. The six latch loads went
+  from 4.7 to 5.1 um (1.38 kohm at typical, 16 % over the bias replica's load)
+  at the same current. With matched-pair tracks, no metal2 over the fingers
+  and a tighter pitch the extracted swing is 654, 576 and 694 mV at typical,
+  slow and fast.
+* **cml_pmux, pSD to gate.** With gate contacts on top only the generator's
+  guard ring came 0.22 um from the NMOS gate ends and the PMOS pSD missed its
+  0.30 um enclosure. Gate contacts are at both ends.
+* **cml_pmux, small metal.** With the generator's gate vias on, some gate
+  metal2 pieces were under the 0.144 um2 area rule, and with them off the
+  lower gate contacts were 0.26 by 0.16 um pieces under the metal1 area rule.
+  Every gate now takes one via1 on a metal1 bar, and metal1 bars join the lower
+  contacts in pairs, each shorter than 1 um so that the 0.22 um space for long
+  runs is not needed.
+* **cml_pmux, gate vias against drain stripes.** The script's gate via1 and
+  its metal2 pad came too close to the generator's full-height source and
+  drain metal2. The guard ring is open at the top, and each gate leaves the
+  ring in metal1 for its via.
+* **cml_pmux, lower gate contacts on vss.** Once gate contacts were at both
+  ends, the metal1 ties from the vss columns to the ring shorted them to vss
+  and LVS lost 6 of 10 resistors and two nbias gates. The ties now drop in
+  metal2 to a via1 on the ring.

@@ -10,6 +10,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.image as mpimg
 import matplotlib.pyplot as plt
+from PIL import Image
 
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "doc" / "img" / "layout.png"
@@ -52,6 +53,8 @@ def main():
     figure.tight_layout()
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(OUTPUT)
+    # a 64-colour palette keeps the committed image small
+    Image.open(OUTPUT).convert("RGB").convert("P", palette=Image.ADAPTIVE, colors=64).save(OUTPUT, optimize=True)
     print(f"wrote {OUTPUT}")
 
 

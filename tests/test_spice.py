@@ -1,0 +1,30 @@
+import pytest
+
+from nowdq import spice
+
+
+@pytest.fixture
+def drawn_predrv(tmp_path, monkeypatch):
+    """signoff's environment for a configuration that extracts predrv alone."""
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "netlist.spice"
+    header.write_text("* corner from signoff\n")
+    netlist.write_text(".subckt predrv in oe out vdd vss\nCw0 in vss 1f\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    return tmp_path / "run"
+
+
+def test_drawn_block_keeps_its_extracted_netlist_and_gains_its_loads(drawn_predrv):
+    folder = spice.prepare(drawn_predrv, cells=["predrv", "pod_drv"])
+    cells = (folder / "cells.spice").read_text()
+    assert cells.count(".subckt predrv ") == 1
+    assert "Cw0 in vss 1f" in cells
+    assert ".subckt pod_drv " in cells
+    assert (folder / "header.spice").read_text() == "* corner from signoff\n"
+    assert str(spice.STDCELL_SPICE) in (folder / "stdcells.spice").read_text()
+
+
+def test_missing_load_netlist_fails(drawn_predrv):
+    with pytest.raises(spice.SimulationError):
+        spice.prepare(drawn_predrv, cells=["predrv", "nocell"])

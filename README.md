@@ -36,7 +36,9 @@ All figures below come from one run of the CI script (`.ci/run`) on a clean clon
 `signoff run signoff/nowdq.toml` whole. The lane, clock, duty and offset figures are ngspice
 simulations of the schematic netlists of the transistor leaf cells with the kit's models at each
 corner. The model figures come from the Python model built from that corner's own block
-characterisation. Nothing is extracted yet. The lane compares 120 bits a corner (60 written, 60
+characterisation. The four drawn blocks of the write path (cml_pmux, cml_clkdrv, cml2cmos and
+predrv) are simulated from their extracted layouts in every bench, and every other cell from its
+schematic. The lane compares 120 bits a corner (60 written, 60
 read), which proves no low error rate.
 
 | Figure | typical | slow | fast | Specification |
@@ -125,6 +127,34 @@ in `doc/results/duty_mismatch.md` (`make duty-mismatch`): all 20 ran, worst 18.5
 eye (`doc/plot_eye.py`, from a lane run at typical outside CI on the same circuits and codes), the channel loss (`doc/plot_channel.py`), the margin scan of the read
 eye (`doc/plot_margin.py`) and the training trace (`doc/plot_training.py`).
 
+## Drawn blocks
+
+The write path's fastest blocks are drawn in Magic, one script a block (`layout/BLOCK.tcl`,
+`make layout`), from the kit's device generators. Differential pairs, the selector's clock pair and
+the multiplexer's latch pairs are split into equal units placed ABBA with dummies at both ends, and
+the two halves of every CML stage are mirrored. `layout/fix_gds.py` adds the EXTBlock layer that
+Magic leaves off its rppd resistors. Each block has a configuration of its own,
+`signoff/BLOCK.toml`, that checks DRC with the kit's KLayout deck, LVS with Magic and netgen,
+extracts the layout (capacitance only) and runs the block's locked row at every corner on the
+extracted netlist, with the block driven and loaded by its real neighbours from their schematics
+(`benches/drawn/`). `signoff/nowdq.toml` gives the same four cells their layouts, so the lane,
+model, clock and duty benches simulate them extracted.
+
+| Block | Locked row (figure) | typical | slow | fast | Limit | Area | Wiring |
+|---|---|---|---|---|---|---|---|
+| cml_pmux | settled latch swing (`pmux.latch_swing_mv`) | 654 mV | 576 mV | 694 mV | at least 550 mV | 6,590 um2 | 458 fF |
+| cml_clkdrv | fundamental at 1 GHz into the multiplexer (`clkdrv.amp_1g_mvppd`) | 1509 mVppd | 1364 mVppd | 1613 mVppd | at least 400 mVppd | 1,260 um2 | 201 fF |
+| cml2cmos | pulse-width distortion on 1010, magnitude (`converter.pwd_ps`) | 1.9 ps | 3.9 ps | 0.7 ps | at most 10 ps | 113 um2 | 21.7 fF |
+| predrv | slowest 20 to 80 % edge at the pod_drv gate (`predriver.edge_ps`) | 39.1 ps | 51.4 ps | 31.1 ps | at most 75 ps | 180 um2 | 27.7 fF |
+
+The rows are from `signoff run` of each block's configuration, extracted. Area and wiring
+capacitance are signoff's `BLOCK.area_um2` and `BLOCK.wiring_fF`.
+
+The layout plot is `doc/img/layout.png` (`doc/plot_layout.py`, from the GDS that `make layout`
+writes). Each block configuration also plants one fault: in cml2cmos the labels of in_p and in_n
+are swapped (LVS catches it), and in predrv the output pull-up is drawn with two fingers in place
+of eight in both schematic and layout (its gate-edge row catches it at every corner).
+
 The behavioural quick deck (`spice/quick/cells.spice`) stands in for every leaf cell with
 behavioural sources and XSPICE gates. It was used to close the lane before the transistor cells
 existed and is never used by sign-off.
@@ -134,9 +164,9 @@ existed and is never used by sign-off.
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`).
 `signoff run signoff/nowdq.toml` is the sign-off. Its last line gives the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list in
-`signoff/pending`, which CI prints. It also needs ngspice 45, xschem, Icarus Verilog, Yosys (with read_slang), the IHP
-SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3.11 with the packages in `requirements.txt`
-(cocotb among them).
+`signoff/pending`, which CI prints. It also needs ngspice 45, xschem, Magic, Icarus Verilog,
+Yosys (with read_slang), the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3.11 with the
+packages in `requirements.txt` (cocotb and the KLayout module among them).
 
 ## Use
 
@@ -150,8 +180,12 @@ model bench, `python3 -m nowdq.logic` the logic bench, `python3 -m nowdq.duty --
 105` and `python3 -m nowdq.offset --seed 3` the duty and offset benches. `make bench B=NAME
 [CORNER=slow]` runs one block bench from `benches/blocks/`, and `make clock` the clock bench.
 `make rtl-check` reads the logic with Icarus and Yosys. Recorded runs outside CI: `make
-char-cases` (the logic bench's parameter sets), `make crossed` and `make duty-mismatch`. `.ci/run`
-runs the tests, then `signoff run signoff/nowdq.toml` whole, then prints the pending list.
+char-cases` (the logic bench's parameter sets), `make crossed` and `make duty-mismatch`. `make
+layout` draws the four blocks into `build/layout/`, and `signoff run signoff/cml_pmux.toml` (or
+another block's configuration) checks one of them. `.ci/run` runs the tests, draws the layouts,
+runs `signoff run` on every configuration in `signoff/` (the four drawn blocks and
+`signoff/nowdq.toml`), fails if any ends in FAIL or ERROR, and prints each verdict and the
+pending list.
 
 ## Layout of the repository
 
@@ -162,6 +196,8 @@ runs the tests, then `signoff run signoff/nowdq.toml` whole, then prints the pen
 | `rtl/` | SystemVerilog logic, one module a file (`doc/logic.rst` has its ports and registers) |
 | `nowdq/` | characterisation, model, training on the logic, lane, clock, duty and offset benches, channel, DRAM bench model, measurement code |
 | `benches/blocks/` | block benches, plain ngspice decks |
+| `benches/drawn/` | the drawn blocks' benches, one a block, run by their configurations on the extracted netlist |
+| `layout/` | Magic scripts of the drawn blocks and the GDS repair script |
 | `tests/` | tests of the measurement code, model, channel, DRAM bench and logic; the cocotb cases in `tests/logic/`; planted faults in `tests/faults/` |
 | `doc/` | design review table, design failures, logic notes, recorded results, plots |
-| `signoff/` | sign-off configuration, the locked limits, the pending list |
+| `signoff/` | sign-off configurations (the lane and one for each drawn block), the locked limits, the pending list |
