@@ -362,6 +362,13 @@ Duty bench
 * **Pad operating point with the driver on.** It failed with the driver on and
   the DRAM termination off at time zero. The driver is enabled at 1 ns and the
   DRAM terminates from the start.
+* **Sensor threshold search lost its time step.** After the bias change, the
+  first search point at fast and 105 C ended with "timestep too small" at a
+  comparator input, so its measure failed and CI failed the duty bench. The
+  trapezoidal steps rang at the input kickback through the 100 ohm source.
+  The threshold search now integrates by gear. At that point it found
+  46.0 mV, against 45.5 mV with trapezoidal steps at half the tolerance, less
+  than the search's last step.
 
 Offset bench and crossed corners
 --------------------------------

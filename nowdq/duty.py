@@ -15,6 +15,11 @@ from nowdq.codes import DCC_BITS
 from nowdq.decks import EDGE, PERIOD, SOLVER, UI, Deck, cpu_seconds
 from nowdq.spice import ROOT, SimulationError
 
+# Trapezoidal steps rang at the comparator's input kickback at fast and 105 C until the time
+# step collapsed. The threshold search's inputs are DC, and gear, which damps that ringing, moved
+# the threshold found there by less than the search's last step.
+SENSE_SOLVER = SOLVER + " method=gear"
+
 CELLS = ["cml_bias", "clk_term", "cml_buf", "cml_dcc", "cml_clkdrv", "duty_sense", "strongarm",
          "cml2cmos_diff", "div2", "mux2_latch", "cml_pmux", "cml2cmos", "predrv", "pod_drv",
          "pad_esd", "odt"]
@@ -298,7 +303,7 @@ class DutyBench:
         lines += [f"va sa 0 {cm}", f"vb sb 0 {cm}", "ra sa a 100", "rb sb b 100",
                   f"vclk sclk 0 pulse(0 {self.vdd} 1n {EDGE} {EDGE} {SENSE_PERIOD / 2 - EDGE:.4e} {SENSE_PERIOD:.4e})",
                   "rclk sclk clk 100", "vchop schop 0 0", "rchop schop chop 100",
-                  "xs a b chop clk q vdd 0 duty_sense", SOLVER, ".control"]
+                  "xs a b chop clk q vdd 0 duty_sense", SENSE_SOLVER, ".control"]
         decide = [f"alter va = {cm} + difference / 2", f"alter vb = {cm} - difference / 2",
                   f"tran 50p {sample + 0.15e-9:.4e}", f"meas tran level find v(q) at={sample:.4e}",
                   f"let decision = level gt {self.vdd / 2}"]

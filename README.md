@@ -43,35 +43,35 @@ read), which proves no low error rate.
 
 | Figure | typical | slow | fast | Specification |
 |---|---|---|---|---|
-| PRBS7 bit errors, lane (`lane.bit_errors`), schematic | 0 | 0 | 0 | 0 |
+| PRBS7 bit errors, lane (`lane.bit_errors`) | 0 | 0 | 0 | 0 |
 | bits compared (`lane.bits_checked`) | 120 | 120 | 120 | at least 120 |
-| read eye height at the decision instant (`lane.read_eye_height_mv`) | 332 mV | 338 mV | 353 mV | at least 120 mV |
-| read eye width at the reference (`lane.read_eye_width_ui`) | 0.85 UI | 0.86 UI | 0.81 UI | recorded |
-| model against transistors, eye height (`lane.model_height_error_pct`) | 16.6 % | 15.6 % | 8.5 % | at most 20 % |
-| model against transistors, eye width (`lane.model_width_error_pct`) | 2.7 % | 1.5 % | 4.1 % | at most 20 % |
-| write energy, controller supplies (`lane.write_energy_pj`) | 7.8 pJ/bit | 6.3 pJ/bit | 9.6 pJ/bit | at most 24 pJ/bit at typical |
-| read energy, termination included (`lane.read_energy_pj`) | 10.7 pJ/bit | 8.7 pJ/bit | 13.2 pJ/bit | at most 24 pJ/bit at typical |
-| write eye at the DRAM pin, height | 248 mV | 203 mV | 283 mV |  |
-| write eye at the DRAM pin, width | 0.62 UI | 0.63 UI | 0.66 UI |  |
-| write even/odd on the lane's burst at 52 % bench duty | -15.4 ps | -6.2 ps | -7.9 ps |  |
-| receive spacing error, worst over the burst (`rx_spacing_error_ps`) | 13.7 ps | 12.7 ps | 27.0 ps | 10 ps (plan) |
-| pad to sclk, delay in use (`pad_to_sclk_ps`) | 1484 ps | 1964 ps | 1027 ps |  |
-| capture margin, even / odd stream at the first demux2 (R7) | 415 / 404 ps | 381 / 349 ps | 440 / 425 ps |  |
-| read margin through the ramp and step (`model.read_margin_ui`), model | -0.09 UI | -0.28 UI | 0.44 UI | at least 0.30 UI |
-| peak-distortion read eye height (`model.read_eye_height_mv`), model | 352 mV | 358 mV | 334 mV | recorded |
-| peak-distortion read eye width (`model.read_eye_width_ui`), model | 0.85 UI | 0.84 UI | 0.82 UI | recorded |
+| read eye height at the decision instant (`lane.read_eye_height_mv`) | 332 mV | 340 mV | 355 mV | at least 120 mV |
+| read eye width at the reference (`lane.read_eye_width_ui`) | 0.85 UI | 0.86 UI | 0.78 UI | recorded |
+| model against transistors, eye height (`lane.model_height_error_pct`) | 16.6 % | 14.4 % | 6.6 % | at most 20 % |
+| model against transistors, eye width (`lane.model_width_error_pct`) | 1.7 % | 1.8 % | 1.7 % | at most 20 % |
+| write energy, controller supplies (`lane.write_energy_pj`) | 8.3 pJ/bit | 6.7 pJ/bit | 10.3 pJ/bit | at most 24 pJ/bit at typical |
+| read energy, termination included (`lane.read_energy_pj`) | 11.3 pJ/bit | 9.0 pJ/bit | 13.8 pJ/bit | at most 24 pJ/bit at typical |
+| write eye at the DRAM pin, height | 241 mV | 203 mV | 275 mV |  |
+| write eye at the DRAM pin, width | 0.59 UI | 0.56 UI | 0.62 UI |  |
+| write even/odd on the lane's burst at 52 % bench duty | -13.9 ps | 0.0 ps | -9.7 ps |  |
+| receive spacing error, worst over the burst (`rx_spacing_error_ps`) | 15.1 ps | 14.3 ps | 23.7 ps | 10 ps (plan) |
+| pad to sclk, delay in use (`pad_to_sclk_ps`) | 1478 ps | 1964 ps | 1028 ps |  |
+| capture margin, even / odd stream at the first demux2 (R7) | 416 / 399 ps | 388 / 351 ps | 441 / 414 ps |  |
+| read margin through the ramp and step (`model.read_margin_ui`), model | -0.09 UI | -0.28 UI | 0.41 UI | at least 0.30 UI |
+| peak-distortion read eye height (`model.read_eye_height_mv`), model | 352 mV | 356 mV | 321 mV | recorded |
+| peak-distortion read eye width (`model.read_eye_width_ui`), model | 0.85 UI | 0.85 UI | 0.79 UI | recorded |
 | training from reset (`model.training_us`), logic on the model | 226 us | 224 us | 224 us | stretch 400 us |
-| clock fundamental at the multiplexer, 1 GHz (`clock.amp_1g_mvppd`) | 1388 mVppd | 1276 mVppd | 1476 mVppd | at least 400 mVppd |
-| clock fundamental at the multiplexer, 500 MHz (`clock.amp_500m_mvppd`) | 1486 mVppd | 1399 mVppd | 1562 mVppd | at least 400 mVppd |
-| even/odd at the write pad after correction, -20 / 105 C (`duty.even_odd_ps`) | 12.6 / 11.1 ps | 6.8 / 5.3 ps | 7.6 / 8.4 ps | at most 20 ps (stretch 10 ps) |
+| clock fundamental at the multiplexer, 1 GHz (`clock.amp_1g_mvppd`) | 1494 mVppd | 1346 mVppd | 1600 mVppd | at least 400 mVppd |
+| clock fundamental at the multiplexer, 500 MHz (`clock.amp_500m_mvppd`) | 1637 mVppd | 1525 mVppd | 1722 mVppd | at least 400 mVppd |
+| even/odd at the write pad after correction, -20 / 105 C (`duty.even_odd_ps`) | 7.2 / 7.9 ps | 4.4 / 8.0 ps | 9.1 / 7.3 ps | at most 20 ps (stretch 10 ps) |
 | slicer residual offset, worst of 20 of 20 mismatch samples (`offset.residual_mv`) | 3.3 mV | | | at most 12 mV |
 
 Each lane and model run trains the SystemVerilog logic in Icarus under cocotb, with the model of
 that corner closing every loop (duty sensors with their filter lag, the DLL detector, the slicers'
 decisions from the model's eye at the DAC and DLL codes, PRBS from the DRAM side). The lane then
-simulates the whole transistor deck with the codes that the logic found. The codes in that run were dcc_tx 54 / 55 / 54, dcc_rx 62 / 69 /
-65, DLL coarse and fine 3, 16 at typical and 2, 8 at slow and fast, and references 67 / 61 / 71
-(even) and 67 / 60 / 71 (odd). The read eye is taken at each slicer's own decision instant, the clock's 50 % crossing plus the aperture measured on the
+simulates the whole transistor deck with the codes that the logic found. The codes in that run were dcc_tx 54 / 56 / 54, dcc_rx 62 / 68 /
+65, DLL coarse and fine 3, 16 at typical and 2, 8 at slow and fast, and references 67 / 61 / 69
+(even) and 67 / 61 / 68 (odd). The read eye is taken at each slicer's own decision instant, the clock's 50 % crossing plus the aperture measured on the
 strongarm (33 ps at typical, 48 ps at slow, 22 ps at fast), and the model's eye of the same burst
 at the same codes is compared with it. The lane's bench clock carries a 2 % duty error (52 %), so
 the transmit duty loop has work to do.
@@ -86,7 +86,7 @@ of the tree (not installed), gave 0.44 UI at typical and -0.17 UI at slow on the
 
 Even/odd at the write pad is met at every corner and both temperature ends since the multiplexer's
 latches run on a local clock one stage behind the selector and a limiting stage in cml_clkdrv makes
-the sensed clock pair square. The stretch figure of 10 ps is missed at typical.
+the sensed clock pair square, and it meets the stretch figure of 10 ps as well.
 
 | Logic bench (Icarus, cocotb, on the model's committed parameter sets) | Result |
 |---|---|
@@ -111,18 +111,20 @@ A second clean-clone CI run on the final commit gave the same figures with about
 seconds (lane 1,270 / 1,131 / 1,386, model 553 / 413 / 429, about 8,150 CPU s in all), so the
 per-bench CPU figures carry that spread. Both stay inside the plan's 11,000 CPU s for 2 cores.
 
-Two planted faults run in CI, each a patch under `tests/faults/` applied to a copy: the duty
-loop's mean taken from one trip code twice, which the logic bench's offset cases catch, and the
-replica's trim capacitors at ten times their area, which takes the model's read margin at fast
-from 0.44 to -0.19 UI (a run of the model bench outside CI on the patched copy). Since the read
-margin already fails at typical and slow, signoff counts no catch for the second one, and it
-stands in `signoff/pending` until the row is met.
+Four planted faults run in CI, each a patch under `tests/faults/` applied to a copy. Two belong
+to the drawn blocks (above). The duty loop's mean taken from one trip code twice is caught by the
+logic bench's offset cases. The replica's trim capacitors at ten times their area take the model's read margin at fast
+from 0.44 to -0.19 UI (a run of the model bench outside CI on the patched copy, before the drawn
+blocks). Since the read margin already fails at typical and slow, signoff counts no catch for
+that one, and it stands in `signoff/pending` until the row is met.
 
 Rows that are not met or not built yet stand in `signoff/pending`, each with its reason and best
 figure. The crossed corners (slow and cold, fast and hot at low supply, and passives against
 transistors) were run once outside CI by `make crossed`, with results in
-`doc/results/crossed_corners.md` (the page was last written from the stored runs, and the locked
-slow and fast columns of the changed benches were not run again). The duty bench over 20 mismatch samples at typical is recorded
+`doc/results/crossed_corners.md`. The page was last written from the stored runs. cml_bias was
+run again at every corner and crossing after its change, and cml_pmux at slow and cold after the
+converter's resize. The other runs predate the bias change and the layout, and the page lists
+them as made on netlists that have changed since. The duty bench over 20 mismatch samples at typical is recorded
 in `doc/results/duty_mismatch.md` (`make duty-mismatch`): all 20 ran, worst 18.5 ps, mean 11.5 ps. Plots, each with its script: the read
 eye (`doc/plot_eye.py`, from a lane run at typical outside CI on the same circuits and codes), the channel loss (`doc/plot_channel.py`), the margin scan of the read
 eye (`doc/plot_margin.py`) and the training trace (`doc/plot_training.py`).

@@ -61,7 +61,7 @@ A target comes from the plan's block table and budgets, the design review, the l
   Cause not isolated. The range at code 127 is 0.2 % short with low-resistance passives, where the replica loop raises the tail current and the DCC's steering currents do not follow it.
 - cml_chain at ff_wcs: step_mid = 0.207 against ≤ 0.2 (plan, Blocks (step ≤ 0.2 %)).
   Cause not isolated. The DCC step is 0.215 % with ff transistors and wcs passives.
-- cml_pmux at slow_cold: converter_pwd_1010_ps = -19.07 against magnitude ≤ 10 (locked row of the drawn block).
+- cml_pmux at slow_cold: converter_pwd_1010_ps = -10.45 against magnitude ≤ 10 (locked row of the drawn block).
   The cause of the converter's pulse-width distortion here was not isolated. It does not add to even/odd, which averages rising and falling edges.
 - dcdl at slow: full_fine_step_max = 5.211e-12 against ≤ 5e-12 (design review R4 (fine step ≤ 5 ps)).
 - demux2 at slow: bit_errors = 6 against ≤ 0 (function).
@@ -153,15 +153,15 @@ A target comes from the plan's block table and budgets, the design review, the l
 
 | Figure | Target | typical | slow | fast | slow_cold | fast_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|---|---|---|
-| even_latch_swing_v | ≥ 0.55 (locked row of the drawn block) | 0.609 | 0.5612 | 0.6441 | 0.573 | 0.5779 | 0.6021 | 0.6085 |
-| odd_latch_swing_v | ≥ 0.55 (locked row of the drawn block) | 0.6121 | 0.5688 | 0.6442 | 0.577 | 0.5826 | 0.6027 | 0.619 |
+| even_latch_swing_v | ≥ 0.55 (locked row of the drawn block) | 0.609 | 0.5612 | 0.6441 | 0.6587 | 0.5779 | 0.6021 | 0.6085 |
+| odd_latch_swing_v | ≥ 0.55 (locked row of the drawn block) | 0.6121 | 0.5688 | 0.6442 | 0.6687 | 0.5826 | 0.6027 | 0.619 |
 | bit_errors | ≤ 0 (function) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| converter_pwd_1010_ps | magnitude ≤ 10 (locked row of the drawn block) | -2.459 | -6.079 | 1.142 | -19.07 | 5.272 | -6.819 | 1.197 |
-| eye_width_ps | recorded | 497.3 | 497.5 | 497.5 | 496.4 | 496.1 | 497.4 | 496.7 |
-| eye_height_v | recorded | 1.115 | 0.973 | 1.191 | 1.046 | 0.9549 | 1.094 | 1.119 |
-| input_setup_even_ps | recorded | 491.4 | 297.9 | 615.9 | 327.6 | 525.9 | 398.4 | 569.5 |
-| input_hold_even_ps | recorded | 508.6 | 702.1 | 384.1 | 672.4 | 474.1 | 601.5 | 430.5 |
-| CPU s | | 678 | 711 | 807 | 663 | 651 | 663 | 664 |
+| converter_pwd_1010_ps | magnitude ≤ 10 (locked row of the drawn block) | -2.459 | -6.079 | 1.142 | -10.45 | 5.272 | -6.819 | 1.197 |
+| eye_width_ps | recorded | 497.3 | 497.5 | 497.5 | 496.5 | 496.1 | 497.4 | 496.7 |
+| eye_height_v | recorded | 1.115 | 0.973 | 1.191 | 1.127 | 0.9549 | 1.094 | 1.119 |
+| input_setup_even_ps | recorded | 491.4 | 297.9 | 615.9 | 326.3 | 525.9 | 398.4 | 569.5 |
+| input_hold_even_ps | recorded | 508.6 | 702.1 | 384.1 | 673.7 | 474.1 | 601.5 | 430.5 |
+| CPU s | | 678 | 711 | 807 | 648 | 651 | 663 | 664 |
 
 ### dcdl
 
@@ -288,7 +288,7 @@ A target comes from the plan's block table and budgets, the design review, the l
 | energy_bit | recorded | 1.423e-13 | 1.217e-13 | 1.644e-13 | 1.231e-13 | 1.338e-13 | 1.358e-13 | 1.492e-13 |
 | CPU s | | 13 | 13 | 11 | 9 | 12 | 13 | 12 |
 
-Some runs were made on decks or leaf netlists that have changed since, and stand here as they were run: ck_ac at slow_cold, cml2cmos at slow_cold, cml_chain at slow_cold, cml_pmux at slow_cold, demux2 at slow_cold, duty_sense at slow_cold, write_drive at slow_cold, ck_ac at fast_hot_low, cml2cmos at fast_hot_low, cml_chain at fast_hot_low, cml_pmux at fast_hot_low, demux2 at fast_hot_low, duty_sense at fast_hot_low, write_drive at fast_hot_low, ck_ac at ss_bcs, cml2cmos at ss_bcs, cml_chain at ss_bcs, cml_pmux at ss_bcs, demux2 at ss_bcs, duty_sense at ss_bcs, write_drive at ss_bcs, ck_ac at ff_wcs, cml2cmos at ff_wcs, cml_chain at ff_wcs, cml_pmux at ff_wcs, demux2 at ff_wcs, duty_sense at ff_wcs, write_drive at ff_wcs, ck_ac at typical, cml2cmos at typical, cml_chain at typical, cml_pmux at typical, demux2 at typical, duty_sense at typical, write_drive at typical, ck_ac at slow, cml2cmos at slow, cml_chain at slow, cml_pmux at slow, demux2 at slow, duty_sense at slow, write_drive at slow, ck_ac at fast, cml2cmos at fast, cml_chain at fast, cml_pmux at fast, demux2 at fast, duty_sense at fast, write_drive at fast.
+Some runs were made on decks or leaf netlists that have changed since, and stand here as they were run: ck_ac at slow_cold, cml2cmos at slow_cold, cml_chain at slow_cold, demux2 at slow_cold, duty_sense at slow_cold, write_drive at slow_cold, ck_ac at fast_hot_low, cml2cmos at fast_hot_low, cml_chain at fast_hot_low, cml_pmux at fast_hot_low, demux2 at fast_hot_low, duty_sense at fast_hot_low, write_drive at fast_hot_low, ck_ac at ss_bcs, cml2cmos at ss_bcs, cml_chain at ss_bcs, cml_pmux at ss_bcs, demux2 at ss_bcs, duty_sense at ss_bcs, write_drive at ss_bcs, ck_ac at ff_wcs, cml2cmos at ff_wcs, cml_chain at ff_wcs, cml_pmux at ff_wcs, demux2 at ff_wcs, duty_sense at ff_wcs, write_drive at ff_wcs, ck_ac at typical, cml2cmos at typical, cml_chain at typical, cml_pmux at typical, demux2 at typical, duty_sense at typical, write_drive at typical, ck_ac at slow, cml2cmos at slow, cml_chain at slow, cml_pmux at slow, demux2 at slow, duty_sense at slow, write_drive at slow, ck_ac at fast, cml2cmos at fast, cml_chain at fast, cml_pmux at fast, demux2 at fast, duty_sense at fast, write_drive at fast.
 
-133 bench runs, 21087 CPU seconds of ngspice.
+133 bench runs, 21072 CPU seconds of ngspice.
 
