@@ -102,14 +102,17 @@ and 11 bits with ordinary PRBS15 words checked after ready, idle gaps shorter an
 full to half mode and back. The cases that must fail end in a named failed step and never in
 ready. The training trace is `doc/img/training_trace.png` (`doc/plot_training.py`).
 
-Every bench prints its CPU seconds. In that CI run the lane bench took 1,022 / 896 / 1,145 CPU s
+Every bench prints its CPU seconds. In that CI run the lane bench took 1,206 / 1,096 / 1,329 CPU s
 at typical / slow / fast (the plan's budget is 1,000), of which the characterisation takes about
-200 s and training 6 s; the model bench 408 / 349 / 356 (budget 450); the six duty runs 723 in
-all; the 20 offset samples 463; the three clock runs 83; the logic bench 77; the two faults about
-860. The whole CI script took 27 minutes on 8 cores, about 6,700 CPU s with the build and tests.
-A second clean-clone CI run on the final commit gave the same figures with about 25 % more CPU
-seconds (lane 1,270 / 1,131 / 1,386, model 553 / 413 / 429, about 8,150 CPU s in all), so the
-per-bench CPU figures carry that spread. Both stay inside the plan's 11,000 CPU s for 2 cores.
+180 s and training 6 s; the model bench 512 / 395 / 395 (budget 450); the six duty runs 1,029 in
+all; the 20 offset samples 449; the three clock runs 147; the logic bench 89. The drawn blocks'
+benches took about 48 (cml_pmux), 46 (cml_clkdrv), 13 (cml2cmos) and 8 (predrv) CPU s a corner in
+ngspice (budget 60), and each block's DRC took 13 to 17 s and its LVS and extraction 1 to 2 s.
+The whole CI script took 34 minutes on 8 cores and about 8,450 CPU s with the build, the tests,
+the layouts and all five configurations. An earlier clean-clone CI run of the same circuits gave
+the same lane and model figures with about 20 % less CPU (lane 958 / 852 / 1,075, model 382 / 317
+/ 313), so the per-bench CPU figures carry that spread. Both stay inside the plan's 11,000 CPU s
+for 2 cores.
 
 Four planted faults run in CI, each a patch under `tests/faults/` applied to a copy. Two belong
 to the drawn blocks (above). The duty loop's mean taken from one trip code twice is caught by the
