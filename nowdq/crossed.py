@@ -4,7 +4,6 @@ import argparse
 import hashlib
 import json
 import re
-import resource
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -12,7 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from nowdq import spice
-from nowdq.spice import ROOT, SimulationError
+from nowdq.spice import ROOT, SimulationError, cpu_seconds
 
 BENCHES = ROOT / "benches" / "blocks"
 FOLDER = ROOT / "build" / "run" / "offset-crossed" / "crossed"
@@ -191,11 +190,6 @@ def inputs_digest(text, cells, header):
     for part in (text, spice.cells_netlist(cells), header):
         digest.update(part.encode())
     return digest.hexdigest()
-
-
-def cpu_seconds():
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return children.ru_utime + children.ru_stime
 
 
 def run_bench(bench, crossing, reuse=False):

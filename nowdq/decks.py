@@ -1,11 +1,10 @@
 """Pieces of ngspice decks shared by the lane, the characterisation and the block benches."""
 
-import resource
 from pathlib import Path
 
 from nowdq import channel, dram, spice
 from nowdq.codes import DCC_BITS, DLL_BITS
-from nowdq.spice import ROOT
+from nowdq.spice import ROOT, cpu_seconds
 
 UI = 0.5e-9
 PERIOD = 2 * UI
@@ -30,12 +29,6 @@ CLOCK_CELLS = ["cml_bias", "clk_term", "cml_buf", "cml_dcc", "cml_clkdrv", "duty
 # ramp at fast with a time step of 1e-22 s in a metastable comparator, so the lane's timing
 # figures carry that error. Decks that measure timing set their own maximum step.
 SOLVER = ".option klu reltol=2e-3"
-
-
-def cpu_seconds():
-    """CPU time of every finished child process so far, ngspice runs included."""
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return children.ru_utime + children.ru_stime
 
 
 def bench_clock(period=PERIOD, duty=0.5):

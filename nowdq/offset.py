@@ -3,14 +3,13 @@
 import argparse
 import os
 import re
-import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from nowdq import spice
-from nowdq.spice import MODELS, ROOT, SimulationError
+from nowdq.spice import MODELS, ROOT, SimulationError, cpu_seconds
 
 CELLS = ["strongarm", "rdac", "clkdrv", "retime_lat", "pad_esd"]
 SLICERS = ("even", "odd")
@@ -440,11 +439,6 @@ def measure_bench(bench):
         })
     figures["residual_mv"] = worst_residual([figures[f"{name}_residual_mv"] for name in SLICERS])
     return figures
-
-
-def cpu_seconds():
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return children.ru_utime + children.ru_stime
 
 
 def main(argv=None):

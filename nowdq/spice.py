@@ -21,6 +21,12 @@ class SimulationError(RuntimeError):
     pass
 
 
+def cpu_seconds():
+    """CPU time of every finished child process so far, ngspice runs included."""
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return children.ru_utime + children.ru_stime
+
+
 def corners():
     """The locked corners, by name, as the sign-off defines them."""
     import tomllib
@@ -203,8 +209,7 @@ def main(argv=None):
         return 1
     for key, value in values.items():
         print(f"{key} = {value:.6g}")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"{deck.stem}: {used.ru_utime + used.ru_stime:.1f} CPU s in ngspice", file=sys.stderr)
+    print(f"{deck.stem}: {cpu_seconds():.1f} CPU s in ngspice", file=sys.stderr)
     return 0
 
 
