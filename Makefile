@@ -28,7 +28,7 @@ build/channel.spice: nowdq/channel.py build/deps.stamp
 
 # BENCHES
 bench: netlists
-	$(PYTHON) -m nowdq.spice benches/blocks/$(B).sp --corner $(CORNER)
+	$(PYTHON) -m nowdq.spice benches/blocks/$(B).sp --corner $(CORNER) $(if $(SEED),--seed $(SEED))
 
 lane: build/deps.stamp netlists
 	$(PYTHON) -m nowdq.run lane --corner $(CORNER)

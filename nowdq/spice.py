@@ -194,14 +194,24 @@ def main(argv=None):
     parser.add_argument("deck")
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--folder")
+    parser.add_argument("--seed", type=int, help="the kit's mismatch models with this seed")
     args = parser.parse_args(argv)
     deck = Path(args.deck)
+    label = args.corner if args.seed is None else f"{args.corner}-seed{args.seed}"
     # under signoff each corner's run has its own folder
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR")
-                  or ROOT / "build" / "run" / f"{deck.stem}-{args.corner}")
+                  or ROOT / "build" / "run" / f"{deck.stem}-{label}")
+    if not deck.exists():
+        print(f"missing deck {deck}", file=sys.stderr)
+        return 1
     text = deck.read_text()
     listed = re.search(r"^\*\s*cells:\s*(.+)$", text, re.M)
-    prepare(folder, args.corner, listed.group(1).split() if listed else None)
+    header = None
+    if args.seed is not None:
+        from nowdq.offset import mismatch_header
+
+        header = mismatch_header(args.corner, args.seed)
+    prepare(folder, args.corner, listed.group(1).split() if listed else None, header=header)
     try:
         values = run(text, folder, deck.stem)
     except SimulationError as exc:

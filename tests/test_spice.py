@@ -28,3 +28,18 @@ def test_drawn_block_keeps_its_extracted_netlist_and_gains_its_loads(drawn_predr
 def test_missing_load_netlist_fails(drawn_predrv):
     with pytest.raises(spice.SimulationError):
         spice.prepare(drawn_predrv, cells=["predrv", "nocell"])
+
+
+def test_block_bench_under_a_mismatch_seed_gets_the_mismatch_models(tmp_path, capsys):
+    deck = tmp_path / "divider.sp"
+    deck.write_text("divider\n.include header.spice\nv1 a 0 1.2\nr1 a b 1k\nr2 b 0 3k\n"
+                    ".control\nop\necho \"half = $&v(b)\"\n.endc\n.end\n")
+    folder = tmp_path / "run"
+    assert spice.main([str(deck), "--corner", "typical", "--seed", "3", "--folder", str(folder)]) == 0
+    header = (folder / "header.spice").read_text()
+    assert "mos_tt_mismatch" in header and ".option seed=3" in header
+    assert "half = 0.9" in capsys.readouterr().out
+
+
+def test_block_bench_without_its_deck_fails(tmp_path):
+    assert spice.main([str(tmp_path / "nodeck.sp"), "--folder", str(tmp_path / "run")]) == 1

@@ -1,0 +1,354 @@
+read clock chain, forwarded clock to sclk through cml_quad and cml_pi, 256 codes a turn at 1 GHz
+* cells: cml_bias pad_esd ck_ac cml_buf cml_quad cml_pi cml_dcc cml2cmos_diff clkdrv strongarm retime_lat div2
+.include header.spice
+.include cells.spice
+
+.option klu
+
+* MODE AND STIMULUS
+* Each code is held two clock periods plus 1/512 of one, so the code change keeps its place
+* against the interpolator's edge while the phase walks a whole turn.
+.param halfmode=0 scale=1 stride=0 lead=0.5n
+.param period={1n + halfmode*1n}
+.param hold={2*period*(1 + 1/512)}
+.param settle=16n
+.param first={settle + lead}
+.param clock_delay=0.5n
+.param level={vdd*scale}
+
+* SUPPLIES
+vdd vdd 0 {vdd*scale}
+vddq vddq 0 {vddq*scale}
+vdd_quad vdd_quad 0 {vdd*scale}
+vdd_pi vdd_pi 0 {vdd*scale}
+vddq_dram vddq_dram 0 {vddq}
+xbias nbias vdd 0 cml_bias
+vhalf half 0 {halfmode*level}
+
+* FORWARDED CLOCK
+* Each leg 40 ohm push-pull from the DRAM's vddq with 60 ps edges, at mid-level until the first edge.
+vphase_p phase_p 0 pulse(0 1 {clock_delay} 60p 60p {period/2 - 60p} {period})
+vphase_n phase_n 0 pulse(1 0 {clock_delay} 60p 60p {period/2 - 60p} {period})
+bsource_p source_p 0 v = v(vddq_dram) * (time < {clock_delay} ? 0.5 : v(phase_p))
+bsource_n source_n 0 v = v(vddq_dram) * (time < {clock_delay} ? 0.5 : v(phase_n))
+rdrive_p source_p rck_p 40
+rdrive_n source_n rck_n 40
+cpin_p rck_p 0 250f
+cpin_n rck_n 0 250f
+
+* CHAIN
+xesd_p rck_p vddq 0 pad_esd
+xesd_n rck_n vddq 0 pad_esd
+xac rck_p rck_n a_p a_n vdd 0 ck_ac
+xbuf a_p a_n b_p b_n nbias vdd 0 cml_buf
+xquad b_p b_n i_p i_n q_p q_n nbias half vdd_quad 0 cml_quad
+xpi i_p i_n q_p q_n code0 code1 code2 code3 code4 code5 code6 code7 half p_p p_n nbias vdd_pi 0 cml_pi
+xdcc p_p p_n c_p c_n nbias dcc_low dcc_low dcc_low dcc_low dcc_low dcc_low vdd half vdd 0 cml_dcc
+xcvt c_p c_n cko cko_b vdd 0 cml2cmos_diff
+xcd cko sclk sclk_b vdd 0 clkdrv
+vdcc_low dcc_low 0 0
+
+* SLICER CLOCK LOADS
+* The slicers see 20 mV, so they decide at once and never hold the solver on a balanced ramp.
+vload_p load_p 0 {0.7*level + 0.02}
+vload_n load_n 0 {0.7*level}
+xeven load_p load_n sclk even even_b vdd 0 strongarm
+xodd load_p load_n sclk_b odd odd_b vdd 0 strongarm
+xretime even sclk_b retimed vdd 0 retime_lat
+xdiv500 sclk sclk_b rst_n ck_rx500 ck_rx500_b vdd 0 div2
+xdiv250 ck_rx500 ck_rx500_b rst_n ck_rx250 ck_rx250_b vdd 0 div2
+* reset released in the settling time, away from the first measured edge
+vrst rst_n 0 pwl(0 0 {settle/2 + period/4} 0 {settle/2 + period/4 + 50p} {level})
+
+* WIRES
+xw_rck_p rck_p 0 cparasitic c=8f
+xw_rck_n rck_n 0 cparasitic c=8f
+xw_a_p a_p 0 cparasitic c=4f
+xw_a_n a_n 0 cparasitic c=4f
+xw_b_p b_p 0 cparasitic c=4f
+xw_b_n b_n 0 cparasitic c=4f
+xw_i_p i_p 0 cparasitic c=4f
+xw_i_n i_n 0 cparasitic c=4f
+xw_q_p q_p 0 cparasitic c=4f
+xw_q_n q_n 0 cparasitic c=4f
+xw_p_p p_p 0 cparasitic c=4f
+xw_p_n p_n 0 cparasitic c=4f
+xw_c_p c_p 0 cparasitic c=4f
+xw_c_n c_n 0 cparasitic c=4f
+xw_cko cko 0 cparasitic c=6f
+xw_cko_b cko_b 0 cparasitic c=6f
+xw_sclk sclk 0 cparasitic c=16f
+xw_sclk_b sclk_b 0 cparasitic c=16f
+xw_sclk_load sclk 0 cparasitic c=10f
+xw_sclk_b_load sclk_b 0 cparasitic c=10f
+xw_rx500 ck_rx500 0 cparasitic c=4f
+xw_rx500_b ck_rx500_b 0 cparasitic c=4f
+xw_rx250 ck_rx250 0 cparasitic c=4f
+
+* CODE COUNTER
+* Bit k toggles every 2^k holds, through 100 ohm with 30 ps edges. In the supply runs
+* (stride = 1) bits 0 to 4 rest low and bits 5 to 7 count, so the code steps by 32.
+.param unit0={hold}
+.param unit5={hold*(1 - stride*31/32)}
+vbit0 bit0 0 pulse(0 {level*(1 - stride)} {first + unit0 - 15p} 30p 30p {unit0 - 30p} {2*unit0})
+vbit1 bit1 0 pulse(0 {level*(1 - stride)} {first + 2*unit0 - 15p} 30p 30p {2*unit0 - 30p} {4*unit0})
+vbit2 bit2 0 pulse(0 {level*(1 - stride)} {first + 4*unit0 - 15p} 30p 30p {4*unit0 - 30p} {8*unit0})
+vbit3 bit3 0 pulse(0 {level*(1 - stride)} {first + 8*unit0 - 15p} 30p 30p {8*unit0 - 30p} {16*unit0})
+vbit4 bit4 0 pulse(0 {level*(1 - stride)} {first + 16*unit0 - 15p} 30p 30p {16*unit0 - 30p} {32*unit0})
+vbit5 bit5 0 pulse(0 {level} {first + 32*unit5 - 15p} 30p 30p {32*unit5 - 30p} {64*unit5})
+vbit6 bit6 0 pulse(0 {level} {first + 64*unit5 - 15p} 30p 30p {64*unit5 - 30p} {128*unit5})
+vbit7 bit7 0 pulse(0 {level} {first + 128*unit5 - 15p} 30p 30p {128*unit5 - 30p} {256*unit5})
+rbit0 bit0 code0 100
+rbit1 bit1 code1 100
+rbit2 bit2 code2 100
+rbit3 bit3 code3 100
+rbit4 bit4 code4 100
+rbit5 bit5 code5 100
+rbit6 bit6 code6 100
+rbit7 bit7 code7 100
+
+.control
+set codes = 256
+let nominal = vector(8)
+echo "supply runs at codes 0 32 64 96 128 160 192 224"
+
+foreach halfmode 0
+  * Values that outlive a run are kept as strings, since each run opens a new plot.
+  if $halfmode = 0
+    set mode = full
+    set period = 1e-9
+  else
+    set mode = half
+    set period = 2e-9
+  end
+
+  * CHANGE INSTANT
+  * A short run at code 0 finds the interpolator's rising crossing, and the codes change 0.3 of a
+  * period after it, so the measured crossing comes 1.7 periods after its change at every corner.
+  alterparam halfmode=$halfmode
+  alterparam scale=1
+  alterparam stride=0
+  reset
+  let tmax = $period/25
+  let stop = 16n + 3*$period
+  tran 5p $&stop 0 $&tmax
+  let pi_diff = v(p_p) - v(p_n)
+  let from = 16n
+  meas tran pi_zero when pi_diff=0 rise=1 td=$&from
+  let lead = pi_zero - 16n + 0.3*$period
+  set lead = "$&lead"
+
+  * SWEEP
+  alterparam lead=$lead
+  reset
+  let stop = 16n + $lead + ($codes + 1)*2*$period*(1 + 1/512) + 4*$period
+  let tmax = $period/25
+  tran 5p $&stop 0 $&tmax
+  let period = $period
+  let hold = 2*period*(1 + 1/512)
+  let first = 16n + $lead
+  let count = $codes
+  let vmid = mean(v(vdd))/2
+  let pi_diff = v(p_p) - v(p_n)
+  let dcc_diff = v(c_p) - v(c_n)
+
+  * PHASE PER CODE
+  * The phase is taken from trig-targ measures, since a measured instant keeps only seven
+  * digits, a tenth of a picosecond this far into the run.
+  let pad_diff = v(rck_p) - v(rck_n)
+  let phase = vector(count + 1)
+  let pi_delay = vector(count + 1)
+  let dcc_delay = vector(count + 1)
+  let driver_delay = vector(count + 1)
+  let margin = period
+  let k = 0
+  while k <= count
+    let change = first + k*hold
+    let from = change + 1.2*period
+    meas tran pi_k when pi_diff=0 rise=1 td=$&from
+    let before = pi_k - period
+    let quarter_before = pi_k - period/4
+    meas tran phase_k trig pad_diff val=0 rise=1 td=$&before targ v(sclk) val=$&vmid rise=1 td=$&pi_k
+    meas tran pi_delay_k trig pi_diff val=0 rise=1 td=$&quarter_before targ v(sclk) val=$&vmid rise=1 td=$&pi_k
+    meas tran dcc_delay_k trig dcc_diff val=0 rise=1 td=$&quarter_before targ v(sclk) val=$&vmid rise=1 td=$&pi_k
+    let phase[k] = phase_k
+    let pi_delay[k] = pi_delay_k
+    let dcc_delay[k] = dcc_delay_k
+    meas tran driver_delay_k trig v(cko) val=$&vmid rise=1 td=$&quarter_before targ v(sclk) val=$&vmid rise=1 td=$&pi_k
+    let driver_delay[k] = driver_delay_k
+    meas tran pi_near when pi_diff=0 rise=1 td=$&change
+    if pi_near - change lt margin
+      let margin = pi_near - change
+    end
+    let k = k + 1
+  end
+  let gap = 1e12*margin
+  echo "$mode mode: the nearest interpolator rising crossing comes $&gap ps after a code change"
+  let step = phase[1,count] - phase[0,count - 1]
+  let step = 1e12*(step - period*(step gt period/2) + period*(step lt -period/2))
+  let value = maximum(step)
+  set step_max = "$&value"
+  let value = minimum(step)
+  set step_min = "$&value"
+  let value = mean(step)*length(step)
+  set turn = "$&value"
+  let value = minimum(step) gt 0
+  set monotonic = "$&value"
+  let value = 1e12*mean(pi_delay)
+  set pi_to_sclk = "$&value"
+  let value = 1e12*mean(dcc_delay)
+  set converter_to_sclk = "$&value"
+  let dcc_part = 1e12*mean(pi_delay - dcc_delay)
+  let converter_part = 1e12*mean(dcc_delay - driver_delay)
+  let driver_part = 1e12*mean(driver_delay)
+  echo "$mode mode split of the interpolator to sclk: cml_dcc $&dcc_part ps, cml2cmos_diff $&converter_part ps, clkdrv $&driver_part ps"
+
+  * SCLK EDGES AND RUNTS
+  * A failed measure keeps its old value, so every loop is also bounded by a count.
+  let window_from = first
+  let window_to = first + count*hold
+  let limit = 3*count + 10
+  let shortest = 0.4*period
+  let edges = 0
+  let runts = 0
+  let guard = 0
+  meas tran rise_t when v(sclk)=$&vmid rise=1 td=$&window_from
+  while (rise_t lt window_to) & (guard lt limit)
+    let guard = guard + 1
+    meas tran fall_t when v(sclk)=$&vmid fall=1 td=$&rise_t
+    meas tran next_t when v(sclk)=$&vmid rise=1 td=$&fall_t
+    let edges = edges + 1
+    if fall_t - rise_t lt shortest
+      let runts = runts + 1
+    end
+    if next_t - fall_t lt shortest
+      let runts = runts + 1
+    end
+    let rise_t = next_t
+  end
+  set sclk_edges = "$&edges"
+  set runts = "$&runts"
+
+  * DIVIDER PHASE
+  * Each divider output must cross once in every pair of its clock's rising edges. The windows
+  * open a little before each clock edge, because a measure can miss a crossing in the time
+  * step that holds its start.
+  let slips = 0
+  let guard = 0
+  meas tran window when v(sclk)=$&vmid rise=1 td=$&window_from
+  while (window lt window_to) & (guard lt limit)
+    let guard = guard + 1
+    let past = window + period/4
+    meas tran window_end when v(sclk)=$&vmid rise=2 td=$&past
+    let opening = window - period/4
+    meas tran cross1 when v(ck_rx500)=$&vmid cross=1 td=$&opening
+    meas tran cross2 when v(ck_rx500)=$&vmid cross=2 td=$&opening
+    if cross1 ge window_end - period/4
+      let slips = slips + 1
+    end
+    if cross2 lt window_end - period/4
+      let slips = slips + 1
+    end
+    let window = window_end
+  end
+  let guard = 0
+  meas tran window when v(ck_rx500)=$&vmid rise=1 td=$&window_from
+  while (window lt window_to) & (guard lt limit)
+    let guard = guard + 1
+    let past = window + period/2
+    meas tran window_end when v(ck_rx500)=$&vmid rise=2 td=$&past
+    let opening = window - period/2
+    meas tran cross1 when v(ck_rx250)=$&vmid cross=1 td=$&opening
+    meas tran cross2 when v(ck_rx250)=$&vmid cross=2 td=$&opening
+    if cross1 ge window_end - period/2
+      let slips = slips + 1
+    end
+    if cross2 lt window_end - period/2
+      let slips = slips + 1
+    end
+    let window = window_end
+  end
+  set divider_slips = "$&slips"
+
+  * CURRENTS
+  meas tran pi_supply avg i(vdd_pi) from=$&window_from to=$&window_to
+  meas tran quad_supply avg i(vdd_quad) from=$&window_from to=$&window_to
+  let value = -1000*pi_supply
+  set current_pi = "$&value"
+  let value = -1000*quad_supply
+  set current_quad = "$&value"
+
+  * SUPPLY RUNS
+  * Codes 0, 32, ... 224 each held two periods, the later edge measured, at the corner's
+  * supply and 5 % above and below it on vdd, vddq and the cells' own supplies.
+  foreach scale 1 1.05 0.95
+    alterparam scale=$scale
+    alterparam stride=1
+    reset
+    let stop = 16n + $lead + 8*2*$period*(1 + 1/512) + $period
+    let tmax = $period/25
+    tran 5p $&stop 0 $&tmax
+    let period = $period
+    let hold = 2*period*(1 + 1/512)
+    let first = 16n + $lead
+    let vmid = mean(v(vdd))/2
+    let pi_diff = v(p_p) - v(p_n)
+    let pad_diff = v(rck_p) - v(rck_n)
+    let worst = 0
+    let m = 0
+    while m < 8
+      let from = first + m*hold + 1.2*period
+      meas tran pi_m when pi_diff=0 rise=1 td=$&from
+      let before = pi_m - period
+      meas tran phase_m trig pad_diff val=0 rise=1 td=$&before targ v(sclk) val=$&vmid rise=1 td=$&pi_m
+      if $scale = 1
+        let nominal[m] = phase_m
+      else
+        let shift = phase_m - nominal[m]
+        let shift = 1e12*abs(shift - period*(shift gt period/2) + period*(shift lt -period/2))
+        if shift gt worst
+          let worst = shift
+        end
+      end
+      let m = m + 1
+    end
+    if $scale = 1.05
+      set shift_plus = "$&worst"
+    end
+    if $scale = 0.95
+      set shift_minus = "$&worst"
+    end
+  end
+
+  if $halfmode = 0
+    echo "monotonic_full = $monotonic"
+    echo "step_max_full_ps = $step_max"
+    echo "step_min_full_ps = $step_min"
+    echo "turn_full_ps = $turn"
+    echo "sclk_edges_full = $sclk_edges"
+    echo "divider_slips_full = $divider_slips"
+    echo "runts_full = $runts"
+    echo "shift_plus5_max_full_ps = $shift_plus"
+    echo "shift_minus5_max_full_ps = $shift_minus"
+    echo "current_pi_full_ma = $current_pi"
+    echo "current_quad_full_ma = $current_quad"
+    echo "pi_to_sclk_ps = $pi_to_sclk"
+    echo "converter_to_sclk_ps = $converter_to_sclk"
+  end
+  if $halfmode = 1
+    echo "monotonic_half = $monotonic"
+    echo "step_max_half_ps = $step_max"
+    echo "step_min_half_ps = $step_min"
+    echo "turn_half_ps = $turn"
+    echo "sclk_edges_half = $sclk_edges"
+    echo "divider_slips_half = $divider_slips"
+    echo "runts_half = $runts"
+    echo "shift_plus5_max_half_ps = $shift_plus"
+    echo "shift_minus5_max_half_ps = $shift_minus"
+    echo "current_pi_half_ma = $current_pi"
+    echo "current_quad_half_ma = $current_quad"
+  end
+end
+rusage totcputime
+.endc
+.end
