@@ -38,8 +38,8 @@ T {about 30 k, 23 ns with the coupling caps} 850 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1200 100 0 0 {name=Rtop w=0.5u l=6.6u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1200 70 0 0 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} 1200 130 0 0 {name=l8 lab=gate_bias}
-T {gate bias 0.8 vdd, so the tails keep 0.3 V at slow} 1250 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1600 100 0 0 {name=Rbottom w=0.5u l=26.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {gate bias 0.82 vdd, so the tails keep 0.35 V at slow} 1250 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1600 100 0 0 {name=Rbottom w=0.5u l=30.1u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1600 70 0 0 {name=l9 lab=gate_bias}
 C {devices/lab_pin.sym} 1600 130 0 0 {name=l10 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 2000 100 0 0 {name=Cbias model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
@@ -51,7 +51,7 @@ C {devices/lab_pin.sym} 20 470 0 0 {name=l13 lab=gate_i_n,gate_i_p}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l14 lab=negative_i}
 C {devices/lab_pin.sym} 20 530 0 0 {name=l15 lab=swap_i_n,swap_i_p}
 C {devices/lab_pin.sym} 20 500 0 0 {name=l16 lab=vdd}
-T {PMOS alone, the gates sit at 0.8 vdd} 50 540 0 0 0.2 0.2 {}
+T {PMOS alone, the gates sit at 0.82 vdd} 50 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 500 0 0 {name=MIcross[1:0] l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 470 0 0 {name=l17 lab=gate_i_n,gate_i_p}
 C {devices/lab_pin.sym} 380 500 0 0 {name=l18 lab=negative_i_b}
@@ -357,13 +357,13 @@ C {devices/lab_pin.sym} -20 3800 0 0 {name=l246 lab=tail_gate}
 C {devices/lab_pin.sym} 20 3830 0 0 {name=l247 lab=vss}
 C {devices/lab_pin.sym} 20 3800 0 0 {name=l248 lab=vss}
 T {63 thermometer units of 7.6 uA; 0.6 um2 keeps the current mismatch near 4 %} 50 3840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 3800 0 0 {name=Mcolumn[62:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 3800 0 0 {name=Mcolumn[62:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 3770 0 0 {name=l249 lab=a[7],a[7],a[7],a[7],a[7],a[7],a[7],a[6],a[6],a[6],a[6],a[6],a[6],a[6],a[6],a[5],a[5],a[5],a[5],a[5],a[5],a[5],a[5],a[4],a[4],a[4],a[4],a[4],a[4],a[4],a[4],a[3],a[3],a[3],a[3],a[3],a[3],a[3],a[3],a[2],a[2],a[2],a[2],a[2],a[2],a[2],a[2],a[1],a[1],a[1],a[1],a[1],a[1],a[1],a[1],a[0],a[0],a[0],a[0],a[0],a[0],a[0],a[0]}
 C {devices/lab_pin.sym} 380 3800 0 0 {name=l250 lab=column[6],column[5],column[4],column[3],column[2],column[1],column[0],vss,column[6],column[5],column[4],column[3],column[2],column[1],column[0],vss,column[6],column[5],column[4],column[3],column[2],column[1],column[0],vss,column[6],column[5],column[4],column[3],column[2],column[1],column[0],vss,column[6],column[5],column[4],column[3],column[2],column[1],column[0],vss,column[6],column[5],column[4],column[3],column[2],column[1],column[0],vss,column[6],column[5],column[4],column[3],column[2],column[1],column[0],vss,column[6],column[5],column[4],column[3],column[2],column[1],column[0]}
 C {devices/lab_pin.sym} 420 3830 0 0 {name=l251 lab=unit[62:0]}
 C {devices/lab_pin.sym} 420 3800 0 0 {name=l252 lab=vss}
-T {column s = 7 never goes to A} 450 3840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 3800 0 0 {name=Mcolumn_b[62:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1 um, 10 mV; column s = 7 never goes to A} 450 3840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 3800 0 0 {name=Mcolumn_b[62:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 3770 0 0 {name=l253 lab=b[7],b[7],b[7],b[7],b[7],b[7],b[7],b[6],b[6],b[6],b[6],b[6],b[6],b[6],b[6],b[5],b[5],b[5],b[5],b[5],b[5],b[5],b[5],b[4],b[4],b[4],b[4],b[4],b[4],b[4],b[4],b[3],b[3],b[3],b[3],b[3],b[3],b[3],b[3],b[2],b[2],b[2],b[2],b[2],b[2],b[2],b[2],b[1],b[1],b[1],b[1],b[1],b[1],b[1],b[1],b[0],b[0],b[0],b[0],b[0],b[0],b[0],b[0]}
 C {devices/lab_pin.sym} 780 3800 0 0 {name=l254 lab=column_b[6],column_b[5],column_b[4],column_b[3],column_b[2],column_b[1],column_b[0],vdd,column_b[6],column_b[5],column_b[4],column_b[3],column_b[2],column_b[1],column_b[0],vdd,column_b[6],column_b[5],column_b[4],column_b[3],column_b[2],column_b[1],column_b[0],vdd,column_b[6],column_b[5],column_b[4],column_b[3],column_b[2],column_b[1],column_b[0],vdd,column_b[6],column_b[5],column_b[4],column_b[3],column_b[2],column_b[1],column_b[0],vdd,column_b[6],column_b[5],column_b[4],column_b[3],column_b[2],column_b[1],column_b[0],vdd,column_b[6],column_b[5],column_b[4],column_b[3],column_b[2],column_b[1],column_b[0],vdd,column_b[6],column_b[5],column_b[4],column_b[3],column_b[2],column_b[1],column_b[0]}
 C {devices/lab_pin.sym} 820 3830 0 0 {name=l255 lab=unit[62:0]}
@@ -374,34 +374,34 @@ C {devices/lab_pin.sym} 1180 3800 0 0 {name=l258 lab=tail_gate}
 C {devices/lab_pin.sym} 1220 3830 0 0 {name=l259 lab=vss}
 C {devices/lab_pin.sym} 1220 3800 0 0 {name=l260 lab=vss}
 T {64th unit, on Q in quadrants 1 and 3, so c = fold + code6; 0.7 of a unit evens the step at the quadrant boundary} 1250 3840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3800 0 0 {name=Mzero_q l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3800 0 0 {name=Mzero_q l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 3770 0 0 {name=l261 lab=tail_q}
 C {devices/lab_pin.sym} 1580 3800 0 0 {name=l262 lab=code6}
 C {devices/lab_pin.sym} 1620 3830 0 0 {name=l263 lab=unit_zero}
 C {devices/lab_pin.sym} 1620 3800 0 0 {name=l264 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 3800 0 0 {name=Mzero_i l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 3800 0 0 {name=Mzero_i l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 3770 0 0 {name=l265 lab=tail_i}
 C {devices/lab_pin.sym} 1980 3800 0 0 {name=l266 lab=code6_b}
 C {devices/lab_pin.sym} 2020 3830 0 0 {name=l267 lab=unit_zero}
 C {devices/lab_pin.sym} 2020 3800 0 0 {name=l268 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 4100 0 0 {name=Ma_q[7:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4100 0 0 {name=Ma_q[7:0] l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 4070 0 0 {name=l269 lab=tail_q}
 C {devices/lab_pin.sym} -20 4100 0 0 {name=l270 lab=row[6],row[5],row[4],row[3],row[2],row[1],row[0],vdd}
 C {devices/lab_pin.sym} 20 4130 0 0 {name=l271 lab=a[7:0]}
 C {devices/lab_pin.sym} 20 4100 0 0 {name=l272 lab=vss}
 T {A[r] to Q when fold[5:3] >= r} 50 4140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 4100 0 0 {name=Ma_i[7:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 4100 0 0 {name=Ma_i[7:0] l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 4070 0 0 {name=l273 lab=tail_i}
 C {devices/lab_pin.sym} 380 4100 0 0 {name=l274 lab=row_b[6],row_b[5],row_b[4],row_b[3],row_b[2],row_b[1],row_b[0],vss}
 C {devices/lab_pin.sym} 420 4130 0 0 {name=l275 lab=a[7:0]}
 C {devices/lab_pin.sym} 420 4100 0 0 {name=l276 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 4100 0 0 {name=Mb_q[7:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 4100 0 0 {name=Mb_q[7:0] l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 4070 0 0 {name=l277 lab=tail_q}
 C {devices/lab_pin.sym} 780 4100 0 0 {name=l278 lab=vss,row[6],row[5],row[4],row[3],row[2],row[1],row[0]}
 C {devices/lab_pin.sym} 820 4130 0 0 {name=l279 lab=b[7:0]}
 C {devices/lab_pin.sym} 820 4100 0 0 {name=l280 lab=vss}
-T {B[r] to Q when fold[5:3] > r; 1 um carries a row of 8 units} 850 4140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 4100 0 0 {name=Mb_i[7:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {B[r] to Q when fold[5:3] > r; 4 um drops 25 mV under a row of 8 units at slow} 850 4140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 4100 0 0 {name=Mb_i[7:0] l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 4070 0 0 {name=l281 lab=tail_i}
 C {devices/lab_pin.sym} 1180 4100 0 0 {name=l282 lab=vdd,row_b[6],row_b[5],row_b[4],row_b[3],row_b[2],row_b[1],row_b[0]}
 C {devices/lab_pin.sym} 1220 4130 0 0 {name=l283 lab=b[7:0]}
@@ -515,38 +515,46 @@ C {devices/lab_pin.sym} 420 5900 0 0 {name=l354 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 5900 0 0 {name=MTfull l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 5870 0 0 {name=l355 lab=nbias}
 C {devices/lab_pin.sym} 780 5900 0 0 {name=l356 lab=half_b}
-C {devices/lab_pin.sym} 820 5930 0 0 {name=l357 lab=tail_gate}
+C {devices/lab_pin.sym} 820 5930 0 0 {name=l357 lab=bias_in}
 C {devices/lab_pin.sym} 820 5900 0 0 {name=l358 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 5900 0 0 {name=MRref l=1.2u w=0.5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 5870 0 0 {name=l359 lab=ref_n}
-C {devices/lab_pin.sym} 1180 5900 0 0 {name=l360 lab=nbias}
-C {devices/lab_pin.sym} 1220 5930 0 0 {name=l361 lab=vss}
-C {devices/lab_pin.sym} 1220 5900 0 0 {name=l362 lab=vss}
-T {8 units copied from nbias} 1250 5940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 5900 0 0 {name=MRenable l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 5870 0 0 {name=l363 lab=ref_p}
-C {devices/lab_pin.sym} 1580 5900 0 0 {name=l364 lab=half}
-C {devices/lab_pin.sym} 1620 5930 0 0 {name=l365 lab=ref_n}
-C {devices/lab_pin.sym} 1620 5900 0 0 {name=l366 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 5900 0 0 {name=MRdiode l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 5870 0 0 {name=l367 lab=vdd}
-C {devices/lab_pin.sym} 1980 5900 0 0 {name=l368 lab=ref_p}
-C {devices/lab_pin.sym} 2020 5930 0 0 {name=l369 lab=ref_p}
-C {devices/lab_pin.sym} 2020 5900 0 0 {name=l370 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 6200 0 0 {name=MRmirror l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 6170 0 0 {name=l371 lab=vdd}
-C {devices/lab_pin.sym} -20 6200 0 0 {name=l372 lab=ref_p}
-C {devices/lab_pin.sym} 20 6230 0 0 {name=l373 lab=tail_gate}
-C {devices/lab_pin.sym} 20 6200 0 0 {name=l374 lab=vdd}
-T {1:1, 1 um long to hold the ratio} 50 6240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 6200 0 0 {name=MDdiode l=1.2u w=0.5u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 6170 0 0 {name=l375 lab=diode_n}
-C {devices/lab_pin.sym} 380 6200 0 0 {name=l376 lab=tail_gate}
-C {devices/lab_pin.sym} 420 6230 0 0 {name=l377 lab=vss}
-C {devices/lab_pin.sym} 420 6200 0 0 {name=l378 lab=vss}
-T {16 units carry 8, half a unit each} 450 6240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 6200 0 0 {name=MDswitch l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 6170 0 0 {name=l379 lab=tail_gate}
-C {devices/lab_pin.sym} 780 6200 0 0 {name=l380 lab=half}
-C {devices/lab_pin.sym} 820 6230 0 0 {name=l381 lab=diode_n}
-C {devices/lab_pin.sym} 820 6200 0 0 {name=l382 lab=vss}
+C {sg13g2_pr/rhigh.sym} 1200 5900 0 0 {name=Rtail w=0.5u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1200 5870 0 0 {name=l359 lab=bias_in}
+C {devices/lab_pin.sym} 1200 5930 0 0 {name=l360 lab=tail_gate}
+T {30 k and Ctail keep the code steps' kicks off nbias, which also biases cml_buf, cml_quad and cml_dcc} 1250 5940 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 5900 0 0 {name=Ctail model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 5870 0 0 {name=l361 lab=tail_gate}
+C {devices/lab_pin.sym} 1600 5930 0 0 {name=l362 lab=vss}
+T {1.3 pF, 40 ns} 1650 5940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 5900 0 0 {name=MRref l=1.2u w=0.5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 5870 0 0 {name=l363 lab=ref_n}
+C {devices/lab_pin.sym} 1980 5900 0 0 {name=l364 lab=nbias}
+C {devices/lab_pin.sym} 2020 5930 0 0 {name=l365 lab=vss}
+C {devices/lab_pin.sym} 2020 5900 0 0 {name=l366 lab=vss}
+T {8 units copied from nbias} 2050 5940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 6200 0 0 {name=MRenable l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 6170 0 0 {name=l367 lab=ref_p}
+C {devices/lab_pin.sym} -20 6200 0 0 {name=l368 lab=half}
+C {devices/lab_pin.sym} 20 6230 0 0 {name=l369 lab=ref_n}
+C {devices/lab_pin.sym} 20 6200 0 0 {name=l370 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 6200 0 0 {name=MRdiode l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 6170 0 0 {name=l371 lab=vdd}
+C {devices/lab_pin.sym} 380 6200 0 0 {name=l372 lab=ref_p}
+C {devices/lab_pin.sym} 420 6230 0 0 {name=l373 lab=ref_p}
+C {devices/lab_pin.sym} 420 6200 0 0 {name=l374 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 6200 0 0 {name=MRmirror l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 6170 0 0 {name=l375 lab=vdd}
+C {devices/lab_pin.sym} 780 6200 0 0 {name=l376 lab=ref_p}
+C {devices/lab_pin.sym} 820 6230 0 0 {name=l377 lab=tail_gate}
+C {devices/lab_pin.sym} 820 6200 0 0 {name=l378 lab=vdd}
+T {1:1, 1 um long to hold the ratio} 850 6240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 6200 0 0 {name=MDdiode l=1.2u w=0.5u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 6170 0 0 {name=l379 lab=diode_n}
+C {devices/lab_pin.sym} 1180 6200 0 0 {name=l380 lab=tail_gate}
+C {devices/lab_pin.sym} 1220 6230 0 0 {name=l381 lab=vss}
+C {devices/lab_pin.sym} 1220 6200 0 0 {name=l382 lab=vss}
+T {16 units carry 8, half a unit each} 1250 6240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 6200 0 0 {name=MDswitch l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 6170 0 0 {name=l383 lab=tail_gate}
+C {devices/lab_pin.sym} 1580 6200 0 0 {name=l384 lab=half}
+C {devices/lab_pin.sym} 1620 6230 0 0 {name=l385 lab=diode_n}
+C {devices/lab_pin.sym} 1620 6200 0 0 {name=l386 lab=vss}

@@ -340,3 +340,81 @@ Review of the changed plan
      - The edge_latch block bench (the sign follows +-10 ps of spacing at
        every corner, 2.3 to 2.5 mV/ps) and the lane's
        ``rx_spacing_error_ps``.
+
+Review of the receive phase change
+----------------------------------
+
+The read phase moves from the CMOS delay line into CML, with a quadrature
+generator (``cml_quad``) and a phase interpolator (``cml_pi``). The two cells
+are built and proven on their own block benches first. The lane, the logic
+and the model still run the delay line, so P3 and P5 are covered once the
+read clock level is rebuilt on the new cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - An RC-CR network on a square clock puts the high-pass crossing at the
+       input edge, so limited I and Q come out 41 to 54 degrees apart.
+     - serious
+     - ``cml_quad`` shapes the clock with four poles near the clock
+       frequency ahead of the network, and limits each output. No stage after
+       the network has gain at DC, so an offset cannot split Q's rising and
+       falling crossings. The quadrature trim was not needed.
+     - The ``cml_quad`` block bench with the forwarded clock through ck_ac
+       and ``cml_buf`` and a real ``cml_pi`` as load: ``angle_*_deg`` within
+       88.5 to 91.6 degrees and ``third_harmonic_*_pct`` at most 2.2 % at
+       every locked and crossed corner in both modes, and at -20 and 105 C.
+       Two mismatch seeds at typical (94.2 degrees worst) are recorded, not
+       judged.
+   * - P2
+     - Limited I and Q with edges far faster than their 250 ps spacing make
+       the interpolator jump from one edge to the other.
+     - serious
+     - ``cml_pi`` band-limits its inputs with capacitance switched by
+       ``half``, steers 64 equal tail units between the I and Q pairs so that
+       every code step moves one unit, and limits the sum.
+     - The ``cml_pi`` block benches (``cml_pi.sp`` at 1 GHz,
+       ``cml_pi_half.sp`` at 500 MHz) with ``cml_quad`` in front print the
+       largest and smallest step over all 256 codes, monotonicity, divider
+       slips and runt half periods of sclk. Not met yet: at slow in full mode
+       the steps run from -19.3 to 26.0 ps, and at typical from -5.2 to
+       11.0 ps (``pi_monotonic`` and ``pi_runts``
+       in ``signoff/pending``).
+   * - P3
+     - A 5 % supply step moves the CMOS after the interpolator and the
+       slicer's own decision delay before the loop re-tracks.
+     - serious
+     - At most 300 ps of CMOS after the interpolator at slow, and a step
+       line taken from the model's re-tracking with apertures characterised
+       at the supply and temperature ends.
+     - ``pi_to_sclk_ps`` on the ``cml_pi`` bench, 550 ps at slow on the
+       installed converter and ``clkdrv``. A converter with latched mirror
+       amplifiers and a ``clkdrv`` on in and in_b gave 239 ps on a scratch
+       bench (``pi_to_sclk`` pending). The model's step line waits for the
+       characterisation on the new cells (``interpolator_in_lane``).
+   * - P4
+     - Every receive CML stage counts twice per bit in half mode, so half-mode
+       read energy can pass 24 pJ/bit.
+     - serious
+     - ``half`` halves every tail in ``cml_quad`` and ``cml_pi``.
+     - The benches' supply currents in both modes: ``cml_quad`` 2.81 mA at
+       1 GHz and 1.47 mA at 500 MHz at typical, ``cml_pi`` 1.16 mA at
+       1 GHz at typical. The half-mode lane's energy is pending
+       (``half_mode_lane``).
+   * - P5
+     - Characterising 256 codes at every temperature and supply does not fit
+       CI.
+     - serious
+     - The phase curve once a corner on a small deck, and its shift at a few
+       codes a quadrant at the temperature and supply ends.
+     - Pending until the characterisation is built on the new cells
+       (``interpolator_in_lane`` in ``signoff/pending``). The block bench
+       already takes the supply shift at a few codes a quadrant
+       (``shift_plus5_max_ps``, ``shift_minus5_max_ps``).

@@ -212,6 +212,61 @@ at typical and slow. Three attempts were made, each scored by the model bench.
 The row stays pending with its best figures, 0.44 UI at typical (attempt 3)
 and at fast (attempt 1), and -0.17 UI at slow (attempt 3).
 
+Quadrature generator and interpolator
+-------------------------------------
+
+* **cml_quad, passive poles lost the signal.** Four poles from one CML stage and
+  passive RC sections met the harmonic target (1.7 %) but left 26 mV at the
+  network's input, because each section loaded the one before it. A
+  degenerated linear stage now sits between the passive sections, and the
+  passive pole after the shaper has four times its load's impedance.
+* **cml_quad, too little gain.** One limiter on each output swung only 0.37 V
+  into the interpolator's inputs. Three low-current gain stages (31 uA a side,
+  9.6 kohm loads) now come before each limiter.
+* **cml_quad, linear stage clipped at fast.** The third harmonic was 3.0 % at
+  1 GHz and 4.1 % at 500 MHz with 0.5 V differential at the linear stage
+  against its tail. More filtering ahead of it (250 fF on the shaper, 25 fF
+  after it) and 2.4 kohm of degeneration fixed it.
+* **cml_quad, half-mode network off by 2.8 degrees.** The extra low-pass
+  capacitor was first set from an estimated gate load (86.7 degrees). It is
+  now set on the ac phase at 500 MHz, 68 fF after the gain stages' tails were
+  split.
+* **cml_quad, DC through the low-pass side.** Any offset ahead of the network
+  moves Q's rising and falling crossings in opposite directions. Mismatch
+  seed 1 gave 46 and 132 degrees, and a 0.4 mV numerical offset alone split
+  them by 2.4 degrees. A 0.8 pF, 50 kohm coupling at the network's input
+  (40 ns) still carried 1 to 3 mV of its start-up offset into the measured
+  window, and a 1 pF capacitor between the linear stage's sources took 4 ns
+  to settle at slow in half mode. Every gain stage and limiter now has split
+  tails joined by a capacitor, so no stage has gain at DC. Seed 1 then gave
+  90.1 and 89.3 degrees at 1 GHz and 86.2 and 94.2 degrees at 500 MHz.
+* **CMOS after the interpolator, mirror ratio.** A converter whose mirror ratio
+  was raised without scaling its pair looked fast (230 to 257 ps from the
+  cml_dcc input to sclk at slow) only because its threshold moved. The sclk
+  duty was 58 to 63 %, and sclk and sclk_b were both high for 80 to 130 ps,
+  which races the dividers.
+* **CMOS after the interpolator, rising edge through the mirror pole.** A
+  mirror amplifier, an inverter and a driver stayed at 305 to 325 ps at slow
+  whatever the current, because sclk rose on the mirror's slow edge. With an
+  odd number of inversions after the amplifier, sclk rises on its direct edge.
+* **CMOS after the interpolator, slow edge without regeneration.** An
+  amplifier driving one inverter left the sclk edge at the CML slope times the
+  amplifier's gain (61 to 63 ps at fast against 57 ps today). A small inverter
+  latch across the amplifier's outputs restores it. A three-inverter taper
+  instead costs about 55 ps an inverter at slow (325 ps at 500 MHz).
+* **cml_pi, not monotonic.** On the block bench the phase of sclk over the
+  256 codes is not monotonic: at slow in full mode the steps run from -19.3 to
+  26.0 ps against at most 5 ps (-5.2 to 11.0 ps at typical), and the sweep
+  shows 6 runt half periods at sclk at slow. The input band limit (a series coupling of about 380 fF into a shunt,
+  so that the quadrature generator's 1.2 kohm load sees about 190 fF), a
+  second pole on the weighted sum, a keep-alive current on each pair and a
+  partial 64th unit at the quadrant boundary were tried. The cause is not
+  isolated yet. Open (``pi_monotonic``).
+* **cml_pi bench run time.** One pass of 256 codes, each held two periods,
+  with the supply runs at eight codes, takes about 30 CPU minutes a mode, so
+  the full and half modes were split into two decks and the crossed corners
+  are not run yet.
+
 Lane
 ----
 

@@ -153,9 +153,10 @@ foreach halfmode 0
   let dcc_diff = v(c_p) - v(c_n)
 
   * PHASE PER CODE
-  * The phase is taken from trig-targ measures, since a measured instant keeps only seven
-  * digits, a tenth of a picosecond this far into the run.
-  let pad_diff = v(rck_p) - v(rck_n)
+  * The phase is taken against the forwarded clock's source edge, 30 ps after the pulse starts,
+  * with a trig-targ measure: a measured instant keeps only seven digits, a tenth of a picosecond
+  * this far into the run, and the pad's slow crossing picks up several picoseconds of
+  * interpolation error from one period to the next. The pad lags the source by a fixed delay.
   let phase = vector(count + 1)
   let pi_delay = vector(count + 1)
   let dcc_delay = vector(count + 1)
@@ -168,7 +169,8 @@ foreach halfmode 0
     meas tran pi_k when pi_diff=0 rise=1 td=$&from
     let before = pi_k - period
     let quarter_before = pi_k - period/4
-    meas tran phase_k trig pad_diff val=0 rise=1 td=$&before targ v(sclk) val=$&vmid rise=1 td=$&pi_k
+    let edge = 0.53n + period*floor((before - 0.53n)/period + 1)
+    meas tran phase_k trig at=$&edge targ v(sclk) val=$&vmid rise=1 td=$&pi_k
     meas tran pi_delay_k trig pi_diff val=0 rise=1 td=$&quarter_before targ v(sclk) val=$&vmid rise=1 td=$&pi_k
     meas tran dcc_delay_k trig dcc_diff val=0 rise=1 td=$&quarter_before targ v(sclk) val=$&vmid rise=1 td=$&pi_k
     let phase[k] = phase_k
@@ -230,7 +232,7 @@ foreach halfmode 0
   set runts = "$&runts"
 
   * DIVIDER PHASE
-  * Each divider output must cross once in every pair of its clock's rising edges. The windows
+  * Each divider output must rise once in every pair of its clock's rising edges. The windows
   * open a little before each clock edge, because a measure can miss a crossing in the time
   * step that holds its start.
   let slips = 0
@@ -241,8 +243,8 @@ foreach halfmode 0
     let past = window + period/4
     meas tran window_end when v(sclk)=$&vmid rise=2 td=$&past
     let opening = window - period/4
-    meas tran cross1 when v(ck_rx500)=$&vmid cross=1 td=$&opening
-    meas tran cross2 when v(ck_rx500)=$&vmid cross=2 td=$&opening
+    meas tran cross1 when v(ck_rx500)=$&vmid rise=1 td=$&opening
+    meas tran cross2 when v(ck_rx500)=$&vmid rise=2 td=$&opening
     if cross1 ge window_end - period/4
       let slips = slips + 1
     end
@@ -258,8 +260,8 @@ foreach halfmode 0
     let past = window + period/2
     meas tran window_end when v(ck_rx500)=$&vmid rise=2 td=$&past
     let opening = window - period/2
-    meas tran cross1 when v(ck_rx250)=$&vmid cross=1 td=$&opening
-    meas tran cross2 when v(ck_rx250)=$&vmid cross=2 td=$&opening
+    meas tran cross1 when v(ck_rx250)=$&vmid rise=1 td=$&opening
+    meas tran cross2 when v(ck_rx250)=$&vmid rise=2 td=$&opening
     if cross1 ge window_end - period/2
       let slips = slips + 1
     end
@@ -293,14 +295,14 @@ foreach halfmode 0
     let first = 16n + $lead
     let vmid = mean(v(vdd))/2
     let pi_diff = v(p_p) - v(p_n)
-    let pad_diff = v(rck_p) - v(rck_n)
-    let worst = 0
+      let worst = 0
     let m = 0
     while m < 8
       let from = first + m*hold + 1.2*period
       meas tran pi_m when pi_diff=0 rise=1 td=$&from
       let before = pi_m - period
-      meas tran phase_m trig pad_diff val=0 rise=1 td=$&before targ v(sclk) val=$&vmid rise=1 td=$&pi_m
+      let edge = 0.53n + period*floor((before - 0.53n)/period + 1)
+      meas tran phase_m trig at=$&edge targ v(sclk) val=$&vmid rise=1 td=$&pi_m
       if $scale = 1
         let nominal[m] = phase_m
       else

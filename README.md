@@ -123,11 +123,10 @@ that one, and it stands in `signoff/pending` until the row is met.
 
 Rows that are not met or not built yet stand in `signoff/pending`, each with its reason and best
 figure. The crossed corners (slow and cold, fast and hot at low supply, and passives against
-transistors) were run once outside CI by `make crossed`, with results in
-`doc/results/crossed_corners.md`. The page was last written from the stored runs. cml_bias was
-run again at every corner and crossing after its change, and cml_pmux at slow and cold after the
-converter's resize. The other runs predate the bias change and the layout, and the page lists
-them as made on netlists that have changed since. The duty bench over 20 mismatch samples at typical is recorded
+transistors) are run outside CI by `nowdq/crossed.py`, with results in
+`doc/results/crossed_corners.md`. Every block bench of the lane's cells was run again at the
+locked and the crossed corners on today's schematics (`python3 -m nowdq.crossed --locked` with
+those benches), and the page was written from the stored runs. The duty bench over 20 mismatch samples at typical is recorded
 in `doc/results/duty_mismatch.md` (`make duty-mismatch`): all 20 ran, worst 18.5 ps, mean 11.5 ps. Plots, each with its script: the read
 eye (`doc/plot_eye.py`, from a lane run at typical outside CI on the same circuits and codes), the channel loss (`doc/plot_channel.py`), the margin scan of the read
 eye (`doc/plot_margin.py`) and the training trace (`doc/plot_training.py`).
@@ -164,6 +163,58 @@ The behavioural quick deck (`spice/quick/cells.spice`) stands in for every leaf 
 behavioural sources and XSPICE gates. It was used to close the lane before the transistor cells
 existed and is never used by sign-off.
 
+## Read clock in CML
+
+The read phase is to move from the CMOS delay line into CML, where a supply step moves delay
+about a ninth as much. Two new cells are built and run on their own block benches. The lane,
+the logic and the model still use the delay line (`interpolator_in_lane` in `signoff/pending`).
+
+- `cml_quad` shapes the forwarded clock from `cml_buf` into a near-sine with four poles (a
+  limiting stage, a passive section, a degenerated linear stage and a second passive section),
+  splits it in an RC-CR network of rppd and cap_cmim (high pass to I, low pass to Q) and limits
+  each output after three low-current gain stages. No stage after the network has gain at DC, so
+  an offset cannot split Q's rising and falling crossings. `half` halves every tail and doubles
+  every load and network capacitance.
+- `cml_pi` band-limits I and Q at its inputs, swaps their polarity on the pair without weight,
+  steers 64 equal tail units between the two pairs from a row and column thermometer decoder of
+  the code, and limits the sum in two stages. `half` halves the tails and doubles the band limit.
+
+`benches/blocks/cml_quad.sp` drives the forwarded clock through the pads, ck_ac and `cml_buf`, and
+loads the quadrature outputs with a real `cml_pi`. `benches/blocks/cml_pi.sp` (1 GHz) and
+`cml_pi_half.sp` (500 MHz) run the whole read clock from the pads to sclk, with `cml_dcc`,
+`cml2cmos_diff`, `clkdrv` and the slicers' and dividers' load, and step the code once every two
+periods through all 256 codes from a binary counter of bench sources.
+
+| Figure (block bench, schematic) | typical | slow | fast | Target |
+|---|---|---|---|---|
+| I to Q crossing angle, 1 GHz (`angle_full_deg`) | 88.8 | 89.0 | 90.9 | 90 ± 5 degrees |
+| I to Q crossing angle, 500 MHz (`angle_half_deg`) | 89.6 | 90.7 | 91.6 | 90 ± 5 degrees |
+| the same at -20 C and 105 C, worst | 88.8 / 89.0 | 88.5 / 90.7 | 90.9 / 91.6 | 90 ± 5 degrees |
+| third harmonic at the network, 1 GHz / 500 MHz | 1.3 / 1.8 % | 1.1 / 1.5 % | 1.7 / 2.2 % | at most 3 % |
+| cml_quad supply current, 1 GHz / 500 MHz | 2.81 / 1.47 mA | 2.33 / 1.25 mA | 3.34 / 1.73 mA | |
+| interpolator steps over 256 codes at 1 GHz, smallest / largest (`step_min_full_ps`, `step_max_full_ps`) | -5.2 / 11.0 ps | -19.3 / 26.0 ps | not run | monotonic, at most 5 ps |
+| runt half periods of sclk / divider slips over the sweep, 1 GHz | 0 / 0 | 6 / 0 | not run | 0 / 0 |
+| interpolator output to sclk (`pi_to_sclk_ps`) | 382 ps | 550 ps | not run | at most 300 ps at slow |
+| cml_dcc output to sclk (`converter_to_sclk_ps`) | 318 ps | 473 ps | not run | |
+| pad-to-sclk shift at +5 % / -5 % supply, worst of 8 codes | 46 / 55 ps | 130 / 115 ps | not run | |
+| cml_pi supply current, 1 GHz | 1.16 mA | 0.88 mA | not run | |
+
+The quadrature figures are from `make bench B=cml_quad CORNER=...`, with an earlier cut of
+`cml_pi` as its load. `python3 -m nowdq.crossed --bench cml_quad --locked` ran the same bench at
+the locked and the four crossed corners, all within 88.5 to 91.6 degrees
+(`doc/results/crossed_corners.md`, written from the stored runs with `--report-only`, which marks
+them as made before the last change of `cml_pi`). With the kit's mismatch models at typical
+(`SEED=1` and `SEED=2`) the angles were 86.2 to 94.7 degrees, and two seeds make no statistic.
+
+The interpolator figures are from `make bench B=cml_pi CORNER=...` on the committed cell. It is
+not monotonic yet, and its largest step is two to five times the target, so `pi_monotonic`,
+`pi_runts`, `pi_to_sclk` and `pi_supply_shift` stand in `signoff/pending`. The half-mode deck and
+the fast corner had not finished when these were written, and the crossed corners of the
+interpolator are not run. A faster converter and a `clkdrv` driven from both converter outputs
+gave 239 ps from the `cml_dcc` input to sclk at slow on a scratch bench with the real loads
+(273 ps less than today's pair on that bench). It is not installed, because that `clkdrv` needs the
+in_b that the delay line cannot give.
+
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`).
@@ -183,7 +234,8 @@ make test      # installs the Python packages, builds the netlists and runs the 
 `make lane CORNER=slow` runs another corner. `python3 -m nowdq.run model --corner slow` runs the
 model bench, `python3 -m nowdq.logic` the logic bench, `python3 -m nowdq.duty --corner slow --temp
 105` and `python3 -m nowdq.offset --seed 3` the duty and offset benches. `make bench B=NAME
-[CORNER=slow]` runs one block bench from `benches/blocks/`, and `make clock` the clock bench.
+[CORNER=slow] [SEED=1]` runs one block bench from `benches/blocks/`, with the kit's mismatch models
+at a fixed seed where SEED is given, and `make clock` the clock bench.
 `make rtl-check` reads the logic with Icarus and Yosys. Recorded runs outside CI: `make
 char-cases` (the logic bench's parameter sets), `make crossed` and `make duty-mismatch`. `make
 layout` draws the four blocks into `build/layout/`, and `signoff run signoff/cml_pmux.toml` (or

@@ -27,7 +27,10 @@ A target comes from the plan's block table and budgets, the design review, the l
 | cml2cmos | works | works | works | **2 missed** | **2 missed** | **2 missed** | works |
 | cml_bias | works | works | works | works | works | works | works |
 | cml_chain | works | **1 missed** | works | **1 missed** | works | **1 missed** | **1 missed** |
+| cml_pi | not run | not run | not run | not run | not run | not run | not run |
+| cml_pi_half | not run | not run | not run | not run | not run | not run | not run |
 | cml_pmux | works | works | works | **1 missed** | works | works | works |
+| cml_quad | works | works | works | works | works | works | works |
 | dcdl | works | **1 missed** | works | works | works | works | works |
 | demux2 | works | **1 missed** | works | **1 missed** | works | works | works |
 | div2 | works | works | works | works | works | works | works |
@@ -40,26 +43,26 @@ A target comes from the plan's block table and budgets, the design review, the l
 | retime_lat | works | works | works | works | works | works | works |
 | serializer_tree | works | works | works | works | works | works | works |
 | strongarm | **1 missed** | **run failed** | **1 missed** | **run failed** | **1 missed** | **run failed** | **1 missed** |
-| write_drive | works | **3 missed** | **1 missed** | **1 missed** | works | works | works |
+| write_drive | works | **1 missed** | **1 missed** | **1 missed** | works | works | works |
 
 ## Misses
 
-- cml2cmos at slow_cold: skew_1ghz_rise_ps = 18 against magnitude ≤ 5 (plan, Blocks (cml2cmos_diff skew)).
-- cml2cmos at slow_cold: skew_1ghz_fall_ps = -17.81 against magnitude ≤ 5 (plan, Blocks (cml2cmos_diff skew)).
+- cml2cmos at slow_cold: skew_1ghz_rise_ps = 18.01 against magnitude ≤ 5 (plan, Blocks (cml2cmos_diff skew)).
+- cml2cmos at slow_cold: skew_1ghz_fall_ps = -17.73 against magnitude ≤ 5 (plan, Blocks (cml2cmos_diff skew)).
   Cause not isolated. The out to out_b skew changes sign with the corner, so the two single-ended mirror amplifiers of cml2cmos_diff do not track each other. Cross-coupled inverters between the two outputs, as clkdrv has, would pull the edges together.
-- cml2cmos at fast_hot_low: skew_1ghz_rise_ps = -7.501 against magnitude ≤ 5 (plan, Blocks (cml2cmos_diff skew)).
-- cml2cmos at fast_hot_low: skew_1ghz_fall_ps = 7.531 against magnitude ≤ 5 (plan, Blocks (cml2cmos_diff skew)).
+- cml2cmos at fast_hot_low: skew_1ghz_rise_ps = -7.489 against magnitude ≤ 5 (plan, Blocks (cml2cmos_diff skew)).
+- cml2cmos at fast_hot_low: skew_1ghz_fall_ps = 7.578 against magnitude ≤ 5 (plan, Blocks (cml2cmos_diff skew)).
   Cause not isolated. The out to out_b skew changes sign with the corner, so the two single-ended mirror amplifiers of cml2cmos_diff do not track each other. Cross-coupled inverters between the two outputs, as clkdrv has, would pull the edges together.
-- cml2cmos at ss_bcs: skew_1ghz_rise_ps = 6.434 against magnitude ≤ 5 (plan, Blocks (cml2cmos_diff skew)).
-- cml2cmos at ss_bcs: skew_1ghz_fall_ps = -6.304 against magnitude ≤ 5 (plan, Blocks (cml2cmos_diff skew)).
+- cml2cmos at ss_bcs: skew_1ghz_rise_ps = 6.438 against magnitude ≤ 5 (plan, Blocks (cml2cmos_diff skew)).
+- cml2cmos at ss_bcs: skew_1ghz_fall_ps = -6.252 against magnitude ≤ 5 (plan, Blocks (cml2cmos_diff skew)).
   Cause not isolated. The out to out_b skew changes sign with the corner, so the two single-ended mirror amplifiers of cml2cmos_diff do not track each other. Cross-coupled inverters between the two outputs, as clkdrv has, would pull the edges together.
-- cml_chain at slow: step_mid = 0.216 against ≤ 0.2 (plan, Blocks (step ≤ 0.2 %)).
+- cml_chain at slow: step_mid = 0.219 against ≤ 0.2 (plan, Blocks (step ≤ 0.2 %)).
   Cause: the tail current comes from cml_bias, which holds I·R_L at vdd/2 (see cml_bias).
-- cml_chain at slow_cold: step_mid = 0.2303 against ≤ 0.2 (plan, Blocks (step ≤ 0.2 %)).
+- cml_chain at slow_cold: step_mid = 0.2344 against ≤ 0.2 (plan, Blocks (step ≤ 0.2 %)).
   The swing is short because of cml_bias, which holds I·R_L at vdd/2. The DCC step of 0.27 % at ss and -20 C has no cause isolated.
-- cml_chain at ss_bcs: duty_code127 = 59.27 against ≥ 59.5 (plan, Blocks (±9.5 % duty range)).
+- cml_chain at ss_bcs: duty_code127 = 59.41 against ≥ 59.5 (plan, Blocks (±9.5 % duty range)).
   Cause not isolated. The range at code 127 is 0.2 % short with low-resistance passives, where the replica loop raises the tail current and the DCC's steering currents do not follow it.
-- cml_chain at ff_wcs: step_mid = 0.207 against ≤ 0.2 (plan, Blocks (step ≤ 0.2 %)).
+- cml_chain at ff_wcs: step_mid = 0.2008 against ≤ 0.2 (plan, Blocks (step ≤ 0.2 %)).
   Cause not isolated. The DCC step is 0.215 % with ff transistors and wcs passives.
 - cml_pmux at slow_cold: converter_pwd_1010_ps = -10.45 against magnitude ≤ 10 (locked row of the drawn block).
   The cause of the converter's pulse-width distortion here was not isolated. It does not add to even/odd, which averages rising and falling edges.
@@ -85,13 +88,11 @@ A target comes from the plan's block table and budgets, the design review, the l
   Cause: the StrongARM resolves small inputs slowly with ss transistors, at the locked slow corner too. The deck reads its offset and sensitivity 440 ps after the clock edge, and with inputs of a few mV the output has not moved by then, so those searches end at their limits and the 10 mV clock-to-q measure finds no edge.
 - strongarm at ff_wcs: aperture_window_10_90 = 4.102e-11 against ≤ 2.5e-11 (plan, Budgets (0.05 UI)).
   The aperture window is over the 0.05 UI budget line at typical too (39 ps), so this is not an effect of the crossing.
-- write_drive at slow: drive_resistance = 49.04 against 36 to 44 (plan, Blocks (40 ohm ±10 %)).
-- write_drive at slow: gate_rise_max = 6.02e-11 against ≤ 6e-11 (plan, Drawn blocks (60 ps at slow)).
-- write_drive at slow: gate_fall_max = 6.154e-11 against ≤ 6e-11 (plan, Drawn blocks (60 ps at slow)).
+- write_drive at slow: drive_resistance = 49.06 against 36 to 44 (plan, Blocks (40 ohm ±10 %)).
   Cause: the pull-down is sized short of 44 ohm with ss transistors at 1.14 V, and the pre-driver's edges are 60 to 62 ps against 60 ps.
 - write_drive at fast: drive_resistance = 35.26 against 36 to 44 (plan, Blocks (40 ohm ±10 %)).
   Cause: the pull-down is sized for ss, so ff transistors at 1.26 V take it under 36 ohm.
-- write_drive at slow_cold: drive_resistance = 45.01 against 36 to 44 (plan, Blocks (40 ohm ±10 %)).
+- write_drive at slow_cold: drive_resistance = 45.02 against 36 to 44 (plan, Blocks (40 ohm ±10 %)).
   Cause: the pull-down is sized short of 44 ohm with ss transistors at 1.14 V. The locked slow corner gives 49 ohm, so the crossing is not the worst case.
 
 ## Figures
@@ -100,11 +101,11 @@ A target comes from the plan's block table and budgets, the design review, the l
 
 | Figure | Target | typical | slow | fast | slow_cold | fast_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|---|---|---|
-| gain_1g | recorded | 0.934 | 0.9428 | 0.9233 | 0.9399 | 0.9258 | 0.9278 | 0.9377 |
-| corner_mhz | recorded | 72.56 | 65.27 | 92.77 | 49.06 | 121.3 | 102.5 | 54.12 |
-| swing_mv | recorded | 1230 | 1163 | 1314 | 1145 | 1222 | 1267 | 1209 |
+| gain_1g | recorded | 0.9324 | 0.9417 | 0.9213 | 0.9386 | 0.9243 | 0.9264 | 0.936 |
+| corner_mhz | recorded | 72.44 | 65.19 | 92.59 | 49 | 121.1 | 102.4 | 54.02 |
+| swing_mv | recorded | 1229 | 1161 | 1313 | 1144 | 1221 | 1265 | 1208 |
 | settle_ns | recorded | 8 | 10 | 6 | 13 | 5 | 6 | 12 |
-| CPU s | | 3 | 4 | 4 | 3 | 3 | 4 | 4 |
+| CPU s | | 3 | 4 | 3 | 4 | 4 | 4 | 2 |
 
 ### clkdrv
 
@@ -115,17 +116,17 @@ A target comes from the plan's block table and budgets, the design review, the l
 | skew_rise_fall | recorded | 1.933e-12 | -4.256e-13 | 3.916e-12 | -1.668e-12 | 1.313e-12 | 1.636e-12 | 2.551e-12 |
 | sclk_rise_time | recorded | 4.725e-11 | 7.416e-11 | 3.29e-11 | 6.533e-11 | 5.32e-11 | 5.368e-11 | 4.084e-11 |
 | duty_sclk | recorded | 0.5015 | 0.4947 | 0.5038 | 0.4947 | 0.4991 | 0.4987 | 0.5023 |
-| CPU s | | 11 | 11 | 10 | 11 | 9 | 11 | 12 |
+| CPU s | | 8 | 8 | 9 | 9 | 10 | 9 | 10 |
 
 ### cml2cmos
 
 | Figure | Target | typical | slow | fast | slow_cold | fast_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|---|---|---|
-| pwd_data_1010_ps | magnitude ≤ 10 (locked row of the drawn block) | -0.05333 | -0.9767 | 1.045 | -5.47 | 2.624 | -1.715 | 1.173 |
-| pwd_clock_ps | magnitude ≤ 10 (plan, Blocks) | -0.1773 | -1.143 | 0.8967 | -5.795 | 2.611 | -1.974 | 1.102 |
-| skew_1ghz_rise_ps | magnitude ≤ 5 (plan, Blocks (cml2cmos_diff skew)) | 0.998 | 3.886 | -2.271 | 18 | -7.501 | 6.434 | -2.892 |
-| skew_1ghz_fall_ps | magnitude ≤ 5 (plan, Blocks (cml2cmos_diff skew)) | -0.904 | -3.772 | 2.31 | -17.81 | 7.531 | -6.304 | 2.953 |
-| CPU s | | 29 | 25 | 30 | 20 | 22 | 27 | 31 |
+| pwd_data_1010_ps | magnitude ≤ 10 (locked row of the drawn block) | 2.114 | 2.219 | 2.513 | -2.225 | 4.46 | 0.9873 | 2.848 |
+| pwd_clock_ps | magnitude ≤ 10 (plan, Blocks) | 2.057 | 2.177 | 2.413 | -2.44 | 4.482 | 0.8177 | 2.834 |
+| skew_1ghz_rise_ps | magnitude ≤ 5 (plan, Blocks (cml2cmos_diff skew)) | 1.007 | 3.89 | -2.26 | 18.01 | -7.489 | 6.438 | -2.883 |
+| skew_1ghz_fall_ps | magnitude ≤ 5 (plan, Blocks (cml2cmos_diff skew)) | -0.84 | -3.702 | 2.357 | -17.73 | 7.578 | -6.252 | 3.023 |
+| CPU s | | 21 | 18 | 23 | 25 | 21 | 26 | 28 |
 
 ### cml_bias
 
@@ -134,34 +135,86 @@ A target comes from the plan's block table and budgets, the design review, the l
 | ir_v | ≥ 0.6 (plan, Drawn blocks (I·R_L at 0.6 V or more)) | 0.6642 | 0.6215 | 0.7004 | 0.6272 | 0.6399 | 0.6618 | 0.6665 |
 | tail_ma | recorded | 0.5562 | 0.5206 | 0.5866 | 0.5253 | 0.5359 | 0.5543 | 0.5582 |
 | settle_after_ramp | recorded | 37.67 | 76.52 | 6.757 | 101.2 | 14.27 | 33.23 | 38.14 |
-| CPU s | | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| CPU s | | 0 | 1 | 1 | 1 | 1 | 1 | 1 |
 
 ### cml_chain
 
 | Figure | Target | typical | slow | fast | slow_cold | fast_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|---|---|---|
-| swing_mv | ≥ 550 (kit note (a CML latch needs 0.55 V)) | 609.7 | 575.8 | 638.6 | 579.9 | 582.3 | 607.1 | 611.4 |
-| fundamental_1g_mvppd | ≥ 1000 (plan, Budgets) | 1371 | 1259 | 1464 | 1283 | 1315 | 1390 | 1350 |
-| fundamental_500m_mvppd | ≥ 1000 (plan, Budgets) | 1483 | 1394 | 1559 | 1399 | 1425 | 1479 | 1482 |
-| duty_code0 | ≤ 40.5 (plan, Blocks (±9.5 % duty range)) | 38.2 | 38.85 | 37.24 | 35.4 | 39.73 | 40.16 | 35.15 |
-| duty_code127 | ≥ 59.5 (plan, Blocks (±9.5 % duty range)) | 61.32 | 60.49 | 62.37 | 63.7 | 60 | 59.27 | 64.14 |
-| step_mid | ≤ 0.2 (plan, Blocks (step ≤ 0.2 %)) | 0.1862 | 0.216 | 0.1802 | 0.2303 | 0.1588 | 0.1742 | 0.207 |
-| duty_mid | recorded | 50.05 | 49.99 | 50.09 | 50 | 50.05 | 50.03 | 50.07 |
-| CPU s | | 274 | 288 | 290 | 270 | 274 | 253 | 268 |
+| swing_mv | ≥ 550 (kit note (a CML latch needs 0.55 V)) | 677.5 | 637 | 708.9 | 646.6 | 644.3 | 674 | 678.8 |
+| fundamental_1g_mvppd | ≥ 1000 (plan, Budgets) | 1533 | 1401 | 1633 | 1436 | 1466 | 1548 | 1513 |
+| fundamental_500m_mvppd | ≥ 1000 (plan, Budgets) | 1650 | 1542 | 1732 | 1559 | 1579 | 1642 | 1651 |
+| duty_code0 | ≤ 40.5 (plan, Blocks (±9.5 % duty range)) | 37.87 | 38.67 | 36.8 | 35.62 | 39.31 | 40.08 | 34.66 |
+| duty_code127 | ≥ 59.5 (plan, Blocks (±9.5 % duty range)) | 61.63 | 60.65 | 62.81 | 63.52 | 60.5 | 59.41 | 64.63 |
+| step_mid | ≤ 0.2 (plan, Blocks (step ≤ 0.2 %)) | 0.185 | 0.219 | 0.179 | 0.2344 | 0.15 | 0.1777 | 0.2008 |
+| duty_mid | recorded | 50.08 | 50.02 | 50.1 | 50.03 | 50.08 | 50.05 | 50.1 |
+| CPU s | | 268 | 306 | 359 | 290 | 383 | 324 | 316 |
+
+### cml_pi
+
+| Figure | Target | typical | slow | fast | slow_cold | fast_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|---|---|
+| monotonic_full | ≥ 1 (plan, Blocks (monotonic over 256 codes)) | not run | not run | not run | not run | not run | not run | not run |
+| step_max_full_ps | ≤ 5 (plan, Blocks (≤ 5 ps at 1 GHz)) | not run | not run | not run | not run | not run | not run | not run |
+| divider_slips_full | ≤ 0 (design review P2 (dividers keep their phase)) | not run | not run | not run | not run | not run | not run | not run |
+| runts_full | ≤ 0 (design review P2 (dividers keep their phase)) | not run | not run | not run | not run | not run | not run | not run |
+| pi_to_sclk_ps | ≤ 300 (plan, Receive phase in CML (≤ 300 ps of CMOS at slow)) | not run | not run | not run | not run | not run | not run | not run |
+| step_min_full_ps | recorded | not run | not run | not run | not run | not run | not run | not run |
+| turn_full_ps | recorded | not run | not run | not run | not run | not run | not run | not run |
+| converter_to_sclk_ps | recorded | not run | not run | not run | not run | not run | not run | not run |
+| shift_plus5_max_full_ps | recorded | not run | not run | not run | not run | not run | not run | not run |
+| shift_minus5_max_full_ps | recorded | not run | not run | not run | not run | not run | not run | not run |
+| current_pi_full_ma | recorded | not run | not run | not run | not run | not run | not run | not run |
+| current_quad_full_ma | recorded | not run | not run | not run | not run | not run | not run | not run |
+| CPU s | |  |  |  |  |  |  |  |
+
+### cml_pi_half
+
+| Figure | Target | typical | slow | fast | slow_cold | fast_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|---|---|
+| monotonic_half | ≥ 1 (plan, Blocks (monotonic over 256 codes)) | not run | not run | not run | not run | not run | not run | not run |
+| step_max_half_ps | ≤ 10 (plan, Blocks (≤ 10 ps at 500 MHz)) | not run | not run | not run | not run | not run | not run | not run |
+| divider_slips_half | ≤ 0 (design review P2 (dividers keep their phase)) | not run | not run | not run | not run | not run | not run | not run |
+| runts_half | ≤ 0 (design review P2 (dividers keep their phase)) | not run | not run | not run | not run | not run | not run | not run |
+| step_min_half_ps | recorded | not run | not run | not run | not run | not run | not run | not run |
+| turn_half_ps | recorded | not run | not run | not run | not run | not run | not run | not run |
+| shift_plus5_max_half_ps | recorded | not run | not run | not run | not run | not run | not run | not run |
+| shift_minus5_max_half_ps | recorded | not run | not run | not run | not run | not run | not run | not run |
+| current_pi_half_ma | recorded | not run | not run | not run | not run | not run | not run | not run |
+| current_quad_half_ma | recorded | not run | not run | not run | not run | not run | not run | not run |
+| CPU s | |  |  |  |  |  |  |  |
 
 ### cml_pmux
 
 | Figure | Target | typical | slow | fast | slow_cold | fast_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|---|---|---|
-| even_latch_swing_v | ≥ 0.55 (locked row of the drawn block) | 0.609 | 0.5612 | 0.6441 | 0.6587 | 0.5779 | 0.6021 | 0.6085 |
-| odd_latch_swing_v | ≥ 0.55 (locked row of the drawn block) | 0.6121 | 0.5688 | 0.6442 | 0.6687 | 0.5826 | 0.6027 | 0.619 |
+| even_latch_swing_v | ≥ 0.55 (locked row of the drawn block) | 0.7072 | 0.6374 | 0.7514 | 0.6587 | 0.66 | 0.6889 | 0.7125 |
+| odd_latch_swing_v | ≥ 0.55 (locked row of the drawn block) | 0.7135 | 0.6518 | 0.7553 | 0.6687 | 0.667 | 0.693 | 0.7273 |
 | bit_errors | ≤ 0 (function) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| converter_pwd_1010_ps | magnitude ≤ 10 (locked row of the drawn block) | -2.459 | -6.079 | 1.142 | -10.45 | 5.272 | -6.819 | 1.197 |
-| eye_width_ps | recorded | 497.3 | 497.5 | 497.5 | 496.5 | 496.1 | 497.4 | 496.7 |
-| eye_height_v | recorded | 1.115 | 0.973 | 1.191 | 1.127 | 0.9549 | 1.094 | 1.119 |
-| input_setup_even_ps | recorded | 491.4 | 297.9 | 615.9 | 326.3 | 525.9 | 398.4 | 569.5 |
-| input_hold_even_ps | recorded | 508.6 | 702.1 | 384.1 | 673.7 | 474.1 | 601.5 | 430.5 |
-| CPU s | | 678 | 711 | 807 | 648 | 651 | 663 | 664 |
+| converter_pwd_1010_ps | magnitude ≤ 10 (locked row of the drawn block) | 3.773 | 2.095 | 5.749 | -10.45 | 9.462 | 0.415 | 6.071 |
+| eye_width_ps | recorded | 496.6 | 497.1 | 497.4 | 496.5 | 493.6 | 497.4 | 496.1 |
+| eye_height_v | recorded | 1.235 | 1.028 | 1.324 | 1.127 | 1.012 | 1.197 | 1.243 |
+| input_setup_even_ps | recorded | 490.5 | 297.1 | 614.5 | 326.3 | 525 | 397.4 | 568 |
+| input_hold_even_ps | recorded | 509.5 | 702.9 | 385.5 | 673.7 | 475 | 602.6 | 432 |
+| CPU s | | 678 | 808 | 893 | 664 | 756 | 731 | 740 |
+
+### cml_quad
+
+| Figure | Target | typical | slow | fast | slow_cold | fast_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|---|---|
+| angle_full_deg | 85 to 95 (plan, Blocks (90 ± 5°)) | 88.81 | 89.04 | 90.87 | 88.54 | 89.86 | 89.88 | 89 |
+| angle_full_m20_deg | 85 to 95 (plan, Blocks (90 ± 5°)) | 88.78 | 88.51 | 90.87 | 88.54 | 90.36 | 90.1 | 88.84 |
+| angle_full_105_deg | 85 to 95 (plan, Blocks (90 ± 5°)) | 88.97 | 89.04 | 90.25 | 89.01 | 89.86 | 89.54 | 89.39 |
+| angle_half_deg | 85 to 95 (plan, Blocks (90 ± 5°)) | 89.56 | 90.67 | 91.63 | 89.78 | 90.5 | 91.33 | 89.44 |
+| angle_half_m20_deg | 85 to 95 (plan, Blocks (90 ± 5°)) | 89.58 | 89.79 | 91.63 | 89.78 | 91.31 | 91.38 | 89.3 |
+| angle_half_105_deg | 85 to 95 (plan, Blocks (90 ± 5°)) | 89.57 | 90.67 | 90.91 | 90.7 | 90.5 | 90.83 | 90.16 |
+| third_harmonic_full_pct | ≤ 3 (plan, Blocks (third harmonic ≤ 3 %)) | 1.308 | 1.1 | 1.697 | 1.013 | 1.592 | 1.355 | 1.178 |
+| third_harmonic_half_pct | ≤ 3 (plan, Blocks (third harmonic ≤ 3 %)) | 1.751 | 1.459 | 2.168 | 1.471 | 2.117 | 2.064 | 1.512 |
+| amplitude_ratio_full | recorded | 1.035 | 1.268 | 0.8348 | 1.24 | 0.8557 | 0.8459 | 1.243 |
+| amplitude_ratio_half | recorded | 0.9731 | 1.226 | 0.7682 | 1.188 | 0.7925 | 0.7779 | 1.195 |
+| current_full_ma | recorded | 2.812 | 2.335 | 3.344 | 2.352 | 3.045 | 3.02 | 2.648 |
+| current_half_ma | recorded | 1.469 | 1.247 | 1.727 | 1.235 | 1.602 | 1.594 | 1.369 |
+| CPU s | | 357 | 247 | 237 | 225 | 265 | 346 | 344 |
 
 ### dcdl
 
@@ -173,7 +226,7 @@ A target comes from the plan's block table and budgets, the design review, the l
 | full_delay_min | recorded | 8.049e-10 | 1.161e-09 | 5.718e-10 | 1.141e-09 | 7.176e-10 | 9.829e-10 | 6.559e-10 |
 | full_coarse_step_max | recorded | 8.604e-11 | 1.177e-10 | 6.381e-11 | 1.145e-10 | 7.976e-11 | 1.032e-10 | 7.075e-11 |
 | half_fine_step_max | recorded | 6.593e-12 | 8.094e-12 | 5.458e-12 | 7.27e-12 | 6.52e-12 | 7.12e-12 | 5.957e-12 |
-| CPU s | | 832 | 1365 | 1029 | 1039 | 884 | 1211 | 912 |
+| CPU s | | 932 | 1164 | 1112 | 926 | 940 | 1031 | 798 |
 
 ### demux2
 
@@ -181,7 +234,7 @@ A target comes from the plan's block table and budgets, the design review, the l
 |---|---|---|---|---|---|---|---|---|
 | bit_errors | ≤ 0 (function) | 0 | 6 | 0 | 6 | 0 | 0 | 0 |
 | first_setup_slack | recorded | 3.285e-10 | 4.401e-09 | 5.002e-09 | 2.131e-10 | 3.519e-10 | 4.479e-09 | 3.737e-10 |
-| CPU s | | 123 | 138 | 125 | 103 | 94 | 123 | 133 |
+| CPU s | | 112 | 116 | 123 | 79 | 119 | 91 | 97 |
 
 ### div2
 
@@ -191,7 +244,7 @@ A target comes from the plan's block table and budgets, the design review, the l
 | q_period_at_1200mhz_ns | 1.657 to 1.677 (plan, Blocks (to 1.2 GHz at slow)) | 1.666 | 1.666 | 1.666 | 1.666 | 1.666 | 1.666 | 1.666 |
 | clock_to_q_ps | recorded | 193.5 | 267.9 | 143.6 | 261.1 | 180.9 | 230.3 | 161.8 |
 | q_duty_at_1200mhz | recorded | 0.5051 | 0.5035 | 0.5064 | 0.5021 | 0.503 | 0.5063 | 0.5046 |
-| CPU s | | 191 | 219 | 210 | 209 | 233 | 241 | 218 |
+| CPU s | | 214 | 209 | 274 | 162 | 194 | 202 | 227 |
 
 ### duty_sense
 
@@ -201,13 +254,13 @@ A target comes from the plan's block table and budgets, the design review, the l
 | threshold_chop1_cm600mv | magnitude ≤ 0.045 (design review S5 (45 mV)) | -9.766e-06 | -9.766e-06 | -9.766e-06 | -9.766e-06 | 9.766e-06 | 9.766e-06 | 9.766e-06 |
 | threshold_chop0_cm900mv | magnitude ≤ 0.045 (design review S5 (45 mV)) | 9.766e-06 | 9.766e-06 | -9.766e-06 | 9.766e-06 | -9.766e-06 | 9.766e-06 | 9.766e-06 |
 | threshold_chop1_cm900mv | magnitude ≤ 0.045 (design review S5 (45 mV)) | -9.766e-06 | -9.766e-06 | 9.766e-06 | -9.766e-06 | 9.766e-06 | -9.766e-06 | -9.766e-06 |
-| CPU s | | 81 | 92 | 96 | 108 | 107 | 107 | 98 |
+| CPU s | | 116 | 108 | 133 | 95 | 85 | 92 | 85 |
 
 ### edge_latch
 
 | Figure | Target | typical | slow | fast | slow_cold | fast_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|---|---|---|
-| CPU s | | 30 | 31 | 34 | 36 | 34 | 40 | 32 |
+| CPU s | | 39 | 43 | 42 | 30 | 36 | 36 | 34 |
 
 ### odt_resistance
 
@@ -225,7 +278,7 @@ A target comes from the plan's block table and budgets, the design review, the l
 |---|---|---|---|---|---|---|---|---|
 | pad_esd_capacitance | recorded | 2.001e-13 | 2.176e-13 | 1.833e-13 | 2.135e-13 | 1.883e-13 | 1.854e-13 | 2.147e-13 |
 | pad_total_capacitance | recorded | 3.218e-13 | 3.401e-13 | 3.049e-13 | 3.357e-13 | 3.115e-13 | 3.073e-13 | 3.368e-13 |
-| CPU s | | 0 | 0 | 0 | 0 | 1 | 0 | 0 |
+| CPU s | | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
 ### rdac
 
@@ -237,7 +290,7 @@ A target comes from the plan's block table and budgets, the design review, the l
 | ref_code127_over_vddq | recorded | 0.8969 | 0.8969 | 0.8969 | 0.8969 | 0.8969 | 0.8968 | 0.897 |
 | settling_carry_step | recorded | 6.329e-08 | 7.307e-08 | 5.443e-08 | 7.096e-08 | 5.632e-08 | 5.543e-08 | 7.058e-08 |
 | kickback_ripple_lsb | recorded | 0.4702 | 0.4175 | 0.5375 | 0.4125 | 0.5502 | 0.4981 | 0.447 |
-| CPU s | | 89 | 99 | 82 | 92 | 102 | 109 | 99 |
+| CPU s | | 105 | 112 | 122 | 112 | 82 | 125 | 87 |
 
 ### replica
 
@@ -245,7 +298,7 @@ A target comes from the plan's block table and budgets, the design review, the l
 |---|---|---|---|---|---|---|---|---|
 | replica_delay | recorded | 1.986e-10 | 2.882e-10 | 1.41e-10 | 2.786e-10 | 1.774e-10 | 2.386e-10 | 1.649e-10 |
 | duty_out | recorded | 0.5021 | 0.4931 | 0.5029 | 0.4944 | 0.4961 | 0.4987 | 0.501 |
-| CPU s | | 7 | 7 | 6 | 5 | 6 | 6 | 4 |
+| CPU s | | 8 | 6 | 7 | 7 | 4 | 7 | 5 |
 
 ### retime_lat
 
@@ -253,7 +306,7 @@ A target comes from the plan's block table and budgets, the design review, the l
 |---|---|---|---|---|---|---|---|---|
 | bit_errors | ≤ 0 (function) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | retime_fall_edge_to_q | recorded | 1.749e-10 | 2.628e-10 | 1.216e-10 | 2.51e-10 | 1.627e-10 | 2.062e-10 | 1.484e-10 |
-| CPU s | | 36 | 33 | 35 | 25 | 29 | 41 | 27 |
+| CPU s | | 34 | 35 | 38 | 29 | 21 | 32 | 22 |
 
 ### serializer_tree
 
@@ -262,7 +315,7 @@ A target comes from the plan's block table and budgets, the design review, the l
 | bit_errors | ≤ 0 (function) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | even_edge_after_clock_ps | recorded | 347 | 483.4 | 255.7 | 474.6 | 312.6 | 418.4 | 287.2 |
 | odd_edge_after_clock_ps | recorded | 344.6 | 480.3 | 253.9 | 468.8 | 310.6 | 414.4 | 285.6 |
-| CPU s | | 248 | 244 | 230 | 270 | 245 | 317 | 297 |
+| CPU s | | 241 | 283 | 335 | 292 | 271 | 295 | 213 |
 
 ### strongarm
 
@@ -274,21 +327,21 @@ A target comes from the plan's block table and budgets, the design review, the l
 | offset_after_0 | recorded | 0.001295 | 0.001998 (failed run) | 0.001998 | 0.001998 (failed run) | 0.001318 | 0.001998 (failed run) | 0.001795 |
 | offset_after_1 | recorded | 0.0002051 | -0.001998 (failed run) | 0.001967 | -0.001998 (failed run) | 0.001127 | -0.001998 (failed run) | 0.001729 |
 | sensitivity_400ps | recorded | 0.001589 | 0.1 (failed run) | 0.002026 | 0.1 (failed run) | 0.001389 | 0.02492 (failed run) | 0.001819 |
-| CPU s | | 82 | 99 | 90 | 77 | 79 | 94 | 89 |
+| CPU s | | 74 | 86 | 101 | 80 | 86 | 85 | 74 |
 
 ### write_drive
 
 | Figure | Target | typical | slow | fast | slow_cold | fast_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|---|---|---|
-| drive_resistance | 36 to 44 (plan, Blocks (40 ohm ±10 %)) | 40.07 | 49.04 | 35.26 | 45.01 | 40.15 | 39.18 | 41.96 |
-| gate_rise_max | ≤ 6e-11 (plan, Drawn blocks (60 ps at slow)) | 4.781e-11 | 6.02e-11 | 3.904e-11 | 5.388e-11 | 4.773e-11 | 5.178e-11 | 4.336e-11 |
-| gate_fall_max | ≤ 6e-11 (plan, Drawn blocks (60 ps at slow)) | 4.712e-11 | 6.154e-11 | 3.798e-11 | 5.551e-11 | 4.857e-11 | 5.248e-11 | 4.245e-11 |
-| gate_rise_min | recorded | 4.771e-11 | 5.995e-11 | 3.868e-11 | 5.361e-11 | 4.756e-11 | 5.151e-11 | 4.299e-11 |
-| gate_fall_min | recorded | 4.679e-11 | 6.135e-11 | 3.736e-11 | 5.526e-11 | 4.813e-11 | 5.235e-11 | 4.184e-11 |
-| energy_bit | recorded | 1.423e-13 | 1.217e-13 | 1.644e-13 | 1.231e-13 | 1.338e-13 | 1.358e-13 | 1.492e-13 |
-| CPU s | | 13 | 13 | 11 | 9 | 12 | 13 | 12 |
+| drive_resistance | 36 to 44 (plan, Blocks (40 ohm ±10 %)) | 40.07 | 49.06 | 35.26 | 45.02 | 40.15 | 39.18 | 41.96 |
+| gate_rise_max | ≤ 6e-11 (plan, Drawn blocks (60 ps at slow)) | 3.779e-11 | 4.804e-11 | 3.046e-11 | 4.281e-11 | 3.753e-11 | 4.115e-11 | 3.391e-11 |
+| gate_fall_max | ≤ 6e-11 (plan, Drawn blocks (60 ps at slow)) | 3.572e-11 | 4.707e-11 | 2.864e-11 | 4.208e-11 | 3.715e-11 | 3.982e-11 | 3.215e-11 |
+| gate_rise_min | recorded | 3.769e-11 | 4.785e-11 | 3.034e-11 | 4.265e-11 | 3.747e-11 | 4.097e-11 | 3.377e-11 |
+| gate_fall_min | recorded | 3.562e-11 | 4.682e-11 | 2.832e-11 | 4.179e-11 | 3.696e-11 | 3.962e-11 | 3.183e-11 |
+| energy_bit | recorded | 1.723e-13 | 1.471e-13 | 2.004e-13 | 1.483e-13 | 1.651e-13 | 1.638e-13 | 1.819e-13 |
+| CPU s | | 10 | 12 | 14 | 12 | 12 | 10 | 8 |
 
-Some runs were made on decks or leaf netlists that have changed since, and stand here as they were run: ck_ac at slow_cold, cml2cmos at slow_cold, cml_chain at slow_cold, demux2 at slow_cold, duty_sense at slow_cold, write_drive at slow_cold, ck_ac at fast_hot_low, cml2cmos at fast_hot_low, cml_chain at fast_hot_low, cml_pmux at fast_hot_low, demux2 at fast_hot_low, duty_sense at fast_hot_low, write_drive at fast_hot_low, ck_ac at ss_bcs, cml2cmos at ss_bcs, cml_chain at ss_bcs, cml_pmux at ss_bcs, demux2 at ss_bcs, duty_sense at ss_bcs, write_drive at ss_bcs, ck_ac at ff_wcs, cml2cmos at ff_wcs, cml_chain at ff_wcs, cml_pmux at ff_wcs, demux2 at ff_wcs, duty_sense at ff_wcs, write_drive at ff_wcs, ck_ac at typical, cml2cmos at typical, cml_chain at typical, cml_pmux at typical, demux2 at typical, duty_sense at typical, write_drive at typical, ck_ac at slow, cml2cmos at slow, cml_chain at slow, cml_pmux at slow, demux2 at slow, duty_sense at slow, write_drive at slow, ck_ac at fast, cml2cmos at fast, cml_chain at fast, cml_pmux at fast, demux2 at fast, duty_sense at fast, write_drive at fast.
+Some runs were made on decks or leaf netlists that have changed since, and stand here as they were run: cml_quad at slow_cold, cml_quad at fast_hot_low, cml_quad at ss_bcs, cml_quad at ff_wcs, cml_quad at typical, cml_quad at slow, cml_quad at fast.
 
-133 bench runs, 21072 CPU seconds of ngspice.
+140 bench runs, 23485 CPU seconds of ngspice.
 
