@@ -193,12 +193,12 @@ periods through all 256 codes from a binary counter of bench sources.
 | third harmonic at the network, 1 GHz / 500 MHz | 1.3 / 1.8 % | 1.1 / 1.5 % | 1.7 / 2.2 % | at most 3 % |
 | cml_quad supply current, 1 GHz / 500 MHz | 2.81 / 1.47 mA | 2.33 / 1.25 mA | 3.34 / 1.73 mA | |
 | interpolator steps over 256 codes at 1 GHz, smallest / largest (`step_min_full_ps`, `step_max_full_ps`) | -5.2 / 11.0 ps | -19.3 / 26.0 ps | -2.9 / 14.4 ps | monotonic, at most 5 ps |
-| interpolator steps over 256 codes at 500 MHz, smallest / largest (`step_min_half_ps`, `step_max_half_ps`) | -0.9 / 17.5 ps | not run | not run | monotonic, at most 10 ps |
+| interpolator steps over 256 codes at 500 MHz, smallest / largest (`step_min_half_ps`, `step_max_half_ps`) | -0.9 / 17.5 ps | -10.3 / 28.3 ps | not run | monotonic, at most 10 ps |
 | runt half periods of sclk / divider slips over the sweep, 1 GHz | 0 / 0 | 6 / 0 | 0 / 0 | 0 / 0 |
 | interpolator output to sclk (`pi_to_sclk_ps`) | 382 ps | 550 ps | 292 ps | at most 300 ps at slow |
 | cml_dcc output to sclk (`converter_to_sclk_ps`) | 318 ps | 473 ps | 234 ps | |
 | pad-to-sclk shift at +5 % / -5 % supply, worst of 8 codes | 46 / 55 ps | 130 / 115 ps | 29 / 37 ps | |
-| cml_pi supply current, 1 GHz / 500 MHz | 1.16 / 0.64 mA | 0.88 mA / not run | 1.48 mA / not run | |
+| cml_pi supply current, 1 GHz / 500 MHz | 1.16 / 0.64 mA | 0.88 / 0.45 mA | 1.48 mA / not run | |
 
 The quadrature figures are from `make bench B=cml_quad CORNER=...`, with an earlier cut of
 `cml_pi` as its load. `python3 -m nowdq.crossed --bench cml_quad --locked` ran the same bench at
@@ -209,7 +209,7 @@ them as made before the last change of `cml_pi`). With the kit's mismatch models
 
 The interpolator figures are from `make bench B=cml_pi CORNER=...` on the committed cell. It is
 not monotonic yet, and its largest step is two to five times the target, so `pi_monotonic`,
-`pi_runts`, `pi_to_sclk` and `pi_supply_shift` stand in `signoff/pending`. The half-mode deck at slow and fast
+`pi_runts`, `pi_to_sclk` and `pi_supply_shift` stand in `signoff/pending`. The half-mode deck at fast
 had not finished when these were written, and the crossed corners of the
 interpolator are not run. A faster converter and a `clkdrv` driven from both converter outputs
 gave 239 ps from the `cml_dcc` input to sclk at slow on a scratch bench with the real loads
