@@ -262,6 +262,19 @@ Quadrature generator and interpolator
   second pole on the weighted sum, a keep-alive current on each pair and a
   partial 64th unit at the quadrant boundary were tried. The cause is not
   isolated yet. Open (``pi_monotonic``).
+* **cml_pi bench not resolved by the solver.** At the default tolerance the
+  steps scatter by 2.5 to 3.4 ps rms, about the size of a step. Forty codes at
+  typical with reltol=2e-4 and a maximum step of a hundredth of a period were
+  monotonic, with steps of 1.58 to 5.86 ps. What remains is a pattern at each
+  row carry of the thermometer (about 2.0 ps into code 8r + 8 and 5.4 ps
+  after it). The whole sweep at that tolerance would pass the runner's hour.
+* **cml_pi, headroom and floating tails.** Pairs DC-coupled at the quadrature
+  generator's common mode left the tails near 0.16 V at slow, so the inputs
+  are now AC coupled with the gates at 0.82 vdd. The tail of a pair without
+  weight floated to 0.93 V and took about 4 ns to pull down, so two keep-alive
+  units and a crossed dummy pair now sit on each tail. Code steps kicked the
+  shared nbias, which cml_bias takes about 50 ns to restore, so the tail gate
+  is filtered by 30 kohm and 1.3 pF.
 * **cml_pi bench run time.** One pass of 256 codes, each held two periods,
   with the supply runs at eight codes, takes about 30 CPU minutes a mode, so
   the full and half modes were split into two decks and the crossed corners
