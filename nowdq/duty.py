@@ -484,9 +484,7 @@ def run_bench(bench):
 
 def mismatch_run(corner, seed, temp=None):
     """Models of a corner with the kit's mismatch sections at a fixed seed, and the bench's folder."""
-    from nowdq.offset import mismatch_header
-
-    header = mismatch_header(corner, seed)
+    header = spice.mismatch_header(corner, seed)
     if temp is not None:
         header = re.sub(r"^\.temp .*$", f".temp {temp:g}", header, flags=re.M)
     return header, ROOT / "build" / "run" / "duty" / "mismatch" / f"{corner}_seed{seed}"

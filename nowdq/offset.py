@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from nowdq import spice
-from nowdq.spice import MODELS, ROOT, SimulationError, cpu_seconds
+from nowdq.spice import MODELS, ROOT, SimulationError, cpu_seconds, mismatch_header
 
 CELLS = ["strongarm", "rdac", "clkdrv", "retime_lat", "pad_esd"]
 SLICERS = ("even", "odd")
@@ -35,36 +35,6 @@ BISECTIONS = 10
 SPAN = 0.032  # threshold search about the eye centre, V
 PAD_TOLERANCE = 2e-3  # sent level against the pad at the sampling instant, V
 TRAN = "5p {stop:.4e} 0 50p"
-
-
-# MISMATCH HEADER
-def mismatch_header(corner, seed):
-    """Models of a locked corner with the kit's mismatch sections and a fixed seed.
-
-    Under sign-off each sample's $SIGNOFF_HEADER loads the same sections (mos_tt_mismatch,
-    res_typ_mismatch, cap_typ_mismatch, hbt_typ_mismatch at typical) with `.option seed=N`, and
-    spice.prepare copies it into the run folder. The kit's devices then draw their agauss terms
-    from that seed as each deck is parsed. This header gives runs outside sign-off the same
-    draw for the same seed.
-    """
-    entry = spice.corners()[corner]
-    params = {"vddq": entry["vdd"], **entry.get("params", {})}
-    process = entry["process"]
-    lines = [
-        f"* {corner}, mismatch seed {seed}",
-        f".lib {MODELS}/cornerMOSlv.lib mos_{process}_mismatch",
-        f".lib {MODELS}/cornerMOShv.lib mos_{process}_mismatch",
-        f".lib {MODELS}/cornerRES.lib res_{entry.get('res', 'typ')}_mismatch",
-        f".lib {MODELS}/cornerCAP.lib cap_{entry.get('cap', 'typ')}_mismatch",
-        f".lib {MODELS}/cornerHBT.lib hbt_{entry.get('hbt', 'typ')}_mismatch",
-        f".lib {MODELS}/cornerDIO.lib dio_{process if process in ('ss', 'ff') else 'tt'}",
-        f".include {MODELS}/sg13g2_bondpad.lib",
-        f".option seed={int(seed)}",
-        f".temp {entry['temp']}",
-        f".param vdd={entry['vdd']}",
-    ]
-    lines += [f".param {name}={value}" for name, value in params.items()]
-    return "\n".join(lines + [""])
 
 
 # SEARCH AS THE LOGIC DOES IT

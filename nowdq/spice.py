@@ -71,6 +71,35 @@ def corner_header(corner, *, process=None, temp=None, vdd=None, vddq=None, res=N
     return "\n".join(lines + [""])
 
 
+def mismatch_header(corner, seed):
+    """Models of a locked corner with the kit's mismatch sections and a fixed seed.
+
+    Under sign-off each sample's $SIGNOFF_HEADER loads the same sections (mos_tt_mismatch,
+    res_typ_mismatch, cap_typ_mismatch, hbt_typ_mismatch at typical) with `.option seed=N`, and
+    prepare copies it into the run folder. The kit's devices then draw their agauss terms
+    from that seed as each deck is parsed. This header gives runs outside sign-off the same
+    draw for the same seed.
+    """
+    entry = corners()[corner]
+    params = {"vddq": entry["vdd"], **entry.get("params", {})}
+    process = entry["process"]
+    lines = [
+        f"* {corner}, mismatch seed {seed}",
+        f".lib {MODELS}/cornerMOSlv.lib mos_{process}_mismatch",
+        f".lib {MODELS}/cornerMOShv.lib mos_{process}_mismatch",
+        f".lib {MODELS}/cornerRES.lib res_{entry.get('res', 'typ')}_mismatch",
+        f".lib {MODELS}/cornerCAP.lib cap_{entry.get('cap', 'typ')}_mismatch",
+        f".lib {MODELS}/cornerHBT.lib hbt_{entry.get('hbt', 'typ')}_mismatch",
+        f".lib {MODELS}/cornerDIO.lib dio_{process if process in ('ss', 'ff') else 'tt'}",
+        f".include {MODELS}/sg13g2_bondpad.lib",
+        f".option seed={int(seed)}",
+        f".temp {entry['temp']}",
+        f".param vdd={entry['vdd']}",
+    ]
+    lines += [f".param {name}={value}" for name, value in params.items()]
+    return "\n".join(lines + [""])
+
+
 def corner_value(corner, name):
     """vdd, temp or a parameter of a locked corner, or of the signoff run in progress."""
     variable = os.environ.get(f"SIGNOFF_{name.upper()}")
@@ -208,8 +237,6 @@ def main(argv=None):
     listed = re.search(r"^\*\s*cells:\s*(.+)$", text, re.M)
     header = None
     if args.seed is not None:
-        from nowdq.offset import mismatch_header
-
         header = mismatch_header(args.corner, args.seed)
     prepare(folder, args.corner, listed.group(1).split() if listed else None, header=header)
     try:

@@ -160,22 +160,6 @@ def test_log_without_a_slicer_fails():
         offset.read_trials("trial even 44 1.2 0.0\n")
 
 
-# MISMATCH HEADER
-
-def test_mismatch_header_names_the_kit_sections_and_seed():
-    header = offset.mismatch_header("typical", 7)
-    for section in ("mos_tt_mismatch", "res_typ_mismatch", "cap_typ_mismatch", "hbt_typ_mismatch"):
-        assert section in header
-    assert ".option seed=7" in header
-    assert ".param vddq=1.2" in header
-    assert "mos_ss_mismatch" in offset.mismatch_header("slow", 3)
-
-
-def test_mismatch_header_of_an_unknown_corner_fails():
-    with pytest.raises(KeyError):
-        offset.mismatch_header("nokit", 1)
-
-
 # BENCH ON TRANSISTORS
 
 def test_known_offset_is_trimmed(tmp_path):

@@ -43,3 +43,19 @@ def test_block_bench_under_a_mismatch_seed_gets_the_mismatch_models(tmp_path, ca
 
 def test_block_bench_without_its_deck_fails(tmp_path):
     assert spice.main([str(tmp_path / "nodeck.sp"), "--folder", str(tmp_path / "run")]) == 1
+
+
+# MISMATCH HEADER
+
+def test_mismatch_header_names_the_kit_sections_and_seed():
+    header = spice.mismatch_header("typical", 7)
+    for section in ("mos_tt_mismatch", "res_typ_mismatch", "cap_typ_mismatch", "hbt_typ_mismatch"):
+        assert section in header
+    assert ".option seed=7" in header
+    assert ".param vddq=1.2" in header
+    assert "mos_ss_mismatch" in spice.mismatch_header("slow", 3)
+
+
+def test_mismatch_header_of_an_unknown_corner_fails():
+    with pytest.raises(KeyError):
+        spice.mismatch_header("nokit", 1)
