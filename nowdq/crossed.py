@@ -229,7 +229,7 @@ def run_bench(bench, crossing, reuse=False):
     before = cpu_seconds()
     record = {"bench": bench, "crossing": crossing.name, "digest": digest}
     try:
-        record["values"] = spice.run(text, folder, bench)
+        record["values"] = spice.run(text, folder, bench, timeout=spice.deck_timeout(text))
     except SimulationError as exc:
         record["error"] = str(exc)
         record["values"] = printed_before_failure(folder / f"{bench}.log")

@@ -164,10 +164,27 @@ def prepare(folder, corner="typical", cells=None, header=None):
     return folder
 
 
+TIMEOUT = 3600
+
+
+def deck_timeout(text):
+    """Seconds a deck may run: its `* timeout:` line, else an hour."""
+    listed = re.search(r"^\*\s*timeout:\s*(\S+)", text, re.M)
+    if not listed:
+        return TIMEOUT
+    try:
+        seconds = int(listed.group(1))
+    except ValueError:
+        raise SimulationError(f"unreadable time-out {listed.group(1)!r}") from None
+    if seconds <= 0:
+        raise SimulationError(f"time-out of {seconds} s")
+    return seconds
+
+
 MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
 
 
-def run(deck, folder, name="deck", timeout=3600):
+def run(deck, folder, name="deck", timeout=TIMEOUT):
     """Run one deck in batch mode inside folder; return the 'name = value' lines it printed.
 
     Any ngspice error, a failed measure or a time-out raises SimulationError. A singular-matrix
@@ -240,7 +257,7 @@ def main(argv=None):
         header = mismatch_header(args.corner, args.seed)
     prepare(folder, args.corner, listed.group(1).split() if listed else None, header=header)
     try:
-        values = run(text, folder, deck.stem)
+        values = run(text, folder, deck.stem, timeout=deck_timeout(text))
     except SimulationError as exc:
         print(exc, file=sys.stderr)
         return 1

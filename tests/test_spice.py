@@ -45,6 +45,27 @@ def test_block_bench_without_its_deck_fails(tmp_path):
     assert spice.main([str(tmp_path / "nodeck.sp"), "--folder", str(tmp_path / "run")]) == 1
 
 
+# TIME-OUT
+
+def test_deck_takes_its_own_time_out_or_an_hour():
+    assert spice.deck_timeout("title\n* timeout: 9000\n.end\n") == 9000
+    assert spice.deck_timeout("title\n.end\n") == 3600
+
+
+@pytest.mark.parametrize("line", ["* timeout: soon", "* timeout: 0", "* timeout: -5"])
+def test_garbled_time_out_fails(line):
+    with pytest.raises(spice.SimulationError):
+        spice.deck_timeout(f"title\n{line}\n.end\n")
+
+
+def test_deck_over_its_time_out_fails(tmp_path, capsys):
+    deck = tmp_path / "slow.sp"
+    deck.write_text("slow\n* timeout: 1\n.include header.spice\nv1 a 0 1\nr1 a 0 1k\n"
+                    ".control\nshell sleep 5\necho \"done = 1\"\n.endc\n.end\n")
+    assert spice.main([str(deck), "--folder", str(tmp_path / "run")]) == 1
+    assert "time-out after 1 s" in capsys.readouterr().err
+
+
 # MISMATCH HEADER
 
 def test_mismatch_header_names_the_kit_sections_and_seed():

@@ -1,16 +1,26 @@
 read clock chain, forwarded clock to sclk through cml_quad and cml_pi, 256 codes a turn at 1 GHz
 * cells: cml_bias pad_esd ck_ac cml_buf cml_quad cml_pi cml_dcc cml2cmos_diff clkdrv strongarm retime_lat div2
+* timeout: 14400
 .include header.spice
 .include cells.spice
 
-.option klu
+* SOLVER
+* The maximum step sets the phase error here, not the tolerance: the truncation control never
+* cuts a 200th of a period, and halving that step and reltol together moved no code's phase by
+* more than 0.18 ps at slow and 0.26 ps at fast in full mode, where a 100th left errors up to
+* 1.1 ps. In half mode the same 200th is 10 ps and moves every code by about 0.7 ps together,
+* which no figure of that mode reads, as they are all steps, counts or shifts. At that step a
+* run takes one to two CPU hours, hence the time-out above.
+.option klu reltol=2e-4
+.save v(p_p) v(p_n) v(c_p) v(c_n) v(cko) v(sclk) v(ck_rx500) v(ck_rx250) v(vdd) i(vdd_pi) i(vdd_quad)
 
 * MODE AND STIMULUS
-* Each code is held two clock periods plus 1/512 of one, so the code change keeps its place
-* against the interpolator's edge while the phase walks a whole turn.
+* Each code is held two clock periods plus the nominal phase step of its increment, 1/256 of a
+* period in the sweep and 32/256 in the supply runs, so the code change keeps its place against
+* the interpolator's edge while the phase walks a whole turn.
 .param halfmode=0 scale=1 stride=0 lead=0.5n
 .param period={1n + halfmode*1n}
-.param hold={2*period*(1 + 1/512)}
+.param hold={2*period + (1 + 31*stride)*period/256}
 .param settle=16n
 .param first={settle + lead}
 .param clock_delay=0.5n
@@ -117,14 +127,17 @@ foreach halfmode 0
   if $halfmode = 0
     set mode = full
     set period = 1e-9
+    set curve_file = cml_pi_phase_full.txt
   else
     set mode = half
     set period = 2e-9
+    set curve_file = cml_pi_phase_half.txt
   end
 
   * CHANGE INSTANT
   * A short run at code 0 finds the interpolator's rising crossing, and the codes change 0.3 of a
   * period after it, so the measured crossing comes 1.7 periods after its change at every corner.
+  * This run only places the change, so it keeps the coarse step.
   alterparam halfmode=$halfmode
   alterparam scale=1
   alterparam stride=0
@@ -141,11 +154,11 @@ foreach halfmode 0
   * SWEEP
   alterparam lead=$lead
   reset
-  let stop = 16n + $lead + ($codes + 1)*2*$period*(1 + 1/512) + 4*$period
-  let tmax = $period/25
+  let stop = 16n + $lead + ($codes + 1)*(2*$period + $period/256) + 4*$period
+  let tmax = $period/200
   tran 5p $&stop 0 $&tmax
   let period = $period
-  let hold = 2*period*(1 + 1/512)
+  let hold = 2*period + period/256
   let first = 16n + $lead
   let count = $codes
   let vmid = mean(v(vdd))/2
@@ -188,6 +201,24 @@ foreach halfmode 0
   echo "$mode mode: the nearest interpolator rising crossing comes $&gap ps after a code change"
   let step = phase[1,count] - phase[0,count - 1]
   let step = 1e12*(step - period*(step gt period/2) + period*(step lt -period/2))
+
+  * PHASE CURVE FILE
+  * The phase is unwrapped from code 0, so the curve climbs one period over the turn.
+  let curve = vector(count)
+  let curve[0] = 1e12*phase[0]
+  let k = 1
+  while k < count
+    let curve[k] = curve[k - 1] + step[k - 1]
+    let k = k + 1
+  end
+  set sweep = $curplot
+  setplot new
+  let code = vector($codes)
+  let phase_ps = {$sweep}.curve
+  let step_ps = {$sweep}.step
+  wrdata $curve_file phase_ps step_ps
+  setplot $sweep
+
   let value = maximum(step)
   set step_max = "$&value"
   let value = minimum(step)
@@ -281,21 +312,21 @@ foreach halfmode 0
   set current_quad = "$&value"
 
   * SUPPLY RUNS
-  * Codes 0, 32, ... 224 each held two periods, the later edge measured, at the corner's
-  * supply and 5 % above and below it on vdd, vddq and the cells' own supplies.
+  * Codes 0, 32, ... 224 each held two periods and an eighth, the later edge measured, at the
+  * corner's supply and 5 % above and below it on vdd, vddq and the cells' own supplies.
   foreach scale 1 1.05 0.95
     alterparam scale=$scale
     alterparam stride=1
     reset
-    let stop = 16n + $lead + 8*2*$period*(1 + 1/512) + $period
-    let tmax = $period/25
+    let stop = 16n + $lead + 8*(2*$period + 32*$period/256) + $period
+    let tmax = $period/200
     tran 5p $&stop 0 $&tmax
     let period = $period
-    let hold = 2*period*(1 + 1/512)
+    let hold = 2*period + 32*period/256
     let first = 16n + $lead
     let vmid = mean(v(vdd))/2
     let pi_diff = v(p_p) - v(p_n)
-      let worst = 0
+    let worst = 0
     let m = 0
     while m < 8
       let from = first + m*hold + 1.2*period
