@@ -378,15 +378,18 @@ read clock level is rebuilt on the new cells.
        the interpolator jump from one edge to the other.
      - serious
      - ``cml_pi`` band-limits its inputs with capacitance switched by
-       ``half``, steers 64 equal tail units between the I and Q pairs so that
-       every code step moves one unit, and limits the sum.
+       ``half``, steers 64 equal tail units between the I and Q pairs, each
+       through its own gate and switch pair so that every code step moves one
+       unit, and limits the sum.
      - The ``cml_pi`` block benches (``cml_pi.sp`` at 1 GHz,
        ``cml_pi_half.sp`` at 500 MHz) with ``cml_quad`` in front print the
-       largest and smallest step over all 256 codes, monotonicity, divider
-       slips and runt half periods of sclk. Not met yet: at slow in full mode
-       the steps run from -19.3 to 26.0 ps, and at typical from -5.2 to
-       11.0 ps (``pi_monotonic`` and ``pi_runts``
-       in ``signoff/pending``).
+       largest and smallest step over all 256 codes at a time step the solver
+       resolves, monotonicity, divider slips and runt half periods of sclk.
+       On short decks of the bench's chain at that setting (codes 44 to
+       80) the steps run from 3.29 to 4.29 ps at typical, 4.07 to 5.09 ps
+       at slow and 3.10 to 4.59 ps with mismatch seed 1, and from 5.29 to
+       8.33 ps in half mode at typical (codes 52 to 76); the whole sweeps on
+       this cell had not finished. Not met at slow (``pi_monotonic`` in ``signoff/pending``).
    * - P3
      - A 5 % supply step moves the CMOS after the interpolator and the
        slicer's own decision delay before the loop re-tracks.
@@ -394,7 +397,7 @@ read clock level is rebuilt on the new cells.
      - At most 300 ps of CMOS after the interpolator at slow, and a step
        line taken from the model's re-tracking with apertures characterised
        at the supply and temperature ends.
-     - ``pi_to_sclk_ps`` on the ``cml_pi`` bench, 550 ps at slow on the
+     - ``pi_to_sclk_ps`` on the ``cml_pi`` bench, 550 ps at slow (first cut) on the
        installed converter and ``clkdrv``. A converter with latched mirror
        amplifiers and a ``clkdrv`` on in and in_b gave 239 ps on a scratch
        bench (``pi_to_sclk`` pending). The model's step line waits for the
@@ -405,9 +408,9 @@ read clock level is rebuilt on the new cells.
      - serious
      - ``half`` halves every tail in ``cml_quad`` and ``cml_pi``.
      - The benches' supply currents in both modes: ``cml_quad`` 2.81 mA at
-       1 GHz and 1.47 mA at 500 MHz at typical, ``cml_pi`` 1.16 mA at
-       1 GHz at typical. The half-mode lane's energy is pending
-       (``half_mode_lane``).
+       1 GHz and 1.47 mA at 500 MHz at typical, ``cml_pi`` 1.20 mA at 1 GHz and 0.66 mA at 500 MHz at typical on a
+       short deck of the bench's chain.
+       The half-mode lane's energy is pending (``half_mode_lane``).
    * - P5
      - Characterising 256 codes at every temperature and supply does not fit
        CI.

@@ -254,20 +254,72 @@ Quadrature generator and interpolator
   amplifier's gain (61 to 63 ps at fast against 57 ps today). A small inverter
   latch across the amplifier's outputs restores it. A three-inverter taper
   instead costs about 55 ps an inverter at slow (325 ps at 500 MHz).
-* **cml_pi, not monotonic.** On the block bench the phase of sclk over the
-  256 codes is not monotonic: at slow in full mode the steps run from -19.3 to
-  26.0 ps against at most 5 ps (-5.2 to 11.0 ps at typical), and the sweep
-  shows 6 runt half periods at sclk at slow. The input band limit (a series coupling of about 380 fF into a shunt,
-  so that the quadrature generator's 1.2 kohm load sees about 190 fF), a
-  second pole on the weighted sum, a keep-alive current on each pair and a
-  partial 64th unit at the quadrant boundary were tried. The cause is not
-  isolated yet. Open (``pi_monotonic``).
-* **cml_pi bench not resolved by the solver.** At the default tolerance the
-  steps scatter by 2.5 to 3.4 ps rms, about the size of a step. Forty codes at
-  typical with reltol=2e-4 and a maximum step of a hundredth of a period were
-  monotonic, with steps of 1.58 to 5.86 ps. What remains is a pattern at each
-  row carry of the thermometer (about 2.0 ps into code 8r + 8 and 5.4 ps
-  after it). The whole sweep at that tolerance would pass the runner's hour.
+* **cml_pi, not monotonic on the bench.** On the first cut's block bench the
+  phase of sclk over the 256 codes ran in steps of -19.3 to 26.0 ps at slow
+  in full mode and -5.2 to 11.0 ps at typical, against at most 5 ps. Most of
+  it was the bench's own numerical error (next note); beneath it lay the row
+  carry and the quadrant boundary errors of the notes after it. The input
+  band limit (a series coupling of about 380 fF into a shunt, so that the
+  quadrature generator's 1.2 kohm load sees about 190 fF), a second pole on
+  the weighted sum, a keep-alive current on each pair and a partial 64th unit
+  at the quadrant boundary did not change the figure.
+* **cml_pi bench not resolved by the solver.** At the default tolerance and a
+  maximum step of a 25th of a period the per-code phases carried 2.5 to
+  3.4 ps rms of numerical error at typical and more at slow, so consecutive
+  steps alternated in sign. The maximum step, not the tolerance, sets that
+  error: the truncation control never cuts a 200th of a period, and halving
+  that step and reltol together moved no code's phase by more than 0.18 ps at
+  slow and 0.26 ps at fast, where a 100th left errors up to 1.1 ps. The
+  benches now run at reltol=2e-4 and a 200th of a period. With the larger
+  cell of the next note a run then takes one to two CPU hours, over the
+  runner's hour, so the decks carry their own time-out.
+* **cml_pi, phase early after a row carry.** At the resolved setting the
+  phase at every code 8r + 8 sat about 1.7 ps early (steps of about 2.0 and
+  5.4 ps either side against 3.9). Codes held from the start gave even steps
+  (4.18 and 3.71 ps at 7 to 8 and 8 to 9), and a code held six periods read
+  6.5 ps early on its first edge, 1.3 ps on the second and none on the third,
+  so the error was dynamic. At a carry the row and column steering toggled
+  seven column lines and two pairs of 4 um row switches at once; the NOR3
+  column line took about 1 ns to rise, the B node of a row floated meanwhile,
+  and the misrouted current and the switches' charge left 24 mV on the sum
+  node for about two periods. A faster decoder alone (lines in about 100 ps)
+  halved the error on the measured edge but worsened the first edge, since
+  the switches' charge remained. Each unit now has its own gate and its own
+  pair of switches to the I and Q tails, so every step moves one unit; the
+  carry steps at typical are 3.8 to 4.1 ps. The cell grew from 440 to 952
+  devices.
+* **cml_pi, step at the quadrant boundary.** The step from code 63 to 64 was
+  5.9 ps with codes held at typical, against 4.4 and 4.5 ps either side: 3.35
+  ps from the 0.7-unit 64th unit, and 2.6 ps from swapping the polarity of
+  the I pair at zero weight, because at 1 GHz that pair and its crossed dummy
+  did not cancel; the pair's tail carried the drains of 64 off switches and
+  the dummy's none. Each dummy tail now carries 64 off switches and the 64th
+  unit is a whole one: the boundary step at typical fell to 4.59 ps (10.82 to
+  7.77 ps in half mode), but not at slow (7.39 ps).
+* **cml_pi, steps growing towards each axis at slow.** At slow the steps
+  grew smoothly from 3.6 ps mid-quadrant to 6.5 ps near the Q axis. A linear
+  weighting of the measured gate waves predicts the largest steps
+  mid-quadrant, so the shape came from the mixing pairs: with 100 mV at their
+  gates at slow, the 8 um pairs stayed linear and their gain rose with about
+  the square root of the tail current, which crowds the phase change at the
+  axes. Pairs of 32 um in moderate inversion follow the current more
+  closely; the largest step at slow fell from 7.39 to 5.09 ps on codes 44 to
+  80, at no extra current.
+* **cml_quad, outputs not limited at slow.** The quadrature generator's
+  output stage is linear at slow (225 mV in, 211 mV out on I, 174 mV on Q),
+  so the network's amplitude ratio of about 1.2 reaches the interpolator and
+  leaves the Q axis's steps about 1.5 times the I axis's. A wider output pair
+  with a larger tail capacitor (228 and 188 mV, largest step 7.23 ps before
+  the wider mixing pairs) and more gain in front (410 mV into the output
+  stage, ratio 1.15, 6.91 ps) both left the output stage linear at 1 GHz
+  into the interpolator's input load. A further limiting stage on each output
+  is the likely fix and is not built (``quad_limiting``).
+* **cml_pi, first edge after a boundary step.** The first edge after 63 to 64
+  still lands 6.3 ps (typical) to 11.0 ps (slow) off the settled phase, and
+  the second is settled. The swap switches' charge onto the AC-coupled gates
+  is the likely cause, not tested. It matters where a read edge follows a
+  code step within two periods; the lane's idle gaps are not yet checked
+  against it, as the lane still runs the delay line.
 * **cml_pi, headroom and floating tails.** Pairs DC-coupled at the quadrature
   generator's common mode left the tails near 0.16 V at slow, so the inputs
   are now AC coupled with the gates at 0.82 vdd. The tail of a pair without
@@ -276,9 +328,11 @@ Quadrature generator and interpolator
   shared nbias, which cml_bias takes about 50 ns to restore, so the tail gate
   is filtered by 30 kohm and 1.3 pF.
 * **cml_pi bench run time.** One pass of 256 codes, each held two periods,
-  with the supply runs at eight codes, takes about 30 CPU minutes a mode, so
-  the full and half modes were split into two decks and the crossed corners
-  are not run yet.
+  with the supply runs at eight codes, took about 30 CPU minutes a mode on
+  the first cut at the default tolerance, so the full and half modes were
+  split into two decks. At the resolved setting and with the per-unit
+  decode a pass takes one to two CPU hours, so the crossed corners of the
+  interpolator (14 runs) are not run.
 
 Lane
 ----
@@ -473,7 +527,7 @@ Measurement code and models
   normalised with the skin cell's shape. Found by comparing the dielectric
   loss with G·Z0/2, then corrected.
 * **Channel loss branches too stiff.** Branches up to 100 GHz gave 1.6 ps time
-  constants. The top corner is 10 GHz, which moves |S21| by under 0.6 dB to
+  constants. The top corner is 10 GHz, which moves ``|S21|`` by under 0.6 dB to
   5 GHz.
 * **Tests that could not fail.** ``pytest.approx`` has an absolute tolerance
   of 1e-12, so picosecond checks passed whatever the value. They now compare

@@ -176,8 +176,11 @@ the logic and the model still use the delay line (`interpolator_in_lane` in `sig
   an offset cannot split Q's rising and falling crossings. `half` halves every tail and doubles
   every load and network capacitance.
 - `cml_pi` band-limits I and Q at its inputs, swaps their polarity on the pair without weight,
-  steers 64 equal tail units between the two pairs from a row and column thermometer decoder of
-  the code, and limits the sum in two stages. `half` halves the tails and doubles the band limit.
+  and steers 64 equal tail units between the two pairs, each unit through its own gate and switch
+  pair from a row and column thermometer of the code, so that every code step moves one unit.
+  Each pair's crossed dummy carries the same off switches as the pair, and the mixing pairs run in
+  moderate inversion so that their gain follows the weight. Two stages limit the sum. `half`
+  halves the tails and doubles the band limit.
 
 `benches/blocks/cml_quad.sp` drives the forwarded clock through the pads, ck_ac and `cml_buf`, and
 loads the quadrature outputs with a real `cml_pi`. `benches/blocks/cml_pi.sp` (1 GHz) and
@@ -192,26 +195,34 @@ periods through all 256 codes from a binary counter of bench sources.
 | the same at -20 C and 105 C, worst | 88.8 / 89.0 | 88.5 / 90.7 | 90.9 / 91.6 | 90 ± 5 degrees |
 | third harmonic at the network, 1 GHz / 500 MHz | 1.3 / 1.8 % | 1.1 / 1.5 % | 1.7 / 2.2 % | at most 3 % |
 | cml_quad supply current, 1 GHz / 500 MHz | 2.81 / 1.47 mA | 2.33 / 1.25 mA | 3.34 / 1.73 mA | |
-| interpolator steps over 256 codes at 1 GHz, smallest / largest (`step_min_full_ps`, `step_max_full_ps`) | -5.2 / 11.0 ps | -19.3 / 26.0 ps | -2.9 / 14.4 ps | monotonic, at most 5 ps |
-| interpolator steps over 256 codes at 500 MHz, smallest / largest (`step_min_half_ps`, `step_max_half_ps`) | -0.9 / 17.5 ps | -10.3 / 28.3 ps | not run | monotonic, at most 10 ps |
-| runt half periods of sclk / divider slips over the sweep, 1 GHz | 0 / 0 | 6 / 0 | 0 / 0 | 0 / 0 |
-| interpolator output to sclk (`pi_to_sclk_ps`) | 382 ps | 550 ps | 292 ps | at most 300 ps at slow |
-| cml_dcc output to sclk (`converter_to_sclk_ps`) | 318 ps | 473 ps | 234 ps | |
-| pad-to-sclk shift at +5 % / -5 % supply, worst of 8 codes | 46 / 55 ps | 130 / 115 ps | 29 / 37 ps | |
-| cml_pi supply current, 1 GHz / 500 MHz | 1.16 / 0.64 mA | 0.88 / 0.45 mA | 1.48 mA / not run | |
+| interpolator steps at 1 GHz, codes 44 to 80, smallest / largest (short deck) | 3.29 / 4.29 ps | 4.07 / 5.09 ps | not run | monotonic, at most 5 ps |
+| the same with mismatch seed 1 | 3.10 / 4.59 ps | | | monotonic, at most 5 ps |
+| interpolator steps at 500 MHz, codes 52 to 76 (short deck) | 5.29 / 8.33 ps | not run | not run | monotonic, at most 10 ps |
+| cml_pi supply current, 1 GHz / 500 MHz (short deck) | 1.20 / 0.66 mA | 0.92 mA / not run | not run | |
+| first cut, 256 codes at the default tolerance: runt half periods of sclk / divider slips, 1 GHz | 0 / 0 | 6 / 0 | 0 / 0 | 0 / 0 |
+| first cut: interpolator output to sclk (`pi_to_sclk_ps`) | 382 ps | 550 ps | 292 ps | at most 300 ps at slow |
+| first cut: cml_dcc output to sclk (`converter_to_sclk_ps`) | 318 ps | 473 ps | 234 ps | |
+| first cut: pad-to-sclk shift at +5 % / -5 % supply, worst of 8 codes | 46 / 55 ps | 130 / 115 ps | 29 / 37 ps | |
 
-The quadrature figures are from `make bench B=cml_quad CORNER=...`, with an earlier cut of
-`cml_pi` as its load. `python3 -m nowdq.crossed --bench cml_quad --locked` ran the same bench at
-the locked and the four crossed corners, all within 88.5 to 91.6 degrees
-(`doc/results/crossed_corners.md`, written from the stored runs with `--report-only`, which marks
-them as made before the last change of `cml_pi`). With the kit's mismatch models at typical
-(`SEED=1` and `SEED=2`) the angles were 86.2 to 94.7 degrees, and two seeds make no statistic.
+The quadrature figures are from `make bench B=cml_quad CORNER=...` with the interpolator of this
+cut as its load, and match those on the first cut to 0.1 degree. `python3 -m nowdq.crossed --bench
+cml_quad --locked` ran the same bench at the locked and the four crossed corners, all within 88.5
+to 91.7 degrees (`doc/results/crossed_corners.md`, written from the stored runs with
+`--report-only`). With the kit's mismatch models at typical (`SEED=1` and `SEED=2`, on the first
+cut's load) the angles were 86.2 to 94.7 degrees, and two seeds make no statistic.
 
-The interpolator figures are from `make bench B=cml_pi CORNER=...` on the committed cell. It is
-not monotonic yet, and its largest step is two to five times the target, so `pi_monotonic`,
-`pi_runts`, `pi_to_sclk` and `pi_supply_shift` stand in `signoff/pending`. The half-mode deck at fast
-had not finished when these were written, and the crossed corners of the
-interpolator are not run. A faster converter and a `clkdrv` driven from both converter outputs
+The interpolator's steps are only judged where the solver resolves them: at reltol=2e-4 and a
+maximum step of a 200th of a period, where halving both moved no code's phase by more than
+0.26 ps. The short-deck rows are from a scratch deck of the bench's own chain from the pads to
+sclk over codes 44 to 80 (the quadrant boundary at 63 to 64 and four row carries) at that
+setting; the whole 256-code benches at that setting take one to two CPU hours a run.
+The whole benches on this cell, started at typical, slow and fast in full mode, at typical
+in half mode and with seed 1, had not finished when this was written. The rows marked first cut are from the first cell at the bench's former default
+tolerance, whose steps (-19.3 to 26.0 ps at slow) were mostly numerical error. The largest step at
+slow misses 5 ps by 0.09 ps, at the quadrant boundary, where the quadrature generator's outputs
+still differ by about 1.2 in amplitude because its output stages do not limit at slow, so
+`pi_monotonic`, `quad_limiting`, `pi_runts`, `pi_to_sclk`, `pi_supply_shift` and `crossed_cml_pi`
+stand in `signoff/pending`. A faster converter and a `clkdrv` driven from both converter outputs
 gave 239 ps from the `cml_dcc` input to sclk at slow on a scratch bench with the real loads
 (273 ps less than today's pair on that bench). It is not installed, because that `clkdrv` needs the
 in_b that the delay line cannot give.
