@@ -388,8 +388,10 @@ read clock level is rebuilt on the new cells.
        On short decks of the bench's chain at that setting (codes 44 to
        80) the steps run from 3.29 to 4.29 ps at typical, 4.07 to 5.09 ps
        at slow and 3.10 to 4.59 ps with mismatch seed 1, and from 5.29 to
-       8.33 ps in half mode at typical (codes 52 to 76); the whole sweeps on
-       this cell had not finished. Not met at slow (``pi_monotonic`` in ``signoff/pending``).
+       8.33 ps in half mode at typical (codes 52 to 76). The whole sweep at
+       slow in full mode was monotonic with steps of 1.82 to 5.18 ps, then
+       failed a measure of its supply runs; the other whole sweeps had not
+       finished. Not met at slow (``pi_monotonic`` in ``signoff/pending``).
    * - P3
      - A 5 % supply step moves the CMOS after the interpolator and the
        slicer's own decision delay before the loop re-tracks.

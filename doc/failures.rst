@@ -333,6 +333,10 @@ Quadrature generator and interpolator
   split into two decks. At the resolved setting and with the per-unit
   decode a pass takes one to two CPU hours, so the crossed corners of the
   interpolator (14 runs) are not run.
+* **cml_pi bench, supply runs at slow.** The whole bench at slow in full mode
+  swept its 256 codes (1.82 to 5.18 ps, monotonic) and then failed the
+  sclk measure of the last code in each of its three supply runs (out of
+  interval), so it printed no figures. The cause is not found yet.
 
 Lane
 ----

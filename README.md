@@ -216,8 +216,11 @@ maximum step of a 200th of a period, where halving both moved no code's phase by
 0.26 ps. The short-deck rows are from a scratch deck of the bench's own chain from the pads to
 sclk over codes 44 to 80 (the quadrant boundary at 63 to 64 and four row carries) at that
 setting; the whole 256-code benches at that setting take one to two CPU hours a run.
-The whole benches on this cell, started at typical, slow and fast in full mode, at typical
-in half mode and with seed 1, had not finished when this was written. The rows marked first cut are from the first cell at the bench's former default
+The whole bench at slow in full mode on this cell swept all 256 codes monotonically with steps of
+1.82 to 5.18 ps (the largest at the boundary from code 191 to 192) and 527 ps from the
+interpolator to sclk, then failed a measure in its supply runs, so it printed no figures; the
+log of that run is where these come from. The whole benches at typical and fast, in half mode
+and with seed 1 had not finished when this was written. The rows marked first cut are from the first cell at the bench's former default
 tolerance, whose steps (-19.3 to 26.0 ps at slow) were mostly numerical error. The largest step at
 slow misses 5 ps by 0.09 ps, at the quadrant boundary, where the quadrature generator's outputs
 still differ by about 1.2 in amplitude because its output stages do not limit at slow, so
