@@ -9,8 +9,8 @@ read clock chain, forwarded clock to sclk through cml_quad and cml_pi, 256 codes
 * cuts a 200th of a period, and halving that step and reltol together moved no code's phase by
 * more than 0.18 ps at slow and 0.26 ps at fast in full mode, where a 100th left errors up to
 * 1.1 ps. In half mode the same 200th is 10 ps and moves every code by about 0.7 ps together,
-* which no figure of that mode reads, as they are all steps, counts or shifts. At that step a
-* run takes one to two CPU hours, hence the time-out above.
+* which cancels in every figure that mode prints. At that step a run takes one to two CPU
+* hours, hence the time-out above.
 .option klu reltol=2e-4
 .save v(p_p) v(p_n) v(c_p) v(c_n) v(cko) v(sclk) v(ck_rx500) v(ck_rx250) v(vdd) i(vdd_pi) i(vdd_quad)
 
@@ -382,6 +382,5 @@ foreach halfmode 1
     echo "current_quad_half_ma = $current_quad"
   end
 end
-rusage totcputime
 .endc
 .end
