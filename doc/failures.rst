@@ -336,7 +336,35 @@ Quadrature generator and interpolator
 * **cml_pi bench, supply runs at slow.** The whole bench at slow in full mode
   swept its 256 codes (1.82 to 5.18 ps, monotonic) and then failed the
   sclk measure of the last code in each of its three supply runs (out of
-  interval), so it printed no figures. The cause is not found yet.
+  interval), so it printed no figures. A copy of the supply runs at slow with
+  the waveforms written showed the cause: those runs stepped the code by 32
+  at once, and over the codes 128 to 224 the interpolator's output carried a
+  differential offset averaged over a period of +125 to +225 mV that did not
+  settle within the 2.1 ns hold. At code 224 its low half-period shrank to a
+  100 mV dip, cml2cmos_diff put out no edge for it, and sclk stayed high for
+  1.86 ns and did not rise again before the run ended. Codes 32, 160 and 224 held from the start
+  at slow give under 0.5 mV of offset, so the offset is left by the 32-code
+  steps themselves, most of it after the quadrant boundaries at 128 and 192,
+  where the swap switches of a pair at zero weight move. The supply runs
+  are now a deck of their own (``cml_pi_supply.sp``) that holds each code
+  four periods and an eighth and measures the third edge after its change,
+  and the sweep decks print their figures without waiting for them. The
+  phase loop steps one code at a time, so a 32-code step is the bench's
+  own; what a boundary step leaves on the interpolator's AC-coupled gates,
+  and how long it lasts, is measured on the lane's code steps with the
+  interpolator in the lane (``interpolator_in_lane``).
+* **cml_pi bench measures, checked on an ideal chain.** The sweep and the
+  supply runs measure phases, steps, delays, runts, divider slips and
+  currents in ngspice's control language. A copy of each deck with an ideal
+  chain of behavioural sources in place of the cells
+  (``tests/cases/cml_pi_ideal_chain.spice``, ``tests/test_cml_pi_bench.py``)
+  must give the known figures: steps of a 256th of the period, 400 ps from
+  the interpolator to sclk, shifts of 20 and 30 ps at +5 and -5 %, three
+  runts for a glitch put into sclk, and a failure for an sclk that never
+  toggles. The first ideal chain took each stage's delay at the code of the
+  moment, so an edge in flight picked up the next code's step (3.9 ps on
+  the delay and 125 ps on the -5 % shift); each stage now takes the code
+  through a line of its own delay, as a real edge in flight does.
 
 Lane
 ----

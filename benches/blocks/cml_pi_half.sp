@@ -16,7 +16,7 @@ read clock chain, forwarded clock to sclk through cml_quad and cml_pi, 256 codes
 
 * MODE AND STIMULUS
 * Each code is held two clock periods plus the nominal phase step of its increment, 1/256 of a
-* period in the sweep and 32/256 in the supply runs, so the code change keeps its place against
+* period in this sweep and 32/256 in the supply runs of cml_pi_supply.sp, so the code change keeps its place against
 * the interpolator's edge while the phase walks a whole turn.
 .param halfmode=0 scale=1 stride=0 lead=0.5n
 .param period={1n + halfmode*1n}
@@ -119,8 +119,6 @@ rbit7 bit7 code7 100
 
 .control
 set codes = 256
-let nominal = vector(8)
-echo "supply runs at codes 0 32 64 96 128 160 192 224"
 
 foreach halfmode 1
   * Values that outlive a run are kept as strings, since each run opens a new plot.
@@ -311,48 +309,7 @@ foreach halfmode 1
   let value = -1000*quad_supply
   set current_quad = "$&value"
 
-  * SUPPLY RUNS
-  * Codes 0, 32, ... 224 each held two periods and an eighth, the later edge measured, at the
-  * corner's supply and 5 % above and below it on vdd, vddq and the cells' own supplies.
-  foreach scale 1 1.05 0.95
-    alterparam scale=$scale
-    alterparam stride=1
-    reset
-    let stop = 16n + $lead + 8*(2*$period + 32*$period/256) + $period
-    let tmax = $period/200
-    tran 5p $&stop 0 $&tmax
-    let period = $period
-    let hold = 2*period + 32*period/256
-    let first = 16n + $lead
-    let vmid = mean(v(vdd))/2
-    let pi_diff = v(p_p) - v(p_n)
-    let worst = 0
-    let m = 0
-    while m < 8
-      let from = first + m*hold + 1.2*period
-      meas tran pi_m when pi_diff=0 rise=1 td=$&from
-      let before = pi_m - period
-      let edge = 0.53n + period*floor((before - 0.53n)/period + 1)
-      meas tran phase_m trig at=$&edge targ v(sclk) val=$&vmid rise=1 td=$&pi_m
-      if $scale = 1
-        let nominal[m] = phase_m
-      else
-        let shift = phase_m - nominal[m]
-        let shift = 1e12*abs(shift - period*(shift gt period/2) + period*(shift lt -period/2))
-        if shift gt worst
-          let worst = shift
-        end
-      end
-      let m = m + 1
-    end
-    if $scale = 1.05
-      set shift_plus = "$&worst"
-    end
-    if $scale = 0.95
-      set shift_minus = "$&worst"
-    end
-  end
-
+  * The sweep's figures are printed before the supply runs start.
   if $halfmode = 0
     echo "monotonic_full = $monotonic"
     echo "step_max_full_ps = $step_max"
@@ -361,8 +318,6 @@ foreach halfmode 1
     echo "sclk_edges_full = $sclk_edges"
     echo "divider_slips_full = $divider_slips"
     echo "runts_full = $runts"
-    echo "shift_plus5_max_full_ps = $shift_plus"
-    echo "shift_minus5_max_full_ps = $shift_minus"
     echo "current_pi_full_ma = $current_pi"
     echo "current_quad_full_ma = $current_quad"
     echo "pi_to_sclk_ps = $pi_to_sclk"
@@ -376,8 +331,6 @@ foreach halfmode 1
     echo "sclk_edges_half = $sclk_edges"
     echo "divider_slips_half = $divider_slips"
     echo "runts_half = $runts"
-    echo "shift_plus5_max_half_ps = $shift_plus"
-    echo "shift_minus5_max_half_ps = $shift_minus"
     echo "current_pi_half_ma = $current_pi"
     echo "current_quad_half_ma = $current_quad"
   end
