@@ -384,14 +384,16 @@ read clock level is rebuilt on the new cells.
      - The ``cml_pi`` block benches (``cml_pi.sp`` at 1 GHz,
        ``cml_pi_half.sp`` at 500 MHz) with ``cml_quad`` in front print the
        largest and smallest step over all 256 codes at a time step the solver
-       resolves, monotonicity, divider slips and runt half periods of sclk.
-       On short decks of the bench's chain at that setting (codes 44 to
-       80) the steps run from 3.29 to 4.29 ps at typical, 4.07 to 5.09 ps
-       at slow and 3.10 to 4.59 ps with mismatch seed 1, and from 5.29 to
-       8.33 ps in half mode at typical (codes 52 to 76). The whole sweep at
-       slow in full mode was monotonic with steps of 1.82 to 5.18 ps, then
-       failed a measure of its supply runs; the other whole sweeps had not
-       finished. Not met at slow (``pi_monotonic`` in ``signoff/pending``).
+       resolves, monotonicity, divider slips and runt half periods of sclk;
+       their measures are checked on an ideal chain
+       (``tests/test_cml_pi_bench.py``). Every run was monotonic with 0 runts
+       and 0 slips over 512 sclk edges. The largest step is 4.58 / 5.18 /
+       4.97 ps at typical / slow / fast at 1 GHz and 5.35 ps with mismatch
+       seed 1 at typical, and 9.81 / 9.56 / 11.16 ps at 500 MHz. Not met at
+       slow and with seed 1 at 1 GHz, and at fast at 500 MHz
+       (``pi_monotonic`` in ``signoff/pending``). The crossed corners at
+       1 GHz are on ``doc/results/crossed_cml_pi.md``; those at 500 MHz are
+       not run (``crossed_cml_pi``).
    * - P3
      - A 5 % supply step moves the CMOS after the interpolator and the
        slicer's own decision delay before the loop re-tracks.
@@ -399,8 +401,8 @@ read clock level is rebuilt on the new cells.
      - At most 300 ps of CMOS after the interpolator at slow, and a step
        line taken from the model's re-tracking with apertures characterised
        at the supply and temperature ends.
-     - ``pi_to_sclk_ps`` on the ``cml_pi`` bench, 550 ps at slow (first cut) on the
-       installed converter and ``clkdrv``. A converter with latched mirror
+     - ``pi_to_sclk_ps`` on the ``cml_pi`` bench, 527 ps at slow (374 at
+       typical, 287 at fast) on the installed converter and ``clkdrv``. A converter with latched mirror
        amplifiers and a ``clkdrv`` on in and in_b gave 239 ps on a scratch
        bench (``pi_to_sclk`` pending). The model's step line waits for the
        characterisation on the new cells (``interpolator_in_lane``).
@@ -410,8 +412,9 @@ read clock level is rebuilt on the new cells.
      - serious
      - ``half`` halves every tail in ``cml_quad`` and ``cml_pi``.
      - The benches' supply currents in both modes: ``cml_quad`` 2.81 mA at
-       1 GHz and 1.47 mA at 500 MHz at typical, ``cml_pi`` 1.20 mA at 1 GHz and 0.66 mA at 500 MHz at typical on a
-       short deck of the bench's chain.
+       1 GHz and 1.47 mA at 500 MHz at typical, ``cml_pi`` 1.20 mA at 1 GHz
+       and 0.66 mA at 500 MHz at typical (0.92 and 0.46 mA at slow, 1.52
+       and 0.89 mA at fast) on the whole ``cml_pi`` benches.
        The half-mode lane's energy is pending (``half_mode_lane``).
    * - P5
      - Characterising 256 codes at every temperature and supply does not fit
@@ -421,5 +424,7 @@ read clock level is rebuilt on the new cells.
        codes a quadrant at the temperature and supply ends.
      - Pending until the characterisation is built on the new cells
        (``interpolator_in_lane`` in ``signoff/pending``). The block bench
-       already takes the supply shift at a few codes a quadrant
-       (``shift_plus5_max_ps``, ``shift_minus5_max_ps``).
+       ``cml_pi_supply.sp`` takes the supply shift at eight codes in both
+       modes (``shift_plus5_max_*_ps``, ``shift_minus5_max_*_ps``; 63 and
+       82 ps at slow at 1 GHz), but its 32-code steps leave an offset that
+       has not settled by the measured edge (``pi_supply_shift``).

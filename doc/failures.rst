@@ -331,8 +331,19 @@ Quadrature generator and interpolator
   with the supply runs at eight codes, took about 30 CPU minutes a mode on
   the first cut at the default tolerance, so the full and half modes were
   split into two decks. At the resolved setting and with the per-unit
-  decode a pass takes one to two CPU hours, so the crossed corners of the
-  interpolator (14 runs) are not run.
+  decode a sweep takes 5,368 to 6,537 CPU s and the supply runs of both
+  modes 2,942 to 3,201 CPU s at the locked corners, so the crossed corners
+  in half mode are not run (``crossed_cml_pi``).
+* **cml_pi, phase shape over a quadrant.** On the whole benches the steps
+  over each quadrant rise from the smallest next to an axis to the largest
+  between the axes and fall again, at every corner: 2.92 to 4.58 ps at
+  typical at 1 GHz, and 5.34 to 11.16 ps at fast at 500 MHz, where the
+  band-limited inputs are most nearly sines and the largest step (code 22 to
+  23) misses 10 ps. It is the shape that a sum of two sines with equal unit
+  weights gives. Mismatch seed 1 at typical adds up to 0.8 ps to the
+  mid-quadrant steps (5.35 ps at 221 to 222). Unit weights graded against
+  the shape, larger next to the axes, would even the steps; they are not
+  built (``pi_monotonic``).
 * **cml_pi bench, supply runs at slow.** The whole bench at slow in full mode
   swept its 256 codes (1.82 to 5.18 ps, monotonic) and then failed the
   sclk measure of the last code in each of its three supply runs (out of

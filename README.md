@@ -186,7 +186,10 @@ the logic and the model still use the delay line (`interpolator_in_lane` in `sig
 loads the quadrature outputs with a real `cml_pi`. `benches/blocks/cml_pi.sp` (1 GHz) and
 `cml_pi_half.sp` (500 MHz) run the whole read clock from the pads to sclk, with `cml_dcc`,
 `cml2cmos_diff`, `clkdrv` and the slicers' and dividers' load, and step the code once every two
-periods through all 256 codes from a binary counter of bench sources.
+periods through all 256 codes from a binary counter of bench sources. `cml_pi_supply.sp` holds
+the codes 0, 32, ... 224 four periods each, at the corner's supply and 5 % above and below it, in
+both modes. The three decks' measures are checked on an ideal chain whose figures are known
+(`tests/test_cml_pi_bench.py`).
 
 | Figure (block bench, schematic) | typical | slow | fast | Target |
 |---|---|---|---|---|
@@ -195,40 +198,53 @@ periods through all 256 codes from a binary counter of bench sources.
 | the same at -20 C and 105 C, worst | 88.8 / 89.0 | 88.5 / 90.7 | 90.9 / 91.6 | 90 ± 5 degrees |
 | third harmonic at the network, 1 GHz / 500 MHz | 1.3 / 1.8 % | 1.1 / 1.5 % | 1.7 / 2.2 % | at most 3 % |
 | cml_quad supply current, 1 GHz / 500 MHz | 2.81 / 1.47 mA | 2.33 / 1.25 mA | 3.34 / 1.73 mA | |
-| interpolator steps at 1 GHz, codes 44 to 80, smallest / largest (short deck) | 3.29 / 4.29 ps | 4.07 / 5.09 ps | not run | monotonic, at most 5 ps |
-| the same with mismatch seed 1 | 3.10 / 4.59 ps | | | monotonic, at most 5 ps |
-| interpolator steps at 500 MHz, codes 52 to 76 (short deck) | 5.29 / 8.33 ps | not run | not run | monotonic, at most 10 ps |
-| cml_pi supply current, 1 GHz / 500 MHz (short deck) | 1.20 / 0.66 mA | 0.92 mA / not run | not run | |
-| first cut, 256 codes at the default tolerance: runt half periods of sclk / divider slips, 1 GHz | 0 / 0 | 6 / 0 | 0 / 0 | 0 / 0 |
-| first cut: interpolator output to sclk (`pi_to_sclk_ps`) | 382 ps | 550 ps | 292 ps | at most 300 ps at slow |
-| first cut: cml_dcc output to sclk (`converter_to_sclk_ps`) | 318 ps | 473 ps | 234 ps | |
-| first cut: pad-to-sclk shift at +5 % / -5 % supply, worst of 8 codes | 46 / 55 ps | 130 / 115 ps | 29 / 37 ps | |
+| interpolator steps at 1 GHz over 256 codes, smallest / largest | 2.92 / 4.58 ps | 1.82 / **5.18** ps | 2.98 / 4.97 ps | monotonic, at most 5 ps |
+| the same with mismatch seed 1 | 2.79 / **5.35** ps | | | monotonic, at most 5 ps |
+| interpolator steps at 500 MHz over 256 codes | 5.65 / 9.81 ps | 5.32 / 9.56 ps | 5.34 / **11.16** ps | monotonic, at most 10 ps |
+| monotonic over the turn, 1 GHz / 500 MHz | yes / yes | yes / yes | yes / yes | yes |
+| one turn, 1 GHz / 500 MHz | 999.4 / 1999.6 ps | 998.1 / 2000.1 ps | 1000.2 / 2000.1 ps | a period |
+| sclk rising edges / runt half periods / divider slips, each mode | 512 / 0 / 0 | 512 / 0 / 0 | 512 / 0 / 0 | 0 runts, 0 slips |
+| interpolator output to sclk (`pi_to_sclk_ps`) | 374 ps | **527** ps | 287 ps | at most 300 ps at slow |
+| cml_dcc output to sclk (`converter_to_sclk_ps`) | 314 ps | 453 ps | 232 ps | |
+| cml_pi supply current, 1 GHz / 500 MHz | 1.20 / 0.66 mA | 0.92 / 0.46 mA | 1.52 / 0.89 mA | |
+| pad-to-sclk shift at +5 % / -5 % supply, worst of 8 codes, 1 GHz | 38.9 / 48.3 ps | 63.1 / 81.9 ps | 26.4 / 32.1 ps | |
+| the same at 500 MHz | 48.6 / 60.7 ps | 83.3 / 107.9 ps | 32.0 / 39.1 ps | |
+| sclk edges lost in the supply runs, 1 GHz / 500 MHz | 0 / 0 | 1 / 0 | 0 / 0 | |
+| CPU s of a run: 1 GHz / 500 MHz sweep, supply runs | 5,638 / 6,104 / 3,482 | 5,368 / 5,872 / 3,370 | 5,845 / 6,537 / 3,595 | |
 
-The quadrature figures are from `make bench B=cml_quad CORNER=...` with the interpolator of this
-cut as its load, and match those on the first cut to 0.1 degree. `python3 -m nowdq.crossed --bench
-cml_quad --locked` ran the same bench at the locked and the four crossed corners, all within 88.5
-to 91.7 degrees (`doc/results/crossed_corners.md`, written from the stored runs with
-`--report-only`). With the kit's mismatch models at typical (`SEED=1` and `SEED=2`, on the first
-cut's load) the angles were 86.2 to 94.7 degrees, and two seeds make no statistic.
+Bold figures miss their targets. The quadrature figures are from `make bench B=cml_quad
+CORNER=...` with the present interpolator as its load. `python3 -m nowdq.crossed --bench cml_quad
+--locked` ran the same bench at the locked and the four crossed corners, all within 88.5 to 91.7
+degrees (`doc/results/crossed_corners.md`). With the kit's mismatch models at typical (`SEED=1` and
+`SEED=2`, on the first cut's load) the angles were 86.2 to 94.7 degrees, and two seeds make no
+statistic.
 
-The interpolator's steps are only judged where the solver resolves them: at reltol=2e-4 and a
-maximum step of a 200th of a period, where halving both moved no code's phase by more than
-0.26 ps. The short-deck rows are from a scratch deck of the bench's own chain from the pads to
-sclk over codes 44 to 80 (the quadrant boundary at 63 to 64 and four row carries) at that
-setting; the whole 256-code benches at that setting take one to two CPU hours a run.
-The whole bench at slow in full mode on this cell swept all 256 codes monotonically with steps of
-1.82 to 5.18 ps (the largest at the boundary from code 191 to 192) and 527 ps from the
-interpolator to sclk, then failed a measure in its supply runs, so it printed no figures; the
-log of that run is where these come from. The whole benches at typical and fast, in half mode
-and with seed 1 had not finished when this was written. The rows marked first cut are from the first cell at the bench's former default
-tolerance, whose steps (-19.3 to 26.0 ps at slow) were mostly numerical error. The largest step at
-slow misses 5 ps by 0.09 ps, at the quadrant boundary, where the quadrature generator's outputs
-still differ by about 1.2 in amplitude because its output stages do not limit at slow, so
-`pi_monotonic`, `quad_limiting`, `pi_runts`, `pi_to_sclk`, `pi_supply_shift` and `crossed_cml_pi`
-stand in `signoff/pending`. A faster converter and a `clkdrv` driven from both converter outputs
-gave 239 ps from the `cml_dcc` input to sclk at slow on a scratch bench with the real loads
-(273 ps less than today's pair on that bench). It is not installed, because that `clkdrv` needs the
-in_b that the delay line cannot give.
+The interpolator's figures are from `python3 -m nowdq.crossed --bench cml_pi --bench cml_pi_half
+--crossing typical --crossing slow --crossing fast` and the same with `--bench cml_pi_supply`, and
+the seed-1 row from `make bench B=cml_pi SEED=1`. The four crossed corners in full mode
+(`--bench cml_pi` with `--crossing slow_cold --crossing ss_bcs --crossing fast_hot_low --crossing
+ff_wcs`) were monotonic with largest steps of 4.41 to 4.70 ps, no runts or slips, and 335 to 490
+ps from the interpolator to sclk. All these runs are on `doc/results/crossed_cml_pi.md`, written
+from their records with `--report-only`; the crossed corners in half mode were not run. The
+decks run at reltol=2e-4 and a maximum step of a 200th of a period, where halving both moved no
+code's phase by more than 0.26 ps. Over a quadrant the steps are smallest next to each axis
+and largest between them, the shape of a weighted sum of near-sine inputs; at fast in half
+mode, where the inputs are most nearly sines, that shape alone takes the largest step (code 22
+to 23) to 11.16 ps. At slow the largest step is at the quadrant boundary from 191 to 192, where
+the quadrature generator's outputs still differ by about 1.2 in amplitude because its output
+stages do not limit at slow, and with mismatch seed 1 the largest is mid-quadrant (221 to 222).
+So `pi_monotonic`, `quad_limiting`, `pi_to_sclk`, `pi_supply_shift` and `crossed_cml_pi` stand in
+`signoff/pending`.
+
+The supply runs step the code by 32 at once, which leaves a differential offset on the
+interpolator's output that has not settled by the measured edge, so their phases stray from the
+sweep's by tens of ps at slow; the shifts are therefore the bench's figures, not the lane's. At
+slow at -5 % one code's edge was lost after such a step; the deck counts it and leaves that code
+out of the shift. A
+faster converter and a `clkdrv` driven from both converter outputs gave 239 ps from the `cml_dcc`
+input to sclk at slow on a scratch bench with the real loads (273 ps less than today's pair on
+that bench). It is not installed, because that `clkdrv` needs the in_b that the delay line cannot
+give.
 
 ## Tools
 
