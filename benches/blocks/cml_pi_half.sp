@@ -16,11 +16,11 @@ read clock chain, forwarded clock to sclk through cml_quad and cml_pi, 256 codes
 
 * MODE AND STIMULUS
 * Each code is held two clock periods plus the nominal phase step of its increment, 1/256 of a
-* period in this sweep and 32/256 in the supply runs of cml_pi_supply.sp, so the code change keeps its place against
-* the interpolator's edge while the phase walks a whole turn.
-.param halfmode=0 scale=1 stride=0 lead=0.5n
+* period, so the code change keeps its place against the interpolator's edge while the phase
+* walks a whole turn. The supply runs are in cml_pi_supply.sp.
+.param halfmode=0 scale=1 lead=0.5n
 .param period={1n + halfmode*1n}
-.param hold={2*period + (1 + 31*stride)*period/256}
+.param hold={2*period + period/256}
 .param settle=16n
 .param first={settle + lead}
 .param clock_delay=0.5n
@@ -96,18 +96,15 @@ xw_rx500_b ck_rx500_b 0 cparasitic c=4f
 xw_rx250 ck_rx250 0 cparasitic c=4f
 
 * CODE COUNTER
-* Bit k toggles every 2^k holds, through 100 ohm with 30 ps edges. In the supply runs
-* (stride = 1) bits 0 to 4 rest low and bits 5 to 7 count, so the code steps by 32.
-.param unit0={hold}
-.param unit5={hold*(1 - stride*31/32)}
-vbit0 bit0 0 pulse(0 {level*(1 - stride)} {first + unit0 - 15p} 30p 30p {unit0 - 30p} {2*unit0})
-vbit1 bit1 0 pulse(0 {level*(1 - stride)} {first + 2*unit0 - 15p} 30p 30p {2*unit0 - 30p} {4*unit0})
-vbit2 bit2 0 pulse(0 {level*(1 - stride)} {first + 4*unit0 - 15p} 30p 30p {4*unit0 - 30p} {8*unit0})
-vbit3 bit3 0 pulse(0 {level*(1 - stride)} {first + 8*unit0 - 15p} 30p 30p {8*unit0 - 30p} {16*unit0})
-vbit4 bit4 0 pulse(0 {level*(1 - stride)} {first + 16*unit0 - 15p} 30p 30p {16*unit0 - 30p} {32*unit0})
-vbit5 bit5 0 pulse(0 {level} {first + 32*unit5 - 15p} 30p 30p {32*unit5 - 30p} {64*unit5})
-vbit6 bit6 0 pulse(0 {level} {first + 64*unit5 - 15p} 30p 30p {64*unit5 - 30p} {128*unit5})
-vbit7 bit7 0 pulse(0 {level} {first + 128*unit5 - 15p} 30p 30p {128*unit5 - 30p} {256*unit5})
+* Bit k toggles every 2^k holds, through 100 ohm with 30 ps edges.
+vbit0 bit0 0 pulse(0 {level} {first + hold - 15p} 30p 30p {hold - 30p} {2*hold})
+vbit1 bit1 0 pulse(0 {level} {first + 2*hold - 15p} 30p 30p {2*hold - 30p} {4*hold})
+vbit2 bit2 0 pulse(0 {level} {first + 4*hold - 15p} 30p 30p {4*hold - 30p} {8*hold})
+vbit3 bit3 0 pulse(0 {level} {first + 8*hold - 15p} 30p 30p {8*hold - 30p} {16*hold})
+vbit4 bit4 0 pulse(0 {level} {first + 16*hold - 15p} 30p 30p {16*hold - 30p} {32*hold})
+vbit5 bit5 0 pulse(0 {level} {first + 32*hold - 15p} 30p 30p {32*hold - 30p} {64*hold})
+vbit6 bit6 0 pulse(0 {level} {first + 64*hold - 15p} 30p 30p {64*hold - 30p} {128*hold})
+vbit7 bit7 0 pulse(0 {level} {first + 128*hold - 15p} 30p 30p {128*hold - 30p} {256*hold})
 rbit0 bit0 code0 100
 rbit1 bit1 code1 100
 rbit2 bit2 code2 100
@@ -138,7 +135,6 @@ foreach halfmode 1
   * This run only places the change, so it keeps the coarse step.
   alterparam halfmode=$halfmode
   alterparam scale=1
-  alterparam stride=0
   reset
   let tmax = $period/25
   let stop = 16n + 3*$period
@@ -309,7 +305,6 @@ foreach halfmode 1
   let value = -1000*quad_supply
   set current_quad = "$&value"
 
-  * The sweep's figures are printed before the supply runs start.
   if $halfmode = 0
     echo "monotonic_full = $monotonic"
     echo "step_max_full_ps = $step_max"

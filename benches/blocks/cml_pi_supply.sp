@@ -9,8 +9,8 @@ read clock chain, forwarded clock to sclk through cml_quad and cml_pi, pad-to-sc
 * cuts a 200th of a period, and halving that step and reltol together moved no code's phase by
 * more than 0.18 ps at slow and 0.26 ps at fast in full mode, where a 100th left errors up to
 * 1.1 ps. In half mode the same 200th is 10 ps and moves every code by about 0.7 ps together,
-* which cancels in every figure that mode prints. At that step this deck's six runs take about
-* half a CPU hour at slow, hence the time-out above.
+* which cancels in every figure that mode prints. At that step this deck's six runs took 3,370
+* to 3,595 CPU s at the locked corners, hence the time-out above.
 .option klu reltol=2e-4
 .save v(p_p) v(p_n) v(c_p) v(c_n) v(cko) v(sclk) v(ck_rx500) v(ck_rx250) v(vdd) i(vdd_pi) i(vdd_quad)
 
@@ -123,6 +123,7 @@ rbit7 bit7 code7 100
 .control
 let nominal = vector(8)
 let valid = vector(8)
+* lost edges in lost[0]; a vector of one would be a scalar, which cannot be indexed
 let lost = vector(2)
 echo "supply runs at codes 0 32 64 96 128 160 192 224"
 
