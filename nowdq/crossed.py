@@ -106,9 +106,11 @@ TARGETS = [
     *[Target(bench, f"{figure}_{mode}", high=0, source=REVIEW + " P2 (dividers keep their phase)")
       for figure in ("divider_slips", "runts") for bench, mode in (("cml_pi", "full"), ("cml_pi_half", "half"))],
     Target("cml_pi", "pi_to_sclk_ps", high=300, source="plan, Receive phase in CML (≤ 300 ps of CMOS at slow)"),
-    Target("dcdl", "full_range", low=0.8e-9, source=REVIEW + " R4 (0.8 ns full)"),
-    Target("dcdl", "half_range", low=1.6e-9, source=REVIEW + " R4 (1.6 ns half)"),
-    Target("dcdl", "full_fine_step_max", high=5e-12, source=REVIEW + " R4 (fine step ≤ 5 ps)"),
+    Target("rx_clock", "pi_to_sclk_ps", high=300, source="plan, Receive phase in CML (≤ 300 ps of CMOS at slow)"),
+    Target("rx_clock", "spacing_error_ps", high=10, magnitude=True, source="plan, Receive phase in CML (spacing 10 ps)"),
+    Target("rx_clock", "spacing_error_half_ps", high=10, magnitude=True,
+           source="plan, Receive phase in CML (spacing 10 ps)"),
+    *[Target("rx_clock", f"runts{mode}", high=0, source="function") for mode in ("", "_half")],
     Target("strongarm", "aperture_window_10_90", high=25e-12, source=BUDGET + " (0.05 UI)"),
     Target("rdac", "dnl_max_lsb", high=0.5, source=PLAN),
     Target("write_drive", "drive_resistance", low=36, high=44, source=PLAN + " (40 ohm ±10 %)"),
@@ -123,7 +125,7 @@ TARGETS = [
 # Figures shown without a target
 RECORDED = {
     "ck_ac": ["gain_1g", "corner_mhz", "swing_mv", "settle_ns"],
-    "clkdrv": ["delay_in_sclk", "skew_fall_rise", "skew_rise_fall", "sclk_rise_time", "duty_sclk"],
+    "clkdrv": ["delay_in_sclk", "skew_fall_rise", "skew_rise_fall", "spacing_error_ps", "sclk_rise_time", "duty_sclk"],
     "cml_bias": ["tail_ma", "settle_after_ramp"],
     "cml_chain": ["duty_mid"],
     "cml_quad": ["amplitude_ratio_full", "amplitude_ratio_half", "current_full_ma", "current_half_ma"],
@@ -133,13 +135,14 @@ RECORDED = {
     "cml_pi_supply": ["shift_plus5_max_full_ps", "shift_minus5_max_full_ps", "lost_edges_full",
                       "shift_plus5_max_half_ps", "shift_minus5_max_half_ps", "lost_edges_half"],
     "cml_pmux": ["eye_width_ps", "eye_height_v", "input_setup_even_ps", "input_hold_even_ps"],
-    "dcdl": ["full_delay_min", "full_coarse_step_max", "half_fine_step_max"],
     "div2": ["clock_to_q_ps", "q_duty_at_1200mhz"],
     "odt_resistance": ["odt_resistance_0v5", "odt_resistance_0v8", "odt_resistance_1v1", "odt_off_leakage"],
     "pad_capacitance": ["pad_esd_capacitance", "pad_total_capacitance"],
     "rdac": ["lsb_mv", "ref_code0_over_vddq", "ref_code127_over_vddq", "settling_carry_step", "kickback_ripple_lsb"],
-    "replica": ["replica_delay", "duty_out"],
+    "replica": ["replica_delay", "edge_ratio", "duty_out"],
     "retime_lat": ["retime_fall_edge_to_q"],
+    "rx_clock": ["converter_to_sclk_ps", "pi_to_sclk_half_ps", "converter_to_sclk_half_ps", "sclk_duty",
+                 "pad_to_ref_ps", "replica_ps", "replica_error_ps", "pad_to_ref_half_ps", "replica_error_half_ps"],
     "demux2": ["first_setup_slack"],
     "serializer_tree": ["even_edge_after_clock_ps", "odd_edge_after_clock_ps"],
     "strongarm": ["aperture_delay", "tcq_rise_10mv", "offset_after_0", "offset_after_1", "sensitivity_400ps"],
@@ -152,9 +155,9 @@ BIAS = ("Cause: the replica loop holds half the replica load's drop at a quarter
         "so I·R_L is vdd/2 less the loop error (0.57 V at 1.14 V). Holding 0.6 V at 1.14 V needs a reference of "
         "about 0.53 vdd, or one that does not follow the supply.")
 SWING = "Cause: the tail current comes from cml_bias, which holds I·R_L at vdd/2 (see cml_bias)."
-SKEW = ("Cause not isolated. The out to out_b skew changes sign with the corner, so the two single-ended "
-        "mirror amplifiers of cml2cmos_diff do not track each other. Cross-coupled inverters between the two "
-        "outputs, as clkdrv has, would pull the edges together.")
+SKEW = ("Cause not isolated. At each crossing one output falls through its input NMOS and the other rises "
+        "through the 2:1 mirror and the cross-coupled PMOS, and the skew between them moves with the corner, "
+        "from about -4 ps at the fast corners to +11 ps with ss transistors at -20 C.")
 SLICER = ("Cause: the StrongARM resolves small inputs slowly with ss transistors, at the locked slow corner "
           "too. The deck reads its offset and sensitivity 440 ps after the clock edge, and with inputs of a few "
           "mV the output has not moved by then, so those searches end at their limits and the 10 mV "

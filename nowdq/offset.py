@@ -26,7 +26,7 @@ EYE_CENTRE = 0.69
 EYE_HEIGHT = 0.120
 
 PERIOD = 1e-9
-CLOCK_DELAY = 0.5e-9  # first rising edge at the clkdrv input
+CLOCK_DELAY = 0.5e-9  # first clock edge at the clkdrv inputs
 SAMPLE_LAG = 0.2e-9  # clkdrv delay plus aperture; each level is centred on its sampling instant
 READ_LAG = 0.9e-9  # a decision is read just before the slicer's next clock edge
 EDGE = 50e-12
@@ -182,11 +182,15 @@ class Bench:
             f"vvddq vddq 0 {self.vddq}",
             "",
             "* SLICER CLOCKS",
-            "* 100 ohm and 30 ps edges stand for the delay line's last stage",
-            f"vclock clock_source 0 pulse(0 {self.vdd} {CLOCK_DELAY:.4e} 30p 30p 470p {PERIOD:.4e})",
+            "* 100 ohm and 30 ps edges stand for the converter's outputs. clkdrv inverts, so the",
+            "* input that falls at the clock edge drives sclk.",
+            f"vclock clock_source 0 pulse({self.vdd} 0 {CLOCK_DELAY:.4e} 30p 30p 470p {PERIOD:.4e})",
+            f"vclock_b clock_source_b 0 pulse(0 {self.vdd} {CLOCK_DELAY:.4e} 30p 30p 470p {PERIOD:.4e})",
             "rclock clock_source clock_in 100",
-            "xw_clock_in clock_in 0 cparasitic c=4f",
-            "xcd clock_in sclk sclk_b vdd 0 clkdrv",
+            "rclock_b clock_source_b clock_in_b 100",
+            "xw_clock_in clock_in 0 cparasitic c=6f",
+            "xw_clock_in_b clock_in_b 0 cparasitic c=6f",
+            "xcd clock_in clock_in_b sclk sclk_b vdd 0 clkdrv",
             "xw_sclk sclk 0 cparasitic c=16f",
             "xw_sclk_b sclk_b 0 cparasitic c=16f",
             "",

@@ -55,7 +55,7 @@ xquad b_p b_n i_p i_n q_p q_n nbias half vdd_quad 0 cml_quad
 xpi i_p i_n q_p q_n code0 code1 code2 code3 code4 code5 code6 code7 half p_p p_n nbias vdd_pi 0 cml_pi
 xdcc p_p p_n c_p c_n nbias dcc_low dcc_low dcc_low dcc_low dcc_low dcc_low vdd half vdd 0 cml_dcc
 xcvt c_p c_n cko cko_b vdd 0 cml2cmos_diff
-xcd cko sclk sclk_b vdd 0 clkdrv
+xcd cko_b cko sclk sclk_b vdd 0 clkdrv
 vdcc_low dcc_low 0 0
 
 * SLICER CLOCK LOADS
