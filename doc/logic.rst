@@ -5,8 +5,9 @@ The logic of the slice is ``nowdq_ctrl`` in ``rtl/``, SystemVerilog with one
 module a file and the shared constants in ``nowdq_pkg``. It carries host words
 to and from the serialiser and deserialiser, generates and checks PRBS7 and
 PRBS15, holds the registers, and trains the slice: both duty-correction loops,
-the delay line, the two slicer references and the word alignment. After
-training it tracks the duty codes and the delay line in idle gaps.
+the read clock's interpolator phase, the two slicer references and the word
+alignment. After training it tracks the duty codes and the interpolator code
+in idle gaps.
 
 Ports
 -----
@@ -89,14 +90,14 @@ Ports
      - in
      - async
      - receive sensor decision
-   * - ``dll_coarse[4:0]``, ``dll_fine[4:0]``
+   * - ``pi[7:0]``
      - out
      - word
-     - delay line codes
+     - interpolator code, one clock period in 256 codes, wrapping
    * - ``q_dll``
      - in
      - async
-     - phase detector decision, 1 when the sampling clock is late
+     - phase detector decision
    * - ``vref_even[6:0]``, ``vref_odd[6:0]``
      - out
      - word
@@ -158,15 +159,14 @@ same cycle. Writes take effect on the next ``clk_word`` edge.
      - STATUS
      - 0
      - ``[0]`` ready, ``[1]`` busy, ``[4:2]`` failed step, ``[7:5]`` step in
-       progress, ``[8]`` dll_end, ``[9]`` even window clipped, ``[10]`` odd
+       progress, ``[8]`` reads 0, ``[9]`` even window clipped, ``[10]`` odd
        window clipped, ``[11]`` PRBS lock, ``[12]`` aligned,
        ``[31:16]`` error count (saturates)
    * - 2
      - CODES
-     - 64, 64, 16, 16
-     - ``[6:0]`` dcc_tx, ``[13:7]`` dcc_rx, ``[18:14]`` dll_coarse,
-       ``[23:19]`` dll_fine. A read gives the codes in use, a write sets the
-       forced codes.
+     - 64, 64, 0
+     - ``[6:0]`` dcc_tx, ``[13:7]`` dcc_rx, ``[21:14]`` pi. A read gives the
+       codes in use, a write sets the forced codes.
    * - 3
      - CODES2
      - 64, 64
@@ -186,9 +186,8 @@ same cycle. Writes take effect on the next ``clk_word`` edge.
      - ``[15:0]`` word clocks from a sensor code or swap change to its read
    * - 7
      - LIMITS
-     - 8, 32
-     - ``[7:0]`` DLL_GUARD in fine steps, ``[15:8]`` CHECK_WORDS (0 counts
-       one word)
+     - 32
+     - ``[7:0]`` CHECK_WORDS (0 counts one word)
 
 A write to CTRL with start set, or one that changes half, starts training and
 clears the error count. A start while training aborts every loop and begins
@@ -201,7 +200,11 @@ training ``oe`` is 0, ``odt_en`` is 1 and the sequencer sets
 ``dram_pattern``.
 
 The error count and PRBS lock come from a 16-bit checker on ``rdata``. Lock
-needs 5 error-free words in a row and is lost on any error.
+needs 5 error-free words in a row and is lost on any error. Training clears
+the count again as it sets ready, after the DRAM bench has been sending the
+CTRL pattern long enough for it to reach the checker (see below). A host that
+writes the PRBS into CTRL pattern together with start therefore reads a count
+of errors made since ready, and lock once 5 clean words have passed.
 
 Bring-up sequence
 -----------------
@@ -218,14 +221,18 @@ Bring-up sequence
      - transmit duty
      - 0
      - neither trip code at 0 or 127, both decisions seen in verify
+   * - 3
+     - phase lock
+     - 0
+     - a detector transition within 272 codes of the scan's start
    * - 2
      - receive duty
      - 0
-     - the same
+     - the same as step 1
    * - 3
-     - DLL lock
+     - phase lock again
      - 0
-     - a detector transition inside the guarded range
+     - the same as the first phase lock
    * - 4
      - reference even
      - 1
@@ -239,14 +246,23 @@ Bring-up sequence
      - 2
      - one shift matches ``ALIGN_WORD`` on 4 words in a row
 
-Steps run in this order after a start. Each has TIMEOUT word clocks from its
+Steps run in this order after a start. The phase is locked a second time
+after the receive duty step, because a ``dcc_rx`` step moves the rising edge of
+sclk by about half its correction. Each step has TIMEOUT word clocks from its
 own beginning, and a step that times out or fails its test stops the sequence
-with its number in STATUS failed step, busy and ready low. After step 6 ready
-is set. A stuck forwarded clock or a duty error beyond the DCC range therefore
-ends as a failed step and never as ready. Note that TIMEOUT must cover the
-longest step: a duty step takes 30 reads of SETTLE + 6 word clocks, about
-7,900 at the default SETTLE, and a reference step 128 codes of 44 word clocks
-with the default CHECK_WORDS.
+with its number in STATUS failed step, busy and ready low. Both phase locks
+report step 3. A stuck forwarded clock, a stuck detector or a duty error
+beyond the DCC range therefore ends as a failed step and never as ready. Note
+that TIMEOUT must cover the longest step: a duty step takes 30 reads of
+SETTLE + 6 word clocks, about 7,900 at the default SETTLE, a reference step
+128 codes of 44 word clocks with the default CHECK_WORDS, and a phase lock at
+most 16 + 273 reads of 9 word clocks, about 2,500.
+
+Once word alignment has found its shift, the sequencer hands the DRAM bench
+the CTRL pattern and waits 64 word clocks for that pattern to pass the FIFO,
+the word shift and the checker's history. It then clears the error count and
+sets ready on the same edge. The 64 word clocks count against the alignment
+step's TIMEOUT.
 
 Duty loops
 ----------
@@ -273,28 +289,35 @@ second threshold. The loop orients every decision as ``q xor chop``, which is
   passes when the oriented decisions include both a 0 and a 1. The two codes
   either side keep that true when a trip code was found one code off.
 
-The transmit loop runs first, then the receive loop. With the default SETTLE
+The transmit loop runs first, and the receive loop after the first phase
+lock. With the default SETTLE
 (5 filter time constants of 410 ns, above the slow corner's 378 ns) a loop
 takes about 62 us.
 
-Delay line
+Phase loop
 ----------
 
-The delay is ``coarse * unit + fine * step``, and 32 fine steps span about two
-coarse units. The loop works on a linear code ``n = coarse * 16 + fine``. Away
-from the ends of the line ``fine`` stays in 8 to 23, so each coarse step
-trades one unit for 16 fine steps and moves the delay by about one fine step.
-Below ``n = 8`` coarse is 0, and above ``n = 519`` coarse stays 31 and fine
-takes 24 to 31. The reset code is ``n = 264`` (coarse 16, fine 8).
+The interpolator turns the read clock through one period in 256 codes, and
+code 255 + 1 is code 0, so the loop has no range end and every lock point
+costs the same delay in use. The code only ever moves by one step, through the
+wrap as well, because a move of several codes on a running clock could
+misweight the interpolator's output for a cycle. The reset code is 0.
 
 Each detector read waits 3 word clocks after a code change and takes the
-majority of 5 synchronised samples. Acquisition starts at ``n = DLL_GUARD``
-and steps ``n`` up one code a read. The first read whose majority differs
-from the first one gives the lock point, the least delay with a guard below
-it. A transition from 0 to 1 and one from 1 to 0 both lock, and the loop
-remembers which it was, since tracking then moves in opposite directions.
-Reaching ``n = 527 - DLL_GUARD`` without a transition sets dll_end and fails
-the step.
+majority of 5 synchronised samples.
+
+* Acquisition reads the detector at its start code and then steps the code up
+  one a read. The first read whose majority differs from the first one gives
+  the lock point. A transition from 0 to 1 and one from 1 to 0 both lock,
+  and the loop keeps the decision read below the lock point (its polarity),
+  because tracking moves the code in opposite directions for the two.
+* The first lock starts at the code in use, which is 0 after reset. The
+  second lock first steps the code down 16 codes, one a word clock, and scans
+  up from there, so a lock point that the ``dcc_rx`` step moved down by up to
+  16 codes is found again.
+* A scan that has moved the code 272 codes (one turn and 16) without a
+  transition fails the step. The code then stands 16 codes past its start,
+  and the loop keeps no other flag.
 
 Reference search
 ----------------
@@ -338,9 +361,9 @@ Idle-gap tracking
 Once ready, with force codes and hold clear, the loops track in idle gaps.
 Codes move only in gaps.
 
-* The delay line reads the detector in the first 10 word clocks of every gap
-  and moves ``n`` one step toward the null. Reaching either end of the line
-  sets dll_end.
+* The phase loop reads the detector in the first 10 word clocks of every gap
+  and moves the code one step toward the null: up when the majority equals
+  the polarity, down otherwise, wrapping at both ends.
 * From the 16th word clock of a gap each duty loop applies the trip code of
   one swap state as a trial code, with that swap state, waits SETTLE + 1
   word clocks and reads once. The trip code moves one step down when the
@@ -358,14 +381,25 @@ Results
 -------
 
 On the behavioural slice of ``tests/cases/rtl/nowdq_training_tb.sv`` (Icarus,
-full mode, default registers), training takes 191.2 us from the start write to
-ready with PRBS15, and 194.1 us with PRBS7 and a lock point further up the
-line. That slice is a simple SystemVerilog stand-in, not the model: duty
-sensors with offsets of +45 and -45 mV that read the previous code when read
-within 1.2 us of a change, a line of 100 ps units and 6.5 ps steps, and a
-fixed window of reference codes for each slicer. The same bench fails step 1 for a duty null beyond the DCC range,
-step 3 for a stuck detector and step 4 for DQ stuck low, and shows the
-transmit duty loop and the delay line following a drift in idle gaps.
+full mode, default registers), training takes 228.0 us from the start write to
+ready with a lock on a rising detector transition (PRBS7 or PRBS15), and
+227.1 us with one on a falling transition. That slice is a simple
+SystemVerilog stand-in, not the model: duty sensors with offsets of +45 and
+-45 mV that read the previous code when read within 1.2 us of a change, an
+interpolator of 1000 ps in 256 codes whose receive DCC moves the sclk edge by
+1.5 ps a code, and a fixed window of reference codes for each slicer. The same
+bench fails step 1 for a duty null beyond the DCC range, step 3 for a detector
+stuck from reset and for one stuck from the receive duty step on, and step 4
+for DQ stuck low. It shows the second lock following the 9 ps that the
+receive duty step moved the edge, the read checker locked with no error from
+ready on, the transmit duty loop and the interpolator code following a drift
+in idle gaps, and the code tracking from 3 through 0 to 251.
+
+The cocotb bench (``python3 -m nowdq.logic``) closes the loops around the
+model. On the synthetic typical record of ``tests/cases/model/typical.json``
+it trains from reset to ready in 232.0 us in full mode and 455.3 us in half
+mode, and the read checker is locked with no error over the 64 read words
+after ready in both.
 
 ``make rtl-check`` reads the RTL with Icarus (``-Wall``) and with Yosys
 (``read_slang``, ``synth``), and fails on any warning. ``python3 -m

@@ -33,7 +33,8 @@ CHUNK = 256  # receive cycles a buffer, as in the testbench top
 HISTORY = 32  # bits of slicer history before a chunk
 
 
-CODE_OUTPUTS = ("dcc_tx", "dcc_rx", "dll_coarse", "dll_fine", "vref_even", "vref_odd")
+CODE_OUTPUTS = ("dcc_tx", "dcc_rx", "pi", "vref_even", "vref_odd")
+READ_WORDS = 64  # read words that the checker runs over after ready
 
 
 class TrainingError(RuntimeError):
@@ -47,7 +48,7 @@ STEPS = {
     0: "none",
     1: "transmit duty",
     2: "receive duty",
-    3: "dll lock",
+    3: "phase lock",
     4: "reference even",
     5: "reference odd",
     6: "word alignment",
@@ -84,7 +85,6 @@ STATUS_FIELDS = {
     "busy": Field(1, 1),
     "failed_step": Field(2, 3),
     "step": Field(5, 3),
-    "dll_end": Field(8, 1),
     "clipped_even": Field(9, 1),
     "clipped_odd": Field(10, 1),
     "prbs_lock": Field(11, 1),
@@ -95,8 +95,7 @@ STATUS_FIELDS = {
 CODES_FIELDS = {
     "dcc_tx": Field(0, 7),
     "dcc_rx": Field(7, 7),
-    "dll_coarse": Field(14, 5),
-    "dll_fine": Field(19, 5),
+    "pi": Field(14, 8),
 }
 
 CODES2_FIELDS = {
@@ -105,6 +104,8 @@ CODES2_FIELDS = {
 }
 
 WORD_SHIFT = Field(0, 4)
+
+PATTERN_PRBS = 1
 
 
 def decode(fields, word):
@@ -201,7 +202,9 @@ class Training:
     training_us: float
     status: dict
     ready: bool
-    trace: list = field(default_factory=list)  # (us, dcc_tx, dcc_rx, coarse, fine, vref_even, vref_odd)
+    prbs_lock: bool  # the logic's read checker after ready, over READ_WORDS words
+    read_errors: int
+    trace: list = field(default_factory=list)  # (us, dcc_tx, dcc_rx, pi, vref_even, vref_odd)
 
     @classmethod
     def from_json(cls, data):
@@ -212,15 +215,28 @@ class Training:
 
 # HALF MODE
 def half_rate(char):
-    """The record as the plant sees it in half mode, 1 Gb/s.
+    """The record as the plant sees it in half mode, 1 Gb/s: the model's half-mode approximation.
 
     A 1 Gb/s low bit is two 2 Gb/s low bits, by superposition of the read and write pulses. The
     DCC unit current doubles with half asserted while the period doubles, so the sensed DC
-    difference per code is kept and the edge spacing per code doubles. The delay line and the
-    replica keep their full-rate delays.
+    difference per code is kept and the edge spacing per code doubles. The interpolator turns
+    through 2 ns in 256 codes, so the code-dependent part of the phase curve is scaled by 2 about
+    code 0, and so is that of the clock points at each temperature and supply. The delay at code
+    0, the reference path, the replica and the apertures keep their full-rate values.
     """
     half = copy.deepcopy(char)
     half.ui = 2 * char.ui
+    phase = np.asarray(char.phase, dtype=float)
+    half.phase = (phase[0] + 2 * (phase - phase[0])).tolist()
+    groups = {}
+    for point in half.clock:
+        groups.setdefault((point.temp, point.vdd), []).append(point)
+    for points in groups.values():
+        # a group without code 0 takes its code-0 delay from its lowest code along the corner's curve
+        lowest = min(points, key=lambda point: point.code)
+        base = lowest.pad_to_sclk - (phase[lowest.code] - phase[0])
+        for point in points:
+            point.pad_to_sclk = base + 2 * (point.pad_to_sclk - base)
     for name in ("read_pulse", "write_pulse"):
         pulse = getattr(half, name)
         shift = int(round(char.ui / pulse.dt))
@@ -255,9 +271,10 @@ class Bench:
     """Clocks, host and DRAM bench around nowdq_ctrl, every loop closed through the model's plant."""
 
     def __init__(self, dut, plant, *, half=False, prbs=0, word_phase=0, rx_phase_ps=RX_PHASE_PS,
-                 stuck_dq=None, seed=1):
+                 stuck_dq=None, stuck_detector=None, seed=1):
         self.dut = dut
         self.plant = plant
+        self.stuck_detector = stuck_detector
         self.half = half
         self.prbs = prbs
         self.word_phase = word_phase
@@ -269,7 +286,6 @@ class Bench:
         self.trace = []
         self.reset_us = 0.0
         self.codes = {name: 0 for name in CODE_OUTPUTS}
-        self.pattern = 0
 
     # CLOCKS
     async def start_clocks(self):
@@ -311,7 +327,7 @@ class Bench:
         for name in ("idle", "reg_write", "reg_addr", "reg_wdata", "wdata", "q_duty_tx", "q_duty_rx", "q_dll"):
             getattr(dut, name).value = 0
         await self.start_clocks()
-        for coroutine in (self.duty("tx"), self.duty("rx"), self.dll(), self.read_path(), self.watch()):
+        for coroutine in (self.duty("tx"), self.duty("rx"), self.detector(), self.read_path(), self.watch()):
             cocotb.start_soon(coroutine)
         await self.reset()
 
@@ -336,6 +352,8 @@ class Bench:
         dut.reg_write.value = 1
         await FallingEdge(dut.clk_word)
         dut.reg_write.value = 0
+        if address == CTRL:
+            self.follow_pattern()
 
     async def read(self, address):
         dut = self.dut
@@ -365,10 +383,22 @@ class Bench:
             await Timer(poll_us, "us")
 
     async def train(self, limit_us=TRAINING_LIMIT_US, **control):
-        """Start training and wait for its end; returns (status, us from reset)."""
-        await self.write(CTRL, self.control(start=1, **control))
+        """Start training and wait for its end; returns (status, us from reset).
+
+        The DRAM bench is asked for the PRBS after training unless control says otherwise, so
+        that the logic hands it over before ready and its read checker runs from ready on.
+        """
+        await self.write(CTRL, self.control(start=1, **{"pattern": PATTERN_PRBS, **control}))
         status, end = await self.wait_done(limit_us)
         return status, end - self.reset_us
+
+    async def checker_after_ready(self, words=READ_WORDS):
+        """The logic's own read checker over the next words read words: (prbs_lock, error count)."""
+        got = await self.receive(words)
+        if len(got) < words:
+            raise TrainingError(f"{len(got)} read words of {words} after ready")
+        status = await self.status()
+        return bool(status["prbs_lock"]), int(status["errors"])
 
     async def idle_gap(self, length_ns):
         dut = self.dut
@@ -404,7 +434,13 @@ class Bench:
 
     # PLANT
     def shift(self):
-        return self.word_phase + int(self.plant.lock_parity(self.codes["dll_coarse"], self.codes["dll_fine"]))
+        return self.word_phase + int(self.plant.lock_parity(self.codes["pi"]))
+
+    def set_phase_shift(self, seconds):
+        """Move the plant's pad-to-sclk delay while the bench runs, as a drift would."""
+        self.plant.phase_shift = float(seconds)
+        self.drive_detector()
+        self.refill()
 
     async def duty(self, side):
         dut = self.dut
@@ -423,12 +459,17 @@ class Bench:
             decision.value = int(bool(value))
             self.reads[side].append(time * 1e6)
 
-    async def dll(self):
+    def drive_detector(self):
         dut = self.dut
+        if self.stuck_detector is not None:
+            dut.q_dll.value = int(bool(self.stuck_detector))
+        elif dut.pi.value.is_resolvable:
+            dut.q_dll.value = int(bool(self.plant.detector(int(dut.pi.value))))
+
+    async def detector(self):
         while True:
-            if dut.dll_coarse.value.is_resolvable and dut.dll_fine.value.is_resolvable:
-                dut.q_dll.value = int(bool(self.plant.detector(int(dut.dll_coarse.value), int(dut.dll_fine.value))))
-            await First(dut.dll_coarse.value_change, dut.dll_fine.value_change)
+            self.drive_detector()
+            await self.dut.pi.value_change
 
     async def watch(self):
         dut = self.dut
@@ -443,12 +484,17 @@ class Bench:
                     self.codes = codes
                     self.trace.append((time * 1e6 - self.reset_us, *codes.values()))
                     self.refill()
-                pattern = int(dut.dram_pattern.value)
-                if pattern != self.pattern:
-                    self.pattern = pattern
-                    self.dram.switch(pattern, self.prbs, 8 * int(dut.rx_cycle.value) - self.shift())
-                    self.refill()
+                self.follow_pattern()
             await First(*(signal.value_change for signal in signals))
+
+    def follow_pattern(self):
+        """The DRAM bench takes up dram_pattern, and the PRBS order that CTRL selects when that changes."""
+        dut = self.dut
+        pattern = int(dut.dram_pattern.value)
+        last = self.dram.segments[-1]
+        if pattern != last.pattern or (pattern == PATTERN_PRBS and self.prbs != last.prbs):
+            self.dram.switch(pattern, self.prbs, 8 * int(dut.rx_cycle.value) - self.shift())
+            self.refill()
 
     def refill(self):
         """Slicer decisions for the next CHUNK receive cycles, into the testbench's buffer."""
@@ -456,8 +502,8 @@ class Bench:
         codes = self.codes
         cycle = int(dut.rx_cycle.value)
         bits = self.dram.bits(8 * cycle - HISTORY - self.shift(), 8 * CHUNK + HISTORY)
-        decisions = np.asarray(self.plant.slicer_bits(bits, codes["vref_even"], codes["vref_odd"],
-                                                      codes["dll_coarse"], codes["dll_fine"], first_parity=0))
+        decisions = np.asarray(self.plant.slicer_bits(bits, codes["vref_even"], codes["vref_odd"], codes["pi"],
+                                                      first_parity=0))
         packed = np.packbits(decisions[HISTORY:].astype(np.uint8), bitorder="little").tobytes()
         dut.rd_chunk.value = int.from_bytes(packed, "little")
         dut.rd_base.value = cycle
@@ -588,6 +634,10 @@ async def train_from_request(dut):
     bench = Bench(dut, plant, half=request["half"], word_phase=rng.randrange(16), seed=request["seed"])
     await bench.start()
     status, elapsed = await bench.train()
-    result = Training(codes=await bench.found_codes(), training_us=elapsed, status=status,
-                      ready=bool(status["ready"]), trace=bench.trace if request["trace"] else [])
+    codes = await bench.found_codes()
+    prbs_lock, read_errors = False, status["errors"]
+    if status["ready"]:
+        prbs_lock, read_errors = await bench.checker_after_ready()
+    result = Training(codes=codes, training_us=elapsed, status=status, ready=bool(status["ready"]),
+                      prbs_lock=prbs_lock, read_errors=read_errors, trace=bench.trace if request["trace"] else [])
     Path(request["out"]).write_text(json.dumps(asdict(result)))

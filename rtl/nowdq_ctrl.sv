@@ -24,7 +24,7 @@ module nowdq_ctrl
   output logic        half,
   input  logic [7:0]  rd,
 
-  // DUTY SENSORS AND DELAY LINE
+  // DUTY SENSORS AND INTERPOLATOR
   output logic [6:0]  dcc_tx,
   output logic        chop_tx,
   output logic        dclk_tx,
@@ -33,8 +33,7 @@ module nowdq_ctrl
   output logic        chop_rx,
   output logic        dclk_rx,
   input  logic        q_duty_rx,
-  output logic [4:0]  dll_coarse,
-  output logic [4:0]  dll_fine,
+  output logic [7:0]  pi,
   input  logic        q_dll,
 
   // SLICER REFERENCES AND BENCH PATTERN
@@ -53,9 +52,10 @@ module nowdq_ctrl
   // REGISTERS
   logic        select_prbs15, force_codes, drive, transmit_prbs, hold, start, clear_errors;
   logic [1:0]  host_pattern;
-  logic [23:0] timeout, forced_codes;
+  logic [23:0] timeout;
+  logic [21:0] forced_codes;
   logic [15:0] settle, error_count;
-  logic [7:0]  guard, check_words;
+  logic [7:0]  check_words;
   logic [13:0] forced_vref;
   logic [3:0]  word_shift, align_shift;
   logic        align_found, align_load, align_enable;
@@ -65,21 +65,21 @@ module nowdq_ctrl
   logic [1:0]  training_pattern;
   logic [6:0]  tx_code, rx_code, search_code, trained_even, trained_odd;
   logic [6:0]  tx_trip_plain, tx_trip_swapped, rx_trip_plain, rx_trip_swapped;
-  logic [4:0]  loop_coarse, loop_fine;
-  logic        tx_acquire, rx_acquire, dll_acquire, vref_start;
-  logic        tx_done, tx_pass, rx_done, rx_pass, dll_done, dll_pass, dll_line_end, dll_polarity;
-  logic        vref_done, vref_pass, vref_clipped;
+  logic [7:0]  loop_pi;
+  logic        tx_acquire, rx_acquire, phase_acquire, phase_reacquire, vref_start;
+  logic        tx_done, tx_pass, rx_done, rx_pass, phase_done, phase_pass, phase_polarity;
+  logic        vref_done, vref_pass, vref_clipped, finish;
 
   nowdq_regs registers (
     .clk(clk_word), .rst_n(rst_word_n),
     .reg_addr, .reg_write, .reg_wdata, .reg_rdata,
     .half, .select_prbs15, .force_codes, .drive, .transmit_prbs, .pattern(host_pattern), .hold,
     .start, .clear_errors,
-    .timeout, .settle, .guard, .check_words, .forced_codes, .forced_vref, .word_shift,
+    .timeout, .settle, .check_words, .forced_codes, .forced_vref, .word_shift,
     .align_load, .align_shift,
-    .ready, .busy, .failed_step, .step, .dll_end(dll_line_end), .clipped_even, .clipped_odd,
+    .ready, .busy, .failed_step, .step, .clipped_even, .clipped_odd,
     .prbs_lock, .error_count,
-    .codes({dll_fine, dll_coarse, dcc_rx, dcc_tx}), .vref_codes({vref_odd, vref_even})
+    .codes({pi, dcc_rx, dcc_tx}), .vref_codes({vref_odd, vref_even})
   );
 
   // WRITE PATH
@@ -141,10 +141,11 @@ module nowdq_ctrl
     .errors(read_errors), .errors_valid(read_errors_valid), .lock(prbs_lock)
   );
 
+  // Training clears the count as it sets ready.
   always_ff @(posedge clk_word or negedge rst_word_n) begin
     if (!rst_word_n)
       error_count <= '0;
-    else if (clear_errors)
+    else if (clear_errors || finish)
       error_count <= '0;
     else if (read_errors_valid)
       error_count <= error_count + read_errors > 17'hffff ? 16'hffff : error_count + read_errors;
@@ -158,7 +159,7 @@ module nowdq_ctrl
   );
 
   // IDLE GAPS
-  // The delay line reads at the start of a gap and the duty sensors from word clock 16 on,
+  // The phase loop reads at the start of a gap and the duty sensors from word clock 16 on,
   // so that a duty trial code never moves the clock under a detector read.
   logic [4:0] idle_count;
   logic       track, duty_gap;
@@ -188,10 +189,10 @@ module nowdq_ctrl
     .done(rx_done), .pass(rx_pass), .trip_plain(rx_trip_plain), .trip_swapped(rx_trip_swapped)
   );
 
-  nowdq_dll_loop dll (
-    .clk(clk_word), .rst_n(rst_word_n), .acquire(dll_acquire), .abort, .track, .gap(idle),
-    .guard, .q(q_phase), .coarse(loop_coarse), .fine(loop_fine),
-    .done(dll_done), .pass(dll_pass), .line_end(dll_line_end), .polarity(dll_polarity)
+  nowdq_phase_loop phase_loop (
+    .clk(clk_word), .rst_n(rst_word_n), .acquire(phase_acquire), .reacquire(phase_reacquire), .abort,
+    .track, .gap(idle), .q(q_phase), .code(loop_pi),
+    .done(phase_done), .pass(phase_pass), .polarity(phase_polarity)
   );
 
   // The odd step reads the odd checker, every other time the even one.
@@ -218,20 +219,19 @@ module nowdq_ctrl
     .clk(clk_word), .rst_n(rst_word_n), .start, .force_codes, .timeout,
     .duty_tx_done(tx_done), .duty_tx_pass(tx_pass),
     .duty_rx_done(rx_done), .duty_rx_pass(rx_pass),
-    .dll_done, .dll_pass,
+    .phase_done, .phase_pass,
     .vref_done, .vref_pass, .vref_clipped, .vref_code(search_code),
-    .align_found,
+    .align_found, .host_pattern,
     .step, .busy, .ready, .failed_step, .abort,
-    .duty_tx_acquire(tx_acquire), .duty_rx_acquire(rx_acquire), .dll_acquire, .vref_start,
-    .align_enable, .pattern(training_pattern),
+    .duty_tx_acquire(tx_acquire), .duty_rx_acquire(rx_acquire), .phase_acquire, .phase_reacquire,
+    .vref_start, .align_enable, .pattern(training_pattern), .finish,
     .vref_even(trained_even), .vref_odd(trained_odd), .clipped_even, .clipped_odd
   );
 
   // OUTPUTS
   assign dcc_tx = force_codes ? forced_codes[6:0] : tx_code;
   assign dcc_rx = force_codes ? forced_codes[13:7] : rx_code;
-  assign dll_coarse = force_codes ? forced_codes[18:14] : loop_coarse;
-  assign dll_fine = force_codes ? forced_codes[23:19] : loop_fine;
+  assign pi = force_codes ? forced_codes[21:14] : loop_pi;
   assign vref_even = force_codes ? forced_vref[6:0] : trained_even;
   assign vref_odd = force_codes ? forced_vref[13:7] : trained_odd;
 

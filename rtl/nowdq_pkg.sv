@@ -21,7 +21,7 @@ package nowdq_pkg;
   localparam logic [2:0] STEP_NONE     = 3'd0;
   localparam logic [2:0] STEP_DUTY_TX  = 3'd1;
   localparam logic [2:0] STEP_DUTY_RX  = 3'd2;
-  localparam logic [2:0] STEP_DLL      = 3'd3;
+  localparam logic [2:0] STEP_PHASE    = 3'd3;
   localparam logic [2:0] STEP_VREF_EVEN = 3'd4;
   localparam logic [2:0] STEP_VREF_ODD = 3'd5;
   localparam logic [2:0] STEP_ALIGN    = 3'd6;
@@ -34,11 +34,18 @@ package nowdq_pkg;
   // REGISTER DEFAULTS
   localparam logic [23:0] TIMEOUT_DEFAULT = 24'd16384;
   localparam logic [15:0] SETTLE_DEFAULT = 16'd256;  // 5 filter time constants of 410 ns, the slow corner's 378 ns with room
-  localparam logic [7:0] GUARD_DEFAULT = 8'd8;
   localparam logic [7:0] CHECK_WORDS_DEFAULT = 8'd32;
 
   // CODE RANGES
-  localparam int DLL_CODE_MAX = 31 * 16 + 31;  // linear delay code n = coarse * 16 + fine
   localparam logic [6:0] CODE_MID = 7'd64;
+
+  // PHASE LOOP
+  // The interpolator turns through one clock period in 256 codes and wraps, so a scan that
+  // sees no detector transition in a turn and 16 codes has a stuck detector or no clock.
+  localparam int PHASE_SCAN_CODES = 272;
+  localparam int PHASE_BACK_OFF = 16;  // codes below the present one where a second lock starts
+
+  // A new DRAM bench pattern reaches the checkers within this many word clocks.
+  localparam int PATTERN_LATENCY = 64;
 
 endpackage

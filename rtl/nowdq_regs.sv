@@ -23,9 +23,8 @@ module nowdq_regs
   // SETTINGS
   output logic [23:0] timeout,
   output logic [15:0] settle,
-  output logic [7:0]  guard,
   output logic [7:0]  check_words,
-  output logic [23:0] forced_codes,   // dll_fine, dll_coarse, dcc_rx, dcc_tx
+  output logic [21:0] forced_codes,   // pi, dcc_rx, dcc_tx
   output logic [13:0] forced_vref,    // vref_odd, vref_even
   output logic [3:0]  word_shift,
   input  logic        align_load,
@@ -36,12 +35,11 @@ module nowdq_regs
   input  logic        busy,
   input  logic [2:0]  failed_step,
   input  logic [2:0]  step,
-  input  logic        dll_end,
   input  logic        clipped_even,
   input  logic        clipped_odd,
   input  logic        prbs_lock,
   input  logic [15:0] error_count,
-  input  logic [23:0] codes,
+  input  logic [21:0] codes,
   input  logic [13:0] vref_codes
 );
 
@@ -64,9 +62,8 @@ module nowdq_regs
       clear_errors <= 1'b0;
       timeout <= TIMEOUT_DEFAULT;
       settle <= SETTLE_DEFAULT;
-      guard <= GUARD_DEFAULT;
       check_words <= CHECK_WORDS_DEFAULT;
-      forced_codes <= {5'd16, 5'd16, CODE_MID, CODE_MID};
+      forced_codes <= {8'd0, CODE_MID, CODE_MID};
       forced_vref <= {CODE_MID, CODE_MID};
       word_shift <= '0;
       aligned <= 1'b0;
@@ -92,15 +89,12 @@ module nowdq_regs
             if (reg_wdata[2] || reg_wdata[0] != half)
               aligned <= 1'b0;
           end
-          REG_CODES:     forced_codes <= reg_wdata[23:0];
+          REG_CODES:     forced_codes <= reg_wdata[21:0];
           REG_CODES2:    forced_vref <= reg_wdata[13:0];
           REG_TIMEOUT:   timeout <= reg_wdata[23:0];
           REG_WORDSHIFT: word_shift <= reg_wdata[3:0];
           REG_SETTLE:    settle <= reg_wdata[15:0];
-          REG_LIMITS: begin
-            guard <= reg_wdata[7:0];
-            check_words <= reg_wdata[15:8];
-          end
+          REG_LIMITS:    check_words <= reg_wdata[7:0];
           default: ;
         endcase
       end
@@ -112,13 +106,13 @@ module nowdq_regs
     case (reg_addr)
       REG_CTRL:      reg_rdata = {22'd0, ctrl};
       REG_STATUS:    reg_rdata = {error_count, 3'd0, aligned, prbs_lock, clipped_odd, clipped_even,
-                                  dll_end, step, failed_step, busy, ready};
-      REG_CODES:     reg_rdata = {8'd0, codes};
+                                  1'b0, step, failed_step, busy, ready};
+      REG_CODES:     reg_rdata = {10'd0, codes};
       REG_CODES2:    reg_rdata = {18'd0, vref_codes};
       REG_TIMEOUT:   reg_rdata = {8'd0, timeout};
       REG_WORDSHIFT: reg_rdata = {23'd0, aligned, 4'd0, word_shift};
       REG_SETTLE:    reg_rdata = {16'd0, settle};
-      default:       reg_rdata = {16'd0, check_words, guard};
+      default:       reg_rdata = {24'd0, check_words};
     endcase
   end
 

@@ -11,13 +11,14 @@ module nowdq_sequencer
   input  logic        duty_tx_pass,
   input  logic        duty_rx_done,
   input  logic        duty_rx_pass,
-  input  logic        dll_done,
-  input  logic        dll_pass,
+  input  logic        phase_done,
+  input  logic        phase_pass,
   input  logic        vref_done,
   input  logic        vref_pass,
   input  logic        vref_clipped,
   input  logic [6:0]  vref_code,
   input  logic        align_found,
+  input  logic [1:0]  host_pattern,
   output logic [2:0]  step,
   output logic        busy,
   output logic        ready,
@@ -25,10 +26,12 @@ module nowdq_sequencer
   output logic        abort,           // pulse to every loop
   output logic        duty_tx_acquire,
   output logic        duty_rx_acquire,
-  output logic        dll_acquire,
+  output logic        phase_acquire,
+  output logic        phase_reacquire,
   output logic        vref_start,
   output logic        align_enable,
   output logic [1:0]  pattern,         // DRAM bench pattern while busy
+  output logic        finish,          // ready is set on this edge, and the read error count cleared
   output logic [6:0]  vref_even,
   output logic [6:0]  vref_odd,
   output logic        clipped_even,
@@ -37,6 +40,7 @@ module nowdq_sequencer
 
   logic [23:0] elapsed;
   logic        step_done, step_pass;
+  logic        second_lock, handover;
   logic [6:0]  found_even, found_odd;
 
   // The slicer under search takes the search code, the other its found code or 64.
@@ -47,7 +51,7 @@ module nowdq_sequencer
     case (step)
       STEP_DUTY_TX:   begin step_done = duty_tx_done; step_pass = duty_tx_pass; end
       STEP_DUTY_RX:   begin step_done = duty_rx_done; step_pass = duty_rx_pass; end
-      STEP_DLL:       begin step_done = dll_done;     step_pass = dll_pass;     end
+      STEP_PHASE:     begin step_done = phase_done;   step_pass = phase_pass;   end
       STEP_VREF_EVEN,
       STEP_VREF_ODD:  begin step_done = vref_done;    step_pass = vref_pass;    end
       STEP_ALIGN:     begin step_done = align_found;  step_pass = 1'b1;         end
@@ -60,10 +64,16 @@ module nowdq_sequencer
   always_comb begin
     case (step)
       STEP_VREF_EVEN, STEP_VREF_ODD: pattern = PATTERN_PRBS;
-      STEP_ALIGN:                    pattern = PATTERN_ALIGN;
+      STEP_ALIGN:                    pattern = handover ? host_pattern : PATTERN_ALIGN;
       default:                       pattern = PATTERN_NONE;
     endcase
   end
+
+  // HANDOVER
+  // After word alignment the DRAM bench gets the host's pattern, and ready waits until that
+  // pattern has reached the read checker, so that the error count cleared at ready holds no
+  // errors from the change of pattern.
+  assign finish = busy && handover && !start && elapsed < timeout && elapsed == 24'(PATTERN_LATENCY - 1);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -74,9 +84,12 @@ module nowdq_sequencer
       abort <= 1'b0;
       duty_tx_acquire <= 1'b0;
       duty_rx_acquire <= 1'b0;
-      dll_acquire <= 1'b0;
+      phase_acquire <= 1'b0;
+      phase_reacquire <= 1'b0;
       vref_start <= 1'b0;
       elapsed <= '0;
+      second_lock <= 1'b0;
+      handover <= 1'b0;
       found_even <= CODE_MID;
       found_odd <= CODE_MID;
       clipped_even <= 1'b0;
@@ -85,7 +98,8 @@ module nowdq_sequencer
       abort <= 1'b0;
       duty_tx_acquire <= 1'b0;
       duty_rx_acquire <= 1'b0;
-      dll_acquire <= 1'b0;
+      phase_acquire <= 1'b0;
+      phase_reacquire <= 1'b0;
       vref_start <= 1'b0;
       elapsed <= elapsed + 1'b1;
 
@@ -99,6 +113,8 @@ module nowdq_sequencer
         clipped_even <= 1'b0;
         clipped_odd <= 1'b0;
         elapsed <= '0;
+        second_lock <= 1'b0;
+        handover <= 1'b0;
         if (force_codes) begin
           step <= STEP_ALIGN;
         end else begin
@@ -116,9 +132,19 @@ module nowdq_sequencer
         step <= STEP_NONE;
         busy <= 1'b0;
         abort <= 1'b1;
+        handover <= 1'b0;
+
+      // READY
+      end else if (finish) begin
+        step <= STEP_NONE;
+        busy <= 1'b0;
+        ready <= 1'b1;
+        handover <= 1'b0;
 
       // NEXT STEP
-      end else if (busy && step_done) begin
+      // The phase is locked again after the receive duty step, because a dcc_rx step moves
+      // the rising edge of sclk by about half its correction.
+      end else if (busy && !handover && step_done) begin
         elapsed <= '0;
         if (!step_pass) begin
           failed_step <= step;
@@ -127,16 +153,22 @@ module nowdq_sequencer
         end else begin
           case (step)
             STEP_DUTY_TX: begin
-              step <= STEP_DUTY_RX;
-              duty_rx_acquire <= 1'b1;
+              step <= STEP_PHASE;
+              phase_acquire <= 1'b1;
+            end
+            STEP_PHASE: begin
+              if (second_lock) begin
+                step <= STEP_VREF_EVEN;
+                vref_start <= 1'b1;
+              end else begin
+                step <= STEP_DUTY_RX;
+                duty_rx_acquire <= 1'b1;
+              end
             end
             STEP_DUTY_RX: begin
-              step <= STEP_DLL;
-              dll_acquire <= 1'b1;
-            end
-            STEP_DLL: begin
-              step <= STEP_VREF_EVEN;
-              vref_start <= 1'b1;
+              step <= STEP_PHASE;
+              second_lock <= 1'b1;
+              phase_reacquire <= 1'b1;
             end
             STEP_VREF_EVEN: begin
               step <= STEP_VREF_ODD;
@@ -149,11 +181,7 @@ module nowdq_sequencer
               found_odd <= vref_code;
               clipped_odd <= vref_clipped;
             end
-            default: begin
-              step <= STEP_NONE;
-              busy <= 1'b0;
-              ready <= 1'b1;
-            end
+            default: handover <= 1'b1;
           endcase
         end
       end

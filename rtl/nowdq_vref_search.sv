@@ -15,7 +15,6 @@ module nowdq_vref_search
   output logic       clipped
 );
 
-  localparam int PREAMBLE_CYCLES = 64;  // pattern change through the DRAM bench and the FIFO
   localparam int WAIT_CYCLES = 12;      // FIFO latency and checker history after a code step
   localparam int MIN_WINDOW = 8;
 
@@ -62,7 +61,7 @@ module nowdq_vref_search
           end
 
           PREAMBLE: begin
-            if (count == PREAMBLE_CYCLES - 1) begin
+            if (count == PATTERN_LATENCY - 1) begin
               count <= '0;
               state <= WAIT;
             end else begin

@@ -37,6 +37,12 @@ def test_flip_flop_without_reset_is_counted(tmp_path):
     assert reset_test.unknown_outputs(rtl) == 2
 
 
+def test_phase_code_without_reset_is_counted(tmp_path):
+    # pi and its copy in CODES (reg_rdata[21:14]) stay unknown.
+    rtl = broken_copy(tmp_path, "nowdq_phase_loop.sv", "      code <= '0;\n", "")
+    assert reset_test.unknown_outputs(rtl) == 16
+
+
 def test_bench_missing_an_output_fails(tmp_path):
     rtl = broken_copy(tmp_path, "tb/nowdq_reset_tb.sv", "vref_odd, dram_pattern}", "vref_odd}")
     with pytest.raises(reset_test.ResetTestError, match="dram_pattern"):

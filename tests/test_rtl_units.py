@@ -181,51 +181,90 @@ def training(tmp_path_factory):
     return run
 
 
-def dll_delay_ps(code, path_ps):
-    """The behavioural line of the training bench at linear code n, as doc/logic.rst maps it."""
-    coarse = min(max((code - 8) >> 4, 0), 31) if code >= 8 else 0
-    fine = code - 16 * coarse
-    assert 0 <= fine <= 31
-    return 100.0 * coarse + 6.5 * fine + path_ps
+def late(code, path_ps, dcc_rx=64):
+    """The behavioural interpolator and detector of the training bench: 1000 ps in 256 codes."""
+    delay = 1000.0 / 256 * (code % 256) + path_ps + 1.5 * (64 - dcc_rx)
+    return delay % 1000.0 >= 500.0
 
 
-def dll_lock(path_ps, guard=8):
-    """First code above the guard whose detector output differs from the guard's."""
-    late = [(dll_delay_ps(code, path_ps) % 1000.0) >= 500.0 for code in range(528)]
-    return next(code for code in range(guard + 1, 528 - guard) if late[code] != late[guard])
+def scan(path_ps, start, dcc_rx=64):
+    """First code above start whose detector output differs from start's, or None after 272 codes."""
+    reference = late(start, path_ps, dcc_rx)
+    for moved in range(1, 273):
+        if late(start + moved, path_ps, dcc_rx) != reference:
+            return (start + moved) % 256
+    return None
 
 
-def test_dll_model_of_the_test():
-    assert dll_lock(230.0) == 43
-    assert dll_lock(480.0) == 83
-    assert dll_lock(243.0) == 41
+def trained_pi(path_ps):
+    """Lock from code 0 at dcc_rx 64, then again from 16 codes below it at the receive null, 58."""
+    first = scan(path_ps, 0)
+    return scan(path_ps, (first - 16) % 256, dcc_rx=58)
 
 
-@pytest.mark.parametrize("case, path_ps", [(5, 230.0), (6, 480.0)])
+def same_transition(path_ps, lock, drift_ps):
+    """Code of the transition that the lock at lock follows when the path grows by drift_ps."""
+    reference = late(lock - 1, path_ps, 58)
+    for distance in range(128):
+        for code in ((lock - distance) % 256, (lock + distance) % 256):
+            if late(code - 1, path_ps + drift_ps, 58) == reference and late(code, path_ps + drift_ps, 58) != reference:
+                return code
+    raise AssertionError("no transition")
+
+
+def circular(a, b):
+    return min((a - b) % 256, (b - a) % 256)
+
+
+def test_phase_model_of_the_test():
+    assert trained_pi(230.0) == 67  # rising at 70, then 3 codes lower
+    assert trained_pi(780.0) == 55  # falling
+    assert trained_pi(480.0) == 3  # the second scan starts at 246 and wraps
+    assert scan(0.0, 0) is not None and scan(500.0, 0) is not None
+    assert same_transition(480.0, 3, 30.0) == 252
+
+
+@pytest.mark.parametrize("case, path_ps", [(5, 230.0), (6, 780.0), (9, 480.0)])
 def test_training_reaches_ready(training, case, path_ps):
     figures = training(case)
     assert figures["ready"] == 1 and figures["failed_step"] == 0
     # Trip codes 46 and 93 (offset +45 mV about 70), and 34 and 82 (-45 mV about 58).
     assert (figures["dcc_tx"], figures["dcc_rx"]) == (70, 58)
-    # Case 5 locks where the detector rises, case 6 where it falls.
-    assert figures["dll_code"] == dll_lock(path_ps)
+    # Case 5 locks where the detector rises, case 6 where it falls; the second lock follows
+    # the 9 ps that the receive duty step moved the edge.
+    assert figures["pi"] == trained_pi(path_ps)
+    assert figures["pi_jumps"] == 0
     # Centres of the windows 40..90 and 52..83.
     assert (figures["vref_even"], figures["vref_odd"]) == (65, 67)
     assert figures["aligned"] == 1 and figures["aligned_words"] == 16
     assert figures["prbs_lock"] == 1 and figures["read_errors"] == 0
-    assert figures["clipped"] == 0 and figures["dll_end"] == 0
+    assert figures["clipped"] == 0 and figures["status_bit_8"] == 0 and figures["codes_top"] == 0
+    assert figures["limits"] == 32
     assert figures["training_us"] < 250
     assert figures["driver_on_in_training"] == 0
 
 
-@pytest.mark.parametrize("case, path_ps", [(5, 230.0), (6, 480.0)])
-def test_idle_gap_tracking(training, case, path_ps):
+@pytest.mark.parametrize("case", [5, 9])
+def test_read_checker_is_clean_from_ready(training, case):
+    # The count is cleared at ready, and the PRBS asked for with the start (PRBS15 in case 5,
+    # PRBS7 in case 9) reaches the checker before ready is set.
+    figures = training(case)
+    assert figures["ready_errors"] == 0
+    assert figures["ready_prbs_lock"] == 1 and figures["ready_read_errors"] == 0
+
+
+@pytest.mark.parametrize("case, path_ps, drift_ps", [(5, 230.0, 13.0), (6, 780.0, 13.0), (9, 480.0, 30.0)])
+def test_idle_gap_tracking(training, case, path_ps, drift_ps):
     figures = training(case)
     # The duty null moved from 70 to 73. Trip codes 49 and 96 give 73, and one of them may dither.
     assert 73 <= figures["tracked_dcc_tx"] <= 74
-    # The path grew by 13 ps, two fine steps, and the line follows in the right direction.
-    assert abs(figures["tracked_dll_code"] - dll_lock(path_ps + 13.0)) <= 1
-    assert figures["tracked_dll_code"] < figures["dll_code"]
+    # The path grew, so the code follows the same transition down, through 255 to 0 in case 9.
+    target = same_transition(path_ps, figures["pi"], drift_ps)
+    assert circular(figures["tracked_pi"], target) <= 1
+    moved = (figures["pi"] - figures["tracked_pi"]) % 256
+    assert 0 < moved < 16
+    if case == 9:
+        assert figures["tracked_pi"] > figures["pi"]
     # 16 of the 24 gaps are long enough for a read, and only those take one.
     assert figures["gap_reads"] == 16
     assert figures["short_gap_reads"] == 0
@@ -238,6 +277,7 @@ def test_forced_codes_drive_the_outputs(training):
     assert figures["ready"] == 1 and figures["aligned"] == 1
     assert figures["driver_on_in_training"] == 0
     assert (figures["oe"], figures["odt_en"]) == (1, 0)
+    assert figures["pi"] == 201
 
 
 def test_duty_beyond_range_fails_the_transmit_step(training):
@@ -248,9 +288,20 @@ def test_duty_beyond_range_fails_the_transmit_step(training):
     assert figures["dcc_tx"] == 122
 
 
-def test_stuck_detector_fails_the_dll_step(training):
+def test_stuck_detector_fails_the_phase_step(training):
+    # The scan moves 272 codes from 0 without a transition and stops at 16.
     figures = training(2)
-    assert figures["ready"] == 0 and figures["failed_step"] == 3 and figures["dll_end"] == 1
+    assert figures["ready"] == 0 and figures["failed_step"] == 3
+    assert figures["pi"] == 16 and figures["dcc_rx"] == 64
+
+
+def test_detector_stuck_in_the_second_lock_fails_it(training):
+    # Backed off 16 codes and walked 272 more, which brings the code back to the first lock.
+    figures = training(8)
+    assert figures["ready"] == 0 and figures["failed_step"] == 3
+    assert figures["dcc_rx"] == 58
+    assert figures["pi_moves_frozen"] == 16 + 272 and figures["pi_jumps"] == 0
+    assert figures["pi"] == scan(230.0, 0)
 
 
 def test_dq_stuck_low_fails_the_even_reference(training):

@@ -1,3 +1,5 @@
+import copy
+import json
 import random
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
@@ -119,6 +121,14 @@ def test_status_fields_decode_a_known_word():
     assert status["prbs_lock"] == 1 and status["aligned"] == 1 and status["errors"] == 7
 
 
+def test_codes_fields_decode_a_known_word():
+    word = (201 << 14) | (97 << 7) | 33
+    assert training.decode(training.CODES_FIELDS, word) == {"dcc_tx": 33, "dcc_rx": 97, "pi": 201}
+    assert training.CODES_FIELDS["pi"].get(0xFF << 14) == 255
+    assert "dll_end" not in training.STATUS_FIELDS and training.STEPS[3] == "phase lock"
+    assert set(training.CODE_OUTPUTS) == set(training.CODES_FIELDS) | set(training.CODES2_FIELDS)
+
+
 def test_ctrl_fields_put_bits_in_place():
     word = training.CTRL_FIELDS["pattern"].put(0, 2)
     word = training.CTRL_FIELDS["start"].put(word, 1)
@@ -135,6 +145,38 @@ def test_half_rate_pulse_is_two_full_rate_bits(char):
     assert np.allclose(w - half.read_pulse.idle, (v - char.read_pulse.idle) + later, atol=1e-9)
     assert min(w) < min(v)
     assert char.ui == 500e-12
+
+
+def test_half_rate_turns_the_interpolator_through_two_periods(char):
+    half = training.half_rate(char)
+    phase, scaled = np.asarray(char.phase), np.asarray(half.phase)
+    assert scaled[0] == phase[0]
+    assert np.allclose(scaled - scaled[0], 2 * (phase - phase[0]), rtol=1e-12, atol=1e-18)
+    # the last step into the next turn doubles as well
+    assert half.phase[0] + 2 * half.ui - half.phase[-1] == pytest.approx(2 * (char.phase[0] + 2 * char.ui - char.phase[-1]))
+    for before, after in zip(char.clock, half.clock):
+        assert (after.code, after.pad_to_ref, after.replica) == (before.code, before.pad_to_ref, before.replica)
+        if before.code == 0:
+            assert after.pad_to_sclk == before.pad_to_sclk
+    corner = [point for point in half.clock if point.temp == char.temp and point.vdd == char.vdd]
+    assert corner and all(point.pad_to_sclk == pytest.approx(half.phase[point.code], abs=1e-15) for point in corner)
+    model.ClockModel(half)
+
+
+def test_half_rate_without_code_0_points_scales_about_the_curve(char):
+    trimmed = copy.deepcopy(char)
+    trimmed.clock = [point for point in trimmed.clock if point.code != 0]
+    half, reference = training.half_rate(trimmed), training.half_rate(char)
+    wanted = {(p.temp, p.vdd, p.code): p.pad_to_sclk for p in reference.clock}
+    corner = [p for p in half.clock if p.temp == char.temp and p.vdd == char.vdd]
+    assert corner and all(p.pad_to_sclk == pytest.approx(wanted[p.temp, p.vdd, p.code], abs=1e-15) for p in corner)
+
+
+def test_half_rate_plant_detector_turns_once_in_256_codes(char):
+    plant = training.make_plant(char, half=True)
+    states = np.array([plant.detector(code) for code in range(256)])
+    assert np.count_nonzero(states != np.roll(states, 1)) == 2
+    assert 120 <= states.sum() <= 136
 
 
 def test_half_rate_keeps_the_duty_in_volts(char):
@@ -187,11 +229,16 @@ def test_training_finds_the_models_codes(char, tmp_path):
     assert result.ready and result.status["failed_step"] == 0
     assert abs(result.codes.dcc_tx - ideal.dcc_tx) <= 2
     assert abs(result.codes.dcc_rx - ideal.dcc_rx) <= 2
+    assert min((result.codes.pi - ideal.pi) % 256, (ideal.pi - result.codes.pi) % 256) <= 1
     assert abs(result.codes.vref_even - ideal.vref_even) <= 4
     assert abs(result.codes.vref_odd - ideal.vref_odd) <= 4
     assert 0 <= result.codes.word_shift < 16
     assert 100 < result.training_us < 400
     assert len(result.trace) > 10 and result.trace[-1][0] <= result.training_us
+    assert all(len(row) == 1 + len(training.CODE_OUTPUTS) for row in result.trace)
+    assert result.prbs_lock and result.read_errors == 0
+    saved = training.Training.from_json(json.loads((tmp_path / "training.json").read_text()))
+    assert saved.codes == result.codes and saved.prbs_lock and saved.read_errors == 0
     assert sorted(path.name for path in tmp_path.iterdir() if path.is_file()) == \
         ["build.log", "char.json", "request.json", "results.xml", "sim.log", "training.json"]
 
@@ -199,6 +246,12 @@ def test_training_finds_the_models_codes(char, tmp_path):
 def test_training_that_fails_raises(char, tmp_path):
     with pytest.raises(training.TrainingError, match="transmit duty"):
         training.train(char, folder=tmp_path, duty_tx=0.15)
+
+
+def test_training_without_a_forwarded_clock_fails_the_phase_step(char, tmp_path):
+    result = training.train(char, folder=tmp_path, clock_stuck=True, require_ready=False)
+    assert not result.ready and training.STEPS[result.status["failed_step"]] == "phase lock"
+    assert not result.prbs_lock
 
 
 def test_training_without_rtl_raises(char, tmp_path, monkeypatch):

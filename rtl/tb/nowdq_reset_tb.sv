@@ -17,17 +17,17 @@ module nowdq_reset_tb;
   logic        oe, odt_en, half;
   logic [6:0]  dcc_tx, dcc_rx, vref_even, vref_odd;
   logic        chop_tx, dclk_tx, chop_rx, dclk_rx;
-  logic [4:0]  dll_coarse, dll_fine;
+  logic [7:0]  pi;
   logic [1:0]  dram_pattern;
 
   nowdq_ctrl dut (.*);
 
   // OUTPUTS UNDER TEST
-  localparam int WIDTH = 104;
+  localparam int WIDTH = 102;
   logic [WIDTH-1:0] outputs, unknown;
 
   assign outputs = {rdata, rvalid, reg_rdata, wd, oe, odt_en, half, dcc_tx, chop_tx, dclk_tx,
-                    dcc_rx, chop_rx, dclk_rx, dll_coarse, dll_fine, vref_even, vref_odd, dram_pattern};
+                    dcc_rx, chop_rx, dclk_rx, pi, vref_even, vref_odd, dram_pattern};
 
   // CLOCKS
   // Units are 1 ns at 2 Gb/s: clk_tx 250 MHz, clk_word its half, clk_rx at another phase.

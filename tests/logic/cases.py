@@ -10,6 +10,7 @@ from nowdq import model, training
 from nowdq.training import CTRL, STEPS, Bench, make_plant
 
 RECORDS = Path(__file__).resolve().parents[1] / "cases"
+SYNTHETIC = RECORDS / "model" / "typical.json"  # the corner records hold no phase curve yet
 SENSOR_OFFSET = 0.045  # V
 DCC_TOLERANCE = 2  # codes from the model's mean of the two trip codes
 RESIDUAL_PS = 10.0  # duty left at the code found, 0.02 UI of receive spacing
@@ -22,6 +23,10 @@ def record(corner):
     return model.load(path), path.name
 
 
+def synthetic():
+    return model.load(SYNTHETIC), f"{SYNTHETIC.parent.name}/{SYNTHETIC.name}"
+
+
 def note(dut, case, **facts):
     dut._log.info(f"{case}: {facts}")
     with open(NOTES, "a") as out:
@@ -29,9 +34,11 @@ def note(dut, case, **facts):
 
 
 # COMMON STEPS
-async def bring_up(dut, char, *, half=False, word_phase=0, prbs=0, stuck_dq=None, **plant_options):
-    plant = make_plant(char, half=half, **plant_options)
-    bench = Bench(dut, plant, half=half, prbs=prbs, word_phase=word_phase, stuck_dq=stuck_dq)
+async def bring_up(dut, char, *, half=False, word_phase=0, prbs=0, stuck_dq=None, stuck_detector=None,
+                   plant=None, **plant_options):
+    plant = plant or make_plant(char, half=half, **plant_options)
+    bench = Bench(dut, plant, half=half, prbs=prbs, word_phase=word_phase, stuck_dq=stuck_dq,
+                  stuck_detector=stuck_detector)
     await bench.start()
     status, elapsed = await bench.train()
     return bench, status, elapsed
@@ -57,13 +64,38 @@ def residual_ps(plant, side, code):
     return float(spacing[0] - spacing[1]) * 1e12
 
 
-def dll_code(coarse, fine):
-    return 16 * coarse + fine
+def circular(first, second):
+    """Codes between two interpolator codes, either way round the turn."""
+    return min((first - second) % 256, (second - first) % 256)
 
 
-def dll_split(code):
-    coarse = 0 if code < 8 else min((code - 8) >> 4, 31)
-    return coarse, code - 16 * coarse
+def transitions(plant):
+    """Codes at which the detector's decision differs from the code below, with the decision below."""
+    states = [plant.detector(code) for code in range(256)]
+    return {code: states[code - 1] for code in range(256) if states[code] != states[code - 1]}
+
+
+def place_transition(plant, code, below):
+    """Set the plant's phase shift so that a transition from decision below sits at code.
+
+    The detector reads the delay at a code plus the shift, so a shift of phase[t] - phase[code]
+    moves the transition at t to code.
+    """
+    plant.phase_shift = 0.0
+    found = [t for t, state in transitions(plant).items() if state == below]
+    assert found, f"premise: no transition from {below} at zero shift"
+    phase = plant.char.phase
+    plant.phase_shift = phase[found[0]] - phase[code]
+    placed = transitions(plant)
+    assert placed.get(code) == below, f"premise: transitions {placed} after the shift, {code} wanted"
+    return plant.phase_shift
+
+
+def nearest_transition(plant, code, below):
+    """The transition from decision below that lies nearest to code."""
+    found = [t for t, state in transitions(plant).items() if state == below]
+    assert found, f"no transition from {below}"
+    return min(found, key=lambda t: circular(t, code))
 
 
 def assert_trained(bench, status, label):
@@ -76,11 +108,17 @@ def assert_trained(bench, status, label):
         residual = residual_ps(bench.plant, side, found)
         assert abs(residual) <= RESIDUAL_PS, f"{label}: {residual:.1f} ps of {side} duty left at code {found}"
 
-    # the delay line must sit on a detector transition
-    code = dll_code(codes["dll_coarse"], codes["dll_fine"])
-    below = bench.plant.detector(*dll_split(max(code - 1, 0)))
-    above = bench.plant.detector(*dll_split(code + 1))
-    assert below != above, f"{label}: DLL code {code} is not at a detector transition"
+    # acquisition stops on the first code past a detector transition
+    code = codes["pi"]
+    below, at = bench.plant.detector((code - 1) % 256), bench.plant.detector(code)
+    assert below != at, f"{label}: interpolator code {code} is not just past a detector transition"
+
+
+async def assert_clean_end(bench, label):
+    """The logic's own read checker from ready on, on the PRBS handed over at the end of training."""
+    lock, errors = await bench.checker_after_ready()
+    assert lock and errors == 0, f"{label}: read checker after ready: lock {lock}, {errors} errors"
+    return lock, errors
 
 
 async def assert_reads(bench, label, count=64):
@@ -117,9 +155,10 @@ async def corner_case(dut, corner, word_phase):
     char, name = record(corner)
     bench, status, elapsed = await bring_up(dut, char, word_phase=word_phase)
     assert_trained(bench, status, corner)
+    lock, errors = await assert_clean_end(bench, corner)
     bits = await assert_reads(bench, corner)
     note(dut, f"training_{corner}", record=name, training_us=round(elapsed, 1), bits_checked=bits,
-         codes=bench.codes)
+         codes=bench.codes, prbs_lock=lock, read_errors=errors)
 
 
 @cocotb.test()
@@ -139,10 +178,11 @@ async def training_fast(dut):
 
 # SENSOR OFFSETS
 async def offset_case(dut, offset):
-    char, name = record("typical")
+    char, name = synthetic()
     bench, status, elapsed = await bring_up(dut, char, word_phase=7, sensor_offset_tx=offset,
                                             sensor_offset_rx=offset)
     assert_trained(bench, status, f"offset {offset * 1e3:+.0f} mV")
+    await assert_clean_end(bench, f"offset {offset * 1e3:+.0f} mV")
     await assert_reads(bench, f"offset {offset * 1e3:+.0f} mV")
     residual = {side: round(residual_ps(bench.plant, side, bench.codes[f"dcc_{side}"]), 1) for side in ("tx", "rx")}
     note(dut, f"sensor_offset_{offset * 1e3:+.0f}mV", record=name, training_us=round(elapsed, 1), codes=bench.codes,
@@ -162,7 +202,7 @@ async def sensor_offset_minus(dut):
 # CALIBRATION THAT CANNOT SUCCEED
 @cocotb.test()
 async def duty_beyond_range(dut):
-    char, name = record("typical")
+    char, name = synthetic()
     bench, status, elapsed = await bring_up(dut, char, duty_tx=0.15)
     assert STEPS[status["failed_step"]] == "transmit duty", f"failed step {STEPS.get(status['failed_step'])}"
     await assert_never_ready(bench, "duty beyond range")
@@ -171,16 +211,15 @@ async def duty_beyond_range(dut):
 
 @cocotb.test()
 async def forwarded_clock_stuck(dut):
-    char, name = record("typical")
+    char, name = synthetic()
     bench, status, elapsed = await bring_up(dut, char, clock_stuck=True)
-    assert STEPS[status["failed_step"]] in ("receive duty", "dll lock"), \
-        f"failed step {STEPS.get(status['failed_step'])}"
+    assert STEPS[status["failed_step"]] == "phase lock", f"failed step {STEPS.get(status['failed_step'])}"
     await assert_never_ready(bench, "stuck clock")
     note(dut, "forwarded_clock_stuck", record=name, failed_step=STEPS[status["failed_step"]], at_us=round(elapsed, 1))
 
 
 async def stuck_dq_case(dut, level):
-    char, name = record("typical")
+    char, name = synthetic()
     bench, status, elapsed = await bring_up(dut, char, stuck_dq=level)
     assert STEPS[status["failed_step"]] == "reference even", f"failed step {STEPS.get(status['failed_step'])}"
     await bench.write(CTRL, bench.control(pattern=1, clear_errors=1))
@@ -203,7 +242,7 @@ async def dq_stuck_high(dut):
 @cocotb.test()
 async def trip_code_at_rail(dut):
     """Input duty inside the DCC range, but the offset puts one swap state's trip code past a rail."""
-    char, name = record("typical")
+    char, name = synthetic()
     duty = 0.055
     sensor = char.sensor_tx
     error = model.duty_difference(char, "tx", duty)
@@ -223,7 +262,7 @@ async def trip_code_at_rail(dut):
 
 # WORD ALIGNMENT
 async def rotation_case(dut, rotation):
-    char, name = record("typical")
+    char, name = synthetic()
     bench, status, elapsed = await bring_up(dut, char, word_phase=rotation)
     assert_trained(bench, status, f"rotation {rotation}")
     word_shift = (await bench.found_codes()).word_shift
@@ -258,7 +297,7 @@ async def gaps(bench, count, length_ns, spacing_ns):
 
 @cocotb.test()
 async def idle_gaps_short(dut):
-    char, name = record("typical")
+    char, name = synthetic()
     bench, status, _ = await bring_up(dut, char, word_phase=2)
     assert_trained(bench, status, "short gaps")
     before = dict(bench.codes)
@@ -268,15 +307,14 @@ async def idle_gaps_short(dut):
     for side in ("tx", "rx"):
         assert len(bench.reads[side]) == reads[side], f"{side} sensor read in a gap shorter than 5 tau"
         assert bench.codes[f"dcc_{side}"] == before[f"dcc_{side}"], f"dcc_{side} moved without a read"
-    moved = abs(dll_code(bench.codes["dll_coarse"], bench.codes["dll_fine"])
-                - dll_code(before["dll_coarse"], before["dll_fine"]))
-    assert moved <= 1, f"DLL code moved by {moved} in short gaps"
+    moved = circular(bench.codes["pi"], before["pi"])
+    assert moved <= 1, f"interpolator code moved by {moved} in short gaps"
     note(dut, "idle_gaps_short", record=name, gaps=8, gap_ns=length)
 
 
 @cocotb.test()
 async def idle_gaps_long(dut):
-    char, name = record("typical")
+    char, name = synthetic()
     bench, status, _ = await bring_up(dut, char, word_phase=12)
     assert_trained(bench, status, "long gaps")
     before = dict(bench.codes)
@@ -303,11 +341,109 @@ async def idle_gaps_long(dut):
          after={side: bench.codes[f"dcc_{side}"] for side in ("tx", "rx")}, target=target)
 
 
+# PHASE LOOP
+async def drift(bench, start, step, count, length_ns=200, spacing_ns=200):
+    """Grow the plant's phase shift by step before each of count short idle gaps."""
+    for index in range(count):
+        bench.set_phase_shift(start + step * (index + 1))
+        await bench.idle_gap(length_ns)
+        await Timer(spacing_ns, "ns")
+
+
+def wrapped(trace, column):
+    """True when the code in a trace column ever steps between 0 and 255."""
+    codes = [row[column] for row in trace]
+    return any({first, second} == {0, 255} for first, second in zip(codes, codes[1:]))
+
+
+@cocotb.test()
+async def tracking_wrap(dut):
+    """A drift carries the lock from code 12 down through 0 to the 240s while idle gaps run."""
+    char, name = synthetic()
+    plant = make_plant(char)
+    start = place_transition(plant, 12, False)
+    bench, status, elapsed = await bring_up(dut, char, plant=plant, word_phase=4)
+    assert_trained(bench, status, "tracking wrap")
+    await assert_clean_end(bench, "tracking wrap")
+    locked = bench.codes["pi"]
+
+    # 1 ps a gap, a quarter of a code, so that tracking keeps up
+    await drift(bench, start, 1e-12, 90)
+    await drift(bench, start + 90e-12, 0.0, 8)
+    status = await bench.status()
+    target = nearest_transition(bench.plant, bench.codes["pi"], False)
+    column = 1 + training.CODE_OUTPUTS.index("pi")
+    assert wrapped(bench.trace, column), f"the code never stepped between 255 and 0 (from {locked} to {bench.codes['pi']})"
+    assert 200 < bench.codes["pi"] < 256, f"code {bench.codes['pi']} after the drift"
+    assert circular(bench.codes["pi"], target) <= 1, f"code {bench.codes['pi']}, the transition is at {target}"
+    assert status["prbs_lock"] and status["errors"] == 0, f"read checker through the drift: {status}"
+    bits = await assert_reads(bench, "tracking wrap")
+    note(dut, "tracking_wrap", record=name, training_us=round(elapsed, 1), locked=locked,
+         after=bench.codes["pi"], transition=target, drift_ps=90, bits_checked=bits)
+
+
+async def polarity_case(dut, below, word_phase):
+    """Code 0 reads below; the lock and the tracking after it follow that transition's polarity."""
+    char, name = synthetic()
+    plant = make_plant(char)
+    start = place_transition(plant, 64, below)
+    assert plant.detector(0) == below, f"premise: code 0 reads {plant.detector(0)}"
+    label = f"code 0 reads {int(below)}"
+    bench, status, elapsed = await bring_up(dut, char, plant=plant, word_phase=word_phase)
+    assert_trained(bench, status, label)
+    locked = bench.codes["pi"]
+    assert circular(locked, 64) <= 1, f"{label}: locked at {locked}, the transition is at 64"
+    assert bench.plant.detector((locked - 1) % 256) == below, f"{label}: locked on the other polarity"
+    await assert_clean_end(bench, label)
+
+    # a drift of 12 ps moves the transition 3 codes down
+    await drift(bench, start, 1e-12, 12)
+    await drift(bench, start + 12e-12, 0.0, 4)
+    target = nearest_transition(bench.plant, locked, below)
+    assert circular(bench.codes["pi"], target) <= 1, f"{label}: tracked to {bench.codes['pi']}, transition at {target}"
+    await assert_reads(bench, label)
+    note(dut, f"acquisition_from_{int(below)}", record=name, training_us=round(elapsed, 1), locked=locked,
+         tracked=bench.codes["pi"], transition=target)
+
+
+@cocotb.test()
+async def acquisition_from_0(dut):
+    await polarity_case(dut, False, 1)
+
+
+@cocotb.test()
+async def acquisition_from_1(dut):
+    await polarity_case(dut, True, 13)
+
+
+@cocotb.test()
+async def detector_stuck(dut):
+    """A detector that never toggles while every clock runs fails the phase step after 272 codes."""
+    char, name = synthetic()
+    bench, status, elapsed = await bring_up(dut, char, stuck_detector=1)
+    assert STEPS[status["failed_step"]] == "phase lock", f"failed step {STEPS.get(status['failed_step'])}"
+    await assert_never_ready(bench, "stuck detector")
+    assert bench.codes["pi"] == 272 % 256, f"code {bench.codes['pi']} after the failed scan"
+    note(dut, "detector_stuck", record=name, failed_step=STEPS[status["failed_step"]], at_us=round(elapsed, 1),
+         pi=bench.codes["pi"])
+
+
 # HALF MODE
+@cocotb.test()
+async def half_mode(dut):
+    char, name = synthetic()
+    bench, status, elapsed = await bring_up(dut, char, half=True, word_phase=9)
+    assert_trained(bench, status, "half mode")
+    lock, errors = await assert_clean_end(bench, "half mode")
+    bits = await assert_reads(bench, "half mode")
+    note(dut, "half_mode", record=name, training_us=round(elapsed, 1), codes=bench.codes, bits_checked=bits,
+         prbs_lock=lock, read_errors=errors)
+
+
 @cocotb.test()
 async def half_mode_duty_and_offset(dut):
     """+3 % input duty and a 45 mV sensor offset in half mode must still train (review finding D4)."""
-    char, name = record("typical")
+    char, name = synthetic()
     bench, status, elapsed = await bring_up(dut, char, half=True, word_phase=6, duty_tx=0.03, duty_rx=0.03,
                                             sensor_offset_tx=SENSOR_OFFSET, sensor_offset_rx=SENSOR_OFFSET)
     assert_trained(bench, status, "half mode")
@@ -317,7 +453,7 @@ async def half_mode_duty_and_offset(dut):
 
 @cocotb.test()
 async def mode_change(dut):
-    char, name = record("typical")
+    char, name = synthetic()
     bench, status, elapsed = await bring_up(dut, char, word_phase=10)
     assert_trained(bench, status, "full mode")
     await assert_reads(bench, "full mode")

@@ -20,7 +20,7 @@ module nowdq_logic_tb;
   logic        oe, odt_en, half;
   logic [6:0]  dcc_tx, dcc_rx, vref_even, vref_odd;
   logic        chop_tx, dclk_tx, chop_rx, dclk_rx;
-  logic [4:0]  dll_coarse, dll_fine;
+  logic [7:0]  pi;
   logic [1:0]  dram_pattern;
 
   nowdq_ctrl dut (.*);

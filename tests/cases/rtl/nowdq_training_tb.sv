@@ -4,9 +4,10 @@ module nowdq_training_tb;
   import nowdq_pkg::*;
 
   // CASES
-  // 0 trains, 1 duty error beyond the DCC range, 2 stuck DLL detector, 3 DQ stuck low,
+  // 0 trains, 1 duty error beyond the DCC range, 2 stuck phase detector, 3 DQ stuck low,
   // 4 DQ stuck high, 5 trains in PRBS15 and tracks in idle gaps, 6 locks on a falling
-  // detector transition and tracks, 7 forced codes with the driver on
+  // detector transition and tracks, 7 forced codes with the driver on, 8 detector stuck
+  // from the receive duty step on, 9 tracking carries the code across 255 to 0
   int test_case = 0;
 
   logic        clk_word = 1'b0, clk_tx = 1'b0, clk_rx = 1'b0, rst_n = 1'b0;
@@ -25,7 +26,7 @@ module nowdq_training_tb;
   logic        oe, odt_en, half;
   logic [6:0]  dcc_tx, dcc_rx, vref_even, vref_odd;
   logic        chop_tx, dclk_tx, chop_rx, dclk_rx;
-  logic [4:0]  dll_coarse, dll_fine;
+  logic [7:0]  pi;
   logic [1:0]  dram_pattern;
 
   nowdq_ctrl dut (.*);
@@ -68,15 +69,33 @@ module nowdq_training_tb;
   always @(posedge dclk_rx)
     #1 q_duty_rx = sense(($realtime - rx_changed > 1200.0) ? dcc_rx : rx_before, rx_null, rx_offset, chop_rx);
 
-  // DELAY LINE AND DETECTOR
-  // 100 ps a coarse unit, 6.5 ps a fine step, lock points every 500 ps.
+  // INTERPOLATOR AND DETECTOR
+  // 1000 ps in 256 codes, lock points every 500 ps. The receive DCC moves the sclk edge by
+  // 1.5 ps a code below 64, half of its correction.
   real delay_ps, path_ps = 230.0;
+  logic frozen = 1'b0;
+  int pi_moves_frozen = 0, pi_jumps = 0;
+  logic [7:0] pi_last = '0;
+
   always @(posedge clk_word) begin
-    delay_ps = 100.0 * dll_coarse + 6.5 * dll_fine + path_ps;
+    delay_ps = 1000.0 / 256.0 * pi + path_ps + 1.5 * (64 - int'(dcc_rx));
+    if (test_case == 8 && dut.step == STEP_DUTY_RX)
+      frozen = 1'b1;
     if (test_case == 2)
       q_dll <= 1'b1;
-    else
+    else if (!frozen)
       q_dll <= (delay_ps - 1000.0 * $floor(delay_ps / 1000.0)) >= 500.0;
+  end
+
+  // The code must move one step at a time, through the wrap too.
+  always @(negedge clk_word) begin
+    if (pi != pi_last) begin
+      if (8'(pi - pi_last) != 8'd1 && 8'(pi_last - pi) != 8'd1)
+        pi_jumps++;
+      if (frozen)
+        pi_moves_frozen++;
+    end
+    pi_last = pi;
   end
 
   // DRAM BENCH AND SLICERS
@@ -130,9 +149,9 @@ module nowdq_training_tb;
   logic [23:0] codes_seen;
   logic idle_last = 1'b0, idle_last2 = 1'b0;
   always @(negedge clk_word) begin
-    if (dut.ready && {dcc_tx, dcc_rx, dll_coarse, dll_fine} != codes_seen && !idle_last && !idle_last2)
+    if (dut.ready && {dcc_tx, dcc_rx, pi} != codes_seen && !idle_last && !idle_last2)
       busy_code_moves++;
-    codes_seen = {dcc_tx, dcc_rx, dll_coarse, dll_fine};
+    codes_seen = {2'd0, dcc_tx, dcc_rx, pi};
     idle_last2 = idle_last;
     idle_last = idle;
   end
@@ -160,9 +179,10 @@ module nowdq_training_tb;
     value = reg_rdata;
   endtask
 
-  logic [31:0] status, codes, codes2, shift;
-  real started;
+  logic [31:0] status, codes, codes2, shift, at_ready, limits;
+  real started, trained_ns;
   int aligned_words;
+  logic [31:0] control;
 
   initial begin
     if (!$value$plusargs("case=%d", test_case))
@@ -170,44 +190,63 @@ module nowdq_training_tb;
     if (test_case == 1)
       tx_null = 140;
     if (test_case == 6)
+      path_ps = 780.0;
+    if (test_case == 9)
       path_ps = 480.0;
     #37 rst_n = 1'b1;
     repeat (10) @(posedge clk_word);
 
-    // Forced codes: dcc_tx 33, dcc_rx 97, coarse 5, fine 27, vref_even 60, vref_odd 70
+    // Forced codes: dcc_tx 33, dcc_rx 97, pi 201, vref_even 60, vref_odd 70
     if (test_case == 7) begin
-      write_register(REG_CODES, {8'd0, 5'd27, 5'd5, 7'd97, 7'd33});
+      write_register(REG_CODES, {10'd0, 8'd201, 7'd97, 7'd33});
       write_register(REG_CODES2, {18'd0, 7'd70, 7'd60});
     end
 
-    write_register(REG_CTRL, test_case == 5 ? 32'h6 : test_case == 7 ? 32'h1C : 32'h4);
+    // The PRBS after training is asked for with the start, so the checker runs from ready on.
+    control = test_case == 7 ? 32'h1C : {22'd0, 2'd0, PATTERN_PRBS, 6'd4};
+    if (test_case == 5)
+      control |= 32'h2;
+    write_register(REG_CTRL, control);
     started = $realtime;
     status = '0;
     while (!status[0] && status[4:2] == 0 && $realtime - started < 400000.0)
       read_register(REG_STATUS, status);
 
+    trained_ns = $realtime - started;
+    at_ready = status;
+
+    // READ CHECKER FROM READY ON
+    repeat (100) @(posedge clk_word);
+    read_register(REG_STATUS, status);
+    $display("ready_errors = %0d", at_ready[31:16]);
+    $display("ready_prbs_lock = %0d", status[11]);
+    $display("ready_read_errors = %0d", status[31:16]);
+
     read_register(REG_CODES, codes);
     read_register(REG_CODES2, codes2);
     read_register(REG_WORDSHIFT, shift);
-    $display("training_us = %0.1f", ($realtime - started) / 1000.0);
+    read_register(REG_LIMITS, limits);
+    $display("training_us = %0.1f", trained_ns / 1000.0);
     $display("ready = %0d", status[0]);
     $display("failed_step = %0d", status[4:2]);
-    $display("dll_end = %0d", status[8]);
+    $display("status_bit_8 = %0d", status[8]);
     $display("clipped = %0d", status[10:9]);
     $display("dcc_tx = %0d", codes[6:0]);
     $display("dcc_rx = %0d", codes[13:7]);
-    $display("dll_coarse = %0d", codes[18:14]);
-    $display("dll_fine = %0d", codes[23:19]);
+    $display("pi = %0d", codes[21:14]);
+    $display("codes_top = %0d", codes[31:22]);
     $display("vref_even = %0d", codes2[6:0]);
     $display("vref_odd = %0d", codes2[13:7]);
     $display("word_shift = %0d", shift[3:0]);
     $display("aligned = %0d", shift[8]);
-    $display("dll_code = %0d", codes[18:14] * 16 + codes[23:19]);
+    $display("limits = %0d", limits);
+    $display("pi_jumps = %0d", pi_jumps);
+    $display("pi_moves_frozen = %0d", pi_moves_frozen);
     $display("driver_on_in_training = %0d", driver_on_in_training);
     $display("oe = %0d", oe);
     $display("odt_en = %0d", odt_en);
-    $display("outputs_forced = %0d", {dcc_tx, dcc_rx, dll_coarse, dll_fine, vref_even, vref_odd}
-                                     == {7'd33, 7'd97, 5'd5, 5'd27, 7'd60, 7'd70});
+    $display("outputs_forced = %0d", {dcc_tx, dcc_rx, pi, vref_even, vref_odd}
+                                     == {7'd33, 7'd97, 8'd201, 7'd60, 7'd70});
 
     // READ TRAFFIC AND IDLE GAPS
     if (status[0] && test_case != 7) begin
@@ -228,7 +267,7 @@ module nowdq_training_tb;
       $display("read_errors = %0d", status[31:16]);
       if (test_case >= 5) begin
         tx_null = 73;
-        path_ps = path_ps + 13.0;
+        path_ps = path_ps + (test_case == 9 ? 30.0 : 13.0);
         for (int gap = 0; gap < 24; gap++) begin
           idle <= 1'b1;
           repeat (gap % 3 == 0 ? 100 : 320) @(posedge clk_word);
@@ -237,7 +276,7 @@ module nowdq_training_tb;
         end
         read_register(REG_CODES, codes);
         $display("tracked_dcc_tx = %0d", codes[6:0]);
-        $display("tracked_dll_code = %0d", codes[18:14] * 16 + codes[23:19]);
+        $display("tracked_pi = %0d", codes[21:14]);
         $display("gap_reads = %0d", gap_reads);
         $display("short_gap_reads = %0d", late_reads);
         $display("busy_code_moves = %0d", busy_code_moves);
