@@ -6,7 +6,7 @@ CORNER ?= typical
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists bench lane clock test clean
+.PHONY: all netlists bench clock test clean
 
 all: netlists build/channel.spice
 
@@ -30,9 +30,6 @@ build/channel.spice: nowdq/channel.py build/deps.stamp
 bench: netlists
 	$(PYTHON) -m nowdq.spice benches/blocks/$(B).sp --corner $(CORNER) $(if $(SEED),--seed $(SEED))
 
-lane: build/deps.stamp netlists
-	$(PYTHON) -m nowdq.run lane --corner $(CORNER)
-
 clock: build/deps.stamp netlists
 	$(PYTHON) -m nowdq.clock
 
@@ -47,5 +44,5 @@ test: build/deps.stamp netlists build/channel.spice
 clean:
 	rm -rf build
 
-# Block targets of their own (logic, model data, recorded sweeps)
+# Block targets of their own (the lane, logic, model data, recorded sweeps)
 include $(wildcard mk/*.mk)

@@ -3,7 +3,7 @@
 from dataclasses import asdict, dataclass
 
 DCC_BITS = 7
-DLL_BITS = 5
+PI_BITS = 8
 VREF_BITS = 7
 
 
@@ -11,8 +11,7 @@ VREF_BITS = 7
 class Codes:
     dcc_tx: int = 64
     dcc_rx: int = 64
-    dll_coarse: int = 16
-    dll_fine: int = 16
+    pi: int = 0
     vref_even: int = 64
     vref_odd: int = 64
     word_shift: int = 0

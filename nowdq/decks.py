@@ -3,7 +3,7 @@
 from pathlib import Path
 
 from nowdq import channel, dram, spice
-from nowdq.codes import DCC_BITS, DLL_BITS
+from nowdq.codes import DCC_BITS, PI_BITS
 from nowdq.spice import ROOT, cpu_seconds
 
 UI = 0.5e-9
@@ -15,20 +15,25 @@ CELLS = ["cml_bias", "clk_term", "ck_ac", "cml_buf", "cml_dcc", "cml_clkdrv",
          "cml2cmos", "cml2cmos_diff", "div2", "mux2_latch", "cml_pmux",
          "predrv", "pod_drv", "pad_esd", "odt",
          "rdac", "strongarm", "retime_lat", "demux2", "duty_sense", "edge_latch",
-         "dcdl", "clkdrv", "replica"]
+         "cml_quad", "cml_pi", "clkdrv", "replica"]
 
 # transmit path and its bias, for the clock bench
 CLOCK_CELLS = ["cml_bias", "clk_term", "cml_buf", "cml_dcc", "cml_clkdrv", "duty_sense", "strongarm",
                "cml2cmos_diff", "div2", "mux2_latch", "cml_pmux", "cml2cmos", "predrv", "pod_drv", "pad_esd"]
 
-# KLU is 1.6 times faster than the default solver on the channel's many nodes. Every deck
-# runs under this one setting, and a run that does not converge under it fails. Note that the
-# default truncation tolerance is not converged for timing on long clock paths: against
-# reltol=5e-4 the lane's sclk edges sat 68 ps late at the end of a 2.4 ns path, growing along
-# the delay line in use. trtol=3 cut that to 10 ps but stopped the characterisation's sensor
-# ramp at fast with a time step of 1e-22 s in a metastable comparator, so the lane's timing
-# figures carry that error. Decks that measure timing set their own maximum step.
+# KLU is 1.6 times faster than the default solver on the channel's many nodes, and a run that
+# does not converge fails. The default truncation tolerance does not resolve timing on long
+# clock paths (the first lane's sclk edges sat 68 ps late against reltol=5e-4), and trtol=3
+# stopped a metastable comparator ramp at a 1e-22 s step, so timing decks take the setting below.
 SOLVER = ".option klu reltol=2e-3"
+
+# Decks whose figures are clock timing (the lane, the read clock's characterisation) run at a
+# tighter tolerance and a maximum step. Halving both moved sclk edges, the receive spacing and
+# the slicers' decisions by at most 0.5 ps on the lane's read burst at slow, where reltol=5e-4
+# with a 15 ps step left edges up to 4 ps apart (make lane-solver). The step sets most of it.
+TIMING_RELTOL = 2.5e-4
+TIMING_SOLVER = f".option klu reltol={TIMING_RELTOL:g}"
+TIMING_STEP = 7.5e-12  # maximum time step, s
 
 
 def bench_clock(period=PERIOD, duty=0.5):
@@ -48,18 +53,15 @@ def bench_clock(period=PERIOD, duty=0.5):
 
 
 class Deck:
-    def __init__(self, folder, corner, cells=CELLS, quick=False):
+    def __init__(self, folder, corner, cells=CELLS, netlist=None):
         self.folder = Path(folder)
         self.corner = corner
-        self.quick = quick
         self.vdd = spice.corner_value(corner, "vdd")
         self.vddq = spice.corner_value(corner, "vddq")
         self.runs = 0
         self.cpu = 0.0  # ngspice CPU seconds of this deck's runs
         self.last_cpu = 0.0
-        spice.prepare(self.folder, corner, None if quick else cells)
-        if quick:
-            (self.folder / "cells.spice").write_text((ROOT / "spice/quick/cells.spice").read_text())
+        spice.prepare(self.folder, corner, cells, netlist=netlist)
         channel.write_spice(self.folder / "channel.spice")
 
     # DECK PIECES
@@ -96,17 +98,20 @@ class Deck:
     def reset(self):
         return self.pwl("rst_n", [(0, 0), (T_RESET, 0), (T_RESET + 50e-12, self.vdd)])
 
-    def simulate(self, name, lines, stop, probes, step=50e-12):
-        """One transient under the project's solver setting; raises SimulationError if it fails."""
-        if self.quick:
-            # the behavioural lines and bridges need a small step to stay stable
-            step = 2e-12
-        control = [f".tran {step:.3e} {stop:.4e}", ".control", "run",
-                   f"wrdata {name}.txt " + " ".join(probes), ".endc", ".end"]
+    def simulate(self, name, lines, stop, probes, step=50e-12, solver=SOLVER, maximum=None, save=False,
+                 timeout=spice.TIMEOUT):
+        """One transient; raises SimulationError if it fails.
+
+        Without a maximum step ngspice takes the smaller of step and a 50th of the run. With
+        save only the probes are kept, which the long runs need to stay small in memory.
+        """
+        tran = f".tran {step:.3e} {stop:.4e}" + (f" 0 {maximum:.3e}" if maximum else "")
+        kept = [".save " + " ".join(probes)] if save else []
+        control = [tran, ".control", "run", f"wrdata {name}.txt " + " ".join(probes), ".endc", ".end"]
         before = cpu_seconds()
         self.runs += 1
         try:
-            spice.run("\n".join(lines + [SOLVER] + control) + "\n", self.folder, name)
+            spice.run("\n".join(lines + [solver] + kept + control) + "\n", self.folder, name, timeout)
         finally:
             self.last_cpu = cpu_seconds() - before
             self.cpu += self.last_cpu
@@ -139,7 +144,7 @@ class Deck:
         lines = self.head("receive side")
         lines += self.reset()
         lines += self.bus("drx", codes.dcc_rx, DCC_BITS)
-        lines += self.bus("dllc", codes.dll_coarse, DLL_BITS) + self.bus("dllf", codes.dll_fine, DLL_BITS)
+        lines += self.bus("pi", codes.pi, PI_BITS)
         lines += self.level("half", 0) + self.level("chop_rx", 0) + self.level("dclk_rx", 0)
         lines += dram.dram_end(bits, UI, start, read_windows=[read_window], write_windows=(),
                                pin="dram_dq", clock_pins=("dram_ck_p", "dram_ck_n")).splitlines()

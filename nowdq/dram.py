@@ -67,7 +67,7 @@ def data_points(bits, ui=UI, start=0.0, edge=EDGE):
 def window_points(windows, ramp=RAMP):
     """PWL points (time, level 0..1) that are on inside each (on, off) window.
 
-    Each ramp is centred on its switching time.
+    Each ramp is centred on its switching time. A window that opens at 0 is on from the start.
     """
     ramp = _positive("ramp", ramp)
     points = [(0.0, 0)]
@@ -78,9 +78,12 @@ def window_points(windows, ramp=RAMP):
         except (TypeError, ValueError) as exc:
             raise ValueError(f"a window is a pair (on, off), not {window!r}") from exc
         on, off = _time("on", on), _time("off", off)
-        if on - ramp / 2 <= max(last, 0.0) or off - on <= ramp:
+        if on == 0 and last == -math.inf and off > ramp:
+            points = [(0.0, 1), (off - ramp / 2, 1), (off + ramp / 2, 0)]
+        elif on - ramp / 2 <= max(last, 0.0) or off - on <= ramp:
             raise ValueError(f"window {window!r} overlaps, starts too early or is shorter than the ramp")
-        points += [(on - ramp / 2, 0), (on + ramp / 2, 1), (off - ramp / 2, 1), (off + ramp / 2, 0)]
+        else:
+            points += [(on - ramp / 2, 0), (on + ramp / 2, 1), (off - ramp / 2, 1), (off + ramp / 2, 0)]
         last = off + ramp / 2
     return points
 

@@ -257,11 +257,11 @@ def even_odd_ps(t, v, ui, t0, threshold):
 
 # CLOCK TIMING
 
-def spacing_error(t, a, b, threshold, start, stop, period):
-    """a rising to the next b rising, minus half a period, over a window: (worst absolute, mean), s.
+def spacings(t, a, b, threshold, start, stop, period):
+    """Each rising edge of a in a window to the next rising edge of b, minus half a period, s.
 
-    The worst keeps its sign. A spacing off by more than a quarter period raises, because then
-    the pair is not complementary (in phase, or a missing edge).
+    A spacing off by more than a quarter period raises, because then the pair is not
+    complementary (in phase, or a missing edge).
     """
     t, a = _waveform(t, a)
     _, b = _waveform(t, b)
@@ -276,31 +276,69 @@ def spacing_error(t, a, b, threshold, start, stop, period):
     errors = rising_b[following[matched]] - rising[matched] - period / 2
     if np.any(abs(errors) > period / 4):
         raise ValueError("the second clock does not rise near half a period after the first")
+    return errors
+
+
+def spacing_error(t, a, b, threshold, start, stop, period):
+    """a rising to the next b rising, minus half a period, over a window: (worst absolute, mean), s.
+
+    The worst keeps its sign.
+    """
+    errors = spacings(t, a, b, threshold, start, stop, period)
     return float(errors[np.argmax(abs(errors))]), float(errors.mean())
 
 
-def hop_delay(t, before, after, start, stop, ui, threshold_before, threshold_after):
-    """Median delay from each crossing of one node to the next crossing of another, s.
+@dataclass(frozen=True)
+class Edge:
+    """One edge of a clock path: a node or a pair's difference, crossing its threshold one way."""
 
-    Either polarity counts, so the hop must be shorter than a UI (the time between
-    transitions) to match an edge to its own cause. A spread of the matched delays over a
-    quarter UI raises for that reason.
+    values: np.ndarray
+    threshold: float
+    rising: bool
+    name: str = ""
+
+
+def edge_delay(t, before, after, start, stop, limit):
+    """Median delay from each chosen edge of one signal to the next chosen edge of another, s.
+
+    Every matched delay must be shorter than limit. Held under half a period, that matches
+    each edge to its own cause: an edge of the other polarity comes half a period later and
+    raises, and so does an output that skips edges.
     """
-    t, before = _waveform(t, before)
-    _, after = _waveform(t, after)
-    ui = _positive("ui", ui)
-    inputs = np.sort(np.concatenate(crossings(t, before, threshold_before)))
-    outputs = np.sort(np.concatenate(crossings(t, after, threshold_after)))
+    t, first = _waveform(t, before.values)
+    _, second = _waveform(t, after.values)
+    limit = _positive("limit", limit)
+    rising, falling = crossings(t, first, before.threshold)
+    inputs = rising if before.rising else falling
+    rising, falling = crossings(t, second, after.threshold)
+    outputs = rising if after.rising else falling
     inputs = inputs[(inputs > start) & (inputs < stop)]
     following = np.searchsorted(outputs, inputs, side="right")
     matched = following < outputs.size
     if np.count_nonzero(matched) < 4:
-        raise ValueError("fewer than 4 edges to measure a delay")
+        raise ValueError(f"fewer than 4 edges from {before.name or 'a node'} to {after.name or 'the next'}")
     delays = outputs[following[matched]] - inputs[matched]
-    median = float(np.median(delays))
-    if np.any(abs(delays - median) > ui / 4):
-        raise ValueError(f"a delay of {median * 1e12:.0f} ps does not repeat edge for edge")
-    return median
+    if np.any(delays >= limit):
+        raise ValueError(f"{before.name or 'a node'} to {after.name or 'the next'} takes up to "
+                         f"{delays.max() * 1e12:.0f} ps, not under {limit * 1e12:.0f} ps: "
+                         "an edge of the other polarity or a skipped edge")
+    return float(np.median(delays))
+
+
+def path_delay(t, edges, start, stop, limit):
+    """Sum of the hops along a path of edges, each matched by edge_delay, and the hops, s.
+
+    Each hop's window starts where the one before it started plus the delay so far, so every
+    hop sees the same edges.
+    """
+    if len(edges) < 2:
+        raise ValueError("a path needs at least two edges")
+    total, hops = 0.0, []
+    for before, after in zip(edges[:-1], edges[1:]):
+        hop = edge_delay(t, before, after, start + total, stop + total, limit)
+        hops.append(hop)
+        total += hop
+    return total, hops
 
 
 # ENERGY

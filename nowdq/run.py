@@ -20,32 +20,46 @@ class Steps:
     def done(self, name):
         python = time.process_time() - self.started
         children = decks.cpu_seconds()
-        self.rows.append((name, python, children))
-        print(f"[{name}] done: {children:.0f} s CPU in ngspice and Icarus, {python:.0f} s in Python so far",
-              file=sys.stderr, flush=True)
+        own = python + children - sum(cpu for _, cpu in self.rows)
+        self.rows.append((name, own))
+        print(f"[{name}] done in {own:.0f} CPU s; {children:.0f} s in ngspice and Icarus, {python:.0f} s in "
+              "Python so far", file=sys.stderr, flush=True)
 
     def total(self):
         return (time.process_time() - self.started) + decks.cpu_seconds()
 
 
+def training_figures(trained):
+    """Codes and the logic's own read check after ready, printed together."""
+    return {"training_us": trained.training_us, **trained.codes.figures(),
+            "training_prbs_lock": int(trained.prbs_lock), "training_read_errors": trained.read_errors}
+
+
 def model_bench(folder, corner, steps):
     char = characterise.characterise(folder / "char", corner, full=True)
+    char.to_json(folder / "characterisation.json")
     steps.done("characterisation")
     trained = training.train(char, folder=folder / "training")
-    steps.done("training on the logic")
+    steps.done("training")
     figures = model.figures(char, trained.codes)
     steps.done("model")
-    return {**figures, "training_us": trained.training_us, **trained.codes.figures()}
+    return {**figures, **training_figures(trained)}
 
 
 def lane_bench(folder, corner, steps):
     char = characterise.characterise(folder / "char", corner, full=False)
+    char.to_json(folder / "characterisation.json")
     steps.done("characterisation")
     trained = training.train(char, folder=folder / "training")
-    steps.done("training on the logic")
+    steps.done("training")
+    if not characterise.in_window(char, trained.codes.pi):
+        raise SimulationError(f"training ended at interpolator code {trained.codes.pi}, outside the walked window "
+                              f"{char.notes['phase_window']['window']} less its guard")
+    print(", ".join(f"{key} = {value}" for key, value in training_figures(trained).items()), file=sys.stderr,
+          flush=True)
     deck = decks.Deck(folder / "lane", corner)
     figures = lane.run_lane(deck, trained.codes, aperture=char.slicer.aperture)
-    steps.done("whole lane on transistors")
+    steps.done("lane")
 
     # MODEL AGAINST TRANSISTORS ON THE SAME BURST AND CODES
     predicted = model.lane_eye(char, trained.codes, measure.prbs7(2 * lane.BURST)[lane.BURST:])
@@ -55,7 +69,7 @@ def lane_bench(folder, corner, steps):
                                                         figures["read_eye_height_mv"])
     figures["model_width_error_pct"] = model.error_pct(predicted["read_eye_width_ui"],
                                                        figures["read_eye_width_ui"])
-    return {**figures, "training_us": trained.training_us, **trained.codes.figures()}
+    return {**figures, **training_figures(trained)}
 
 
 BENCHES = {"model": model_bench, "lane": lane_bench}
@@ -78,8 +92,8 @@ def main(argv=None):
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
     print(f"cpu_seconds = {steps.total():.0f}")
-    for name, python, children in steps.rows:
-        print(f"  {name}: {python + children:.0f} s CPU to here", file=sys.stderr)
+    for name, cpu in steps.rows:
+        print(f"cpu_{name}_s = {cpu:.0f}")
     return 0
 
 

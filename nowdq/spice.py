@@ -6,6 +6,7 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -122,29 +123,36 @@ def cells_netlist(cells=None):
     return "\n".join(parts)
 
 
-def prepare(folder, corner="typical", cells=None, header=None):
+def prepare(folder, corner="typical", cells=None, header=None, netlist=None):
     """Write header.spice, cells.spice and .spiceinit into a run folder.
 
     Under signoff the header and netlist come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST. A
     configuration of one drawn block gives only that block's extracted netlist there; the listed
-    cells that it lacks (the block's sources and loads) are added from their schematics. A header
-    given here (a crossing of the locked corners) takes the place of the corner's. stdcells.spice
-    includes the kit's standard cells, for benches that launch words from its flip-flops.
+    cells that it lacks (the block's sources and loads) are added from their schematics. A
+    netlist given here (extracted layouts outside signoff) is taken the same way. A header
+    given here (a crossing of the locked corners) takes the place of the corner's.
+    stdcells.spice includes the kit's standard cells, for benches that launch words from its
+    flip-flops.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     signoff_header = os.environ.get("SIGNOFF_HEADER")
     signoff_netlist = os.environ.get("SIGNOFF_NETLIST")
-    if signoff_header and signoff_netlist and header is None:
-        header = Path(signoff_header).read_text()
-        netlist = Path(signoff_netlist).read_text()
+    if signoff_header and signoff_netlist and header is None and netlist is None:
+        header, netlist = Path(signoff_header).read_text(), Path(signoff_netlist).read_text()
+    elif netlist is not None:
+        if not Path(netlist).exists():
+            raise SimulationError(f"missing netlist {netlist}")
+        header, netlist = header or corner_header(corner), Path(netlist).read_text()
+    else:
+        header = header or corner_header(corner)
+    if netlist is None:
+        netlist = cells_netlist(cells)
+    else:
         defined = set(re.findall(r"^\.subckt\s+(\S+)", netlist, re.M | re.I))
         missing = [name for name in cells or [] if name not in defined]
         if missing:
             netlist += "\n" + cells_netlist(missing)
-    else:
-        header = header or corner_header(corner)
-        netlist = cells_netlist(cells)
     (folder / "header.spice").write_text(header)
     (folder / "cells.spice").write_text(netlist)
     if not STDCELL_SPICE.exists():
@@ -184,22 +192,38 @@ def deck_timeout(text):
 MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
 
 
-def run(deck, folder, name="deck", timeout=TIMEOUT):
+def run(deck, folder, name="deck", timeout=TIMEOUT, usage=None):
     """Run one deck in batch mode inside folder; return the 'name = value' lines it printed.
 
     Any ngspice error, a failed measure or a time-out raises SimulationError. A singular-matrix
     warning while the operating point is stepped is not one: a stepping that fails ends in an error.
+    usage, a dict, receives the run's own CPU seconds as usage["cpu"], which stays right when
+    several runs go at once.
     """
     folder = Path(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    try:
-        proc = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
-                              text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as exc:
-        raise SimulationError(f"{path}: time-out after {timeout} s") from exc
-    log = proc.stdout + proc.stderr
+    output, errors = folder / f"{name}.out", folder / f"{name}.err"
+    with open(output, "w") as sink, open(errors, "w") as error_sink:
+        proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=sink, stderr=error_sink,
+                                stdin=subprocess.DEVNULL)
+        expired = threading.Event()
+        timer = threading.Timer(timeout, lambda: (expired.set(), proc.kill()))
+        timer.start()
+        try:
+            _, status, rusage = os.wait4(proc.pid, 0)
+        finally:
+            timer.cancel()
+    # wait4 reaped the child, so Popen must not wait for it again
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    if usage is not None:
+        usage["cpu"] = rusage.ru_utime + rusage.ru_stime
+    log = output.read_text(errors="replace") + errors.read_text(errors="replace")
+    output.unlink()
+    errors.unlink()
     (folder / f"{name}.log").write_text(log)
+    if expired.is_set():
+        raise SimulationError(f"{path}: time-out after {timeout} s")
     bad = [line for line in log.splitlines()
            if re.search(r"\berror\b|failed!|out of interval|timestep too small", line, re.I)
            and "error(s)" not in line.lower()]

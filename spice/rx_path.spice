@@ -2,14 +2,14 @@
 
 .subckt rx_path pad rck_p rck_n rst_n half
 + dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 chop dclk q_duty
-+ dllc0 dllc1 dllc2 dllc3 dllc4 dllf0 dllf1 dllf2 dllf3 dllf4 q_dll
++ pi0 pi1 pi2 pi3 pi4 pi5 pi6 pi7 q_dll
 + ve0 ve1 ve2 ve3 ve4 ve5 ve6 vo0 vo1 vo2 vo3 vo4 vo5 vo6
 + rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 ck_rx250 ck_rx250_b sclk sclk_b vref_e vref_o
 + nbias vdd vddq vss
 
 xck rck_p rck_n half
 + dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 chop dclk q_duty
-+ dllc0 dllc1 dllc2 dllc3 dllc4 dllf0 dllf1 dllf2 dllf3 dllf4 q_dll
++ pi0 pi1 pi2 pi3 pi4 pi5 pi6 pi7 q_dll
 + sclk sclk_b nbias vdd vss rx_clock
 
 * SLICERS

@@ -71,6 +71,17 @@ def test_windows_switch_with_centred_ramps():
     assert points[-1][0] * 1e12 == pytest.approx(4050.0)
 
 
+def test_window_from_the_start_is_on_at_time_zero():
+    points = dram.window_points([(0, 2e-9), (3e-9, 4e-9)], ramp=100e-12)
+    assert points[0] == (0.0, 1)
+    assert [level for _, level in points] == [1, 1, 0, 0, 1, 1, 0]
+    assert points[2][0] * 1e12 == pytest.approx(2050.0)
+    with pytest.raises(ValueError):
+        dram.window_points([(1e-9, 2e-9), (0, 4e-9)])
+    with pytest.raises(ValueError):
+        dram.window_points([(0, 50e-12)], ramp=100e-12)
+
+
 def test_garbled_waveform_inputs_raise():
     with pytest.raises(ValueError):
         dram.data_points([0, 2, 1])

@@ -3,7 +3,7 @@ import pytest
 
 from nowdq import channel, decks, lane, measure
 from nowdq.codes import Codes
-from nowdq.spice import SimulationError
+from nowdq.spice import ROOT, SimulationError
 
 VDD = 1.2
 UI = lane.UI
@@ -160,42 +160,87 @@ def test_slicer_samples_without_clock_fails():
         lane.slicer_samples(wave, "v(ck)", "v(pad)", 1e-9, bits, VDD)
 
 
-# CLOCK PATH DELAY
+# CLOCK PATH
 
-def delayed(t, delay, period=1e-9, start=0.05e-9):
-    return square(t, period, 0.5, delay=start + delay)
-
-
-def test_path_delay_adds_hops_beyond_a_period():
-    t = np.linspace(0, 20e-9, 400001)
-    pad = delayed(t, 0.0) - VDD / 2
-    # 300 + 4 x 400 ps = 1.9 ns, nearly two periods, each hop under a UI
-    hops = [300e-12, 400e-12, 400e-12, 400e-12, 400e-12]
-    wave, total, nodes = {"time": t}, 0.0, []
-    for k, hop in enumerate(hops):
-        total += hop
-        nodes.append(f"n{k}")
-        # alternate polarity as inverters do
-        wave[f"v(n{k})"] = delayed(t, total) if k % 2 == 0 else VDD - delayed(t, total)
-    delay = lane.path_delay(wave, pad, nodes, VDD, 5e-9, 15e-9)
-    assert delay == pytest.approx(1.9e-9, abs=0.5e-12)
+# Delays from the forwarded clock's rising edge at the pad: cml_buf 40 ps, then the quadrature
+# network's I output rising 300 ps after cml_buf falls (inverting), Q a quarter period after I,
+# the interpolator 320 ps after the quadrature edge that leads its code, then cml_dcc 150 ps,
+# the converter 380 ps and sclk 410 ps.
+QUADRATURE_RISE = {"i": 840e-12, "q": 1090e-12}
 
 
-def test_path_delay_with_a_dead_node_fails():
-    t = np.linspace(0, 20e-9, 40001)
-    wave = {"time": t, "v(n0)": delayed(t, 200e-12), "v(n1)": np.zeros_like(t)}
+def clock_path_wave(t, first_rise, pi=150, swap=None, base=320e-12):
+    """Pad clock and the read clock's nodes at known delays; swap names a pair read backwards."""
+    wave = {"v(rck_p)": clock_at(t, first_rise, low=0.7, high=1.1)}
+    wave["v(rck_n)"] = 1.8 - wave["v(rck_p)"]
+    interpolator = QUADRATURE_RISE["i"] + base + pi * 1e-9 / 256
+    delays = {"b": 40e-12, **QUADRATURE_RISE, "p": interpolator, "c": interpolator + 150e-12}
+    for node, delay in delays.items():
+        positive = clock_at(t, first_rise + delay - 2e-9, low=0.6, high=1.0)
+        negative = 1.6 - positive
+        if node == swap:
+            positive, negative = negative, positive
+        wave[f"v({lane.CLOCK}.{node}_p)"], wave[f"v({lane.CLOCK}.{node}_n)"] = positive, negative
+    wave[f"v({lane.CLOCK}.cko_b)"] = VDD - clock_at(t, first_rise + delays["c"] + 380e-12 - 2e-9)
+    wave["v(xdq.sclk)"] = clock_at(t, first_rise + delays["c"] + 790e-12 - 2e-9)
+    return wave
+
+
+def path_delay(pi, base=320e-12):
+    return QUADRATURE_RISE["i"] + base + pi * 1e-9 / 256 + 150e-12 + 790e-12
+
+
+@pytest.mark.parametrize("pi", [0, 63, 64, 150, 200, 255])
+@pytest.mark.parametrize("base", [120e-12, 320e-12])
+def test_pad_to_sclk_unwraps_the_interpolator_by_its_code(pi, base):
+    t = np.arange(0, 20e-9, 1e-12)
+    wave = {"time": t, **clock_path_wave(t, 0.3e-9, pi, base=base)}
+    delay, parts = lane.pad_to_sclk(wave, pi, VDD, 5e-9, 15e-9)
+    assert delay == pytest.approx(path_delay(pi, base), abs=0.5e-12)
+    assert parts["buffer"] == pytest.approx(40e-12, abs=0.5e-12)
+    assert parts["quadrature"] == pytest.approx(800e-12, abs=0.5e-12)
+    assert parts["interpolator"] == pytest.approx(base + pi * 1e-9 / 256, abs=0.5e-12)
+    assert (parts["dcc"], parts["converter"], parts["driver"]) == pytest.approx((150e-12, 380e-12, 410e-12),
+                                                                             abs=0.5e-12)
+
+
+def test_pad_to_sclk_tells_codes_a_turn_apart():
+    t = np.arange(0, 20e-9, 1e-12)
+    # code 250 lies about a period after code 0, where its edges nearly coincide
+    early, _ = lane.pad_to_sclk({"time": t, **clock_path_wave(t, 0.3e-9, 0)}, 0, VDD, 5e-9, 15e-9)
+    late, _ = lane.pad_to_sclk({"time": t, **clock_path_wave(t, 0.3e-9, 250)}, 250, VDD, 5e-9, 15e-9)
+    assert late - early == pytest.approx(250e-9 / 256, abs=0.5e-12)
+
+
+@pytest.mark.parametrize("swap", ["c", "i", "q", "p"])
+def test_pad_to_sclk_with_a_swapped_pair_fails(swap):
+    t = np.arange(0, 20e-9, 1e-12)
+    wave = {"time": t, **clock_path_wave(t, 0.3e-9, 150, swap=swap)}
+    with pytest.raises(SimulationError, match="other polarity"):
+        lane.pad_to_sclk(wave, 150, VDD, 5e-9, 15e-9)
+
+
+def test_clock_path_follows_the_read_clock_netlist():
+    # clkdrv's first input drives sclk through one inverter
+    lines = (ROOT / "spice" / "rx_clock.spice").read_text().splitlines()
+    driver = next(line.split() for line in lines if line.startswith("xcd "))
+    assert driver[1] == lane.CONVERTER and driver[-1] == "clkdrv"
+    converter = next(line.split() for line in lines if line.startswith("xcvt "))
+    assert converter[1:5] == ["c_p", "c_n", "cko", "cko_b"]
+
+
+def test_pad_to_sclk_without_a_node_fails():
+    t = np.arange(0, 20e-9, 1e-12)
+    wave = {"time": t, **clock_path_wave(t, 0.3e-9)}
+    del wave[f"v({lane.CLOCK}.q_n)"]
+    with pytest.raises(SimulationError, match="q_n"):
+        lane.pad_to_sclk(wave, 150, VDD, 5e-9, 15e-9)
+
+
+def test_pad_to_sclk_refuses_a_code_off_the_bus():
+    t = np.arange(0, 20e-9, 1e-12)
     with pytest.raises(ValueError):
-        lane.path_delay(wave, delayed(t, 0.0) - VDD / 2, ["n0", "n1"], VDD, 5e-9, 15e-9)
-
-
-def test_clock_path_nodes_probe_every_chain_in_use():
-    nodes = lane.clock_path_nodes(0b10001)
-    line = lane.DELAY_LINE
-    assert nodes[:2] == ["xdq.xrx.xck.cko", f"{line}.link0"] and nodes[-1] == "xdq.sclk"
-    assert f"{line}.chain0[4]" not in nodes and f"{line}.chain0[2]" not in nodes
-    assert [n for n in nodes if "chain4" in n] == [f"{line}.chain4[{k}]" for k in range(4, 33, 4)]
-    assert not any("chain1" in n or "chain3" in n for n in nodes)
-    assert [n for n in nodes if ".link" in n] == [f"{line}.link{k}" for k in range(6)]
+        lane.pad_to_sclk({"time": t, **clock_path_wave(t, 0.3e-9)}, 256, VDD, 5e-9, 15e-9)
 
 
 # SAMPLING PHASE AND THRESHOLD
@@ -223,22 +268,58 @@ def test_write_threshold_is_the_middle_of_the_levels():
 
 def test_lane_deck_schedule_and_codes():
     bits = measure.prbs7(120)
-    codes = Codes(dcc_tx=70, dcc_rx=3, dll_coarse=16, dll_fine=20, vref_even=71, vref_odd=68)
+    codes = Codes(dcc_tx=70, dcc_rx=3, pi=130, vref_even=71, vref_odd=68)
     lines, when = lane.lane_deck(bare_deck(), codes, bits[:60], bits[60:], first_edge=4e-9)
-    assert when["launch"][0] == pytest.approx(6e-9) and len(when["launch"]) == 10
+    assert when["launch"][0] == pytest.approx(6e-9) and len(when["launch"]) == 9
     assert when["write_end"] == pytest.approx(when["launch"][-2] + 4e-9 + lane.WRITE_TAIL)
     assert when["read_start"] - when["write_end"] == pytest.approx(lane.TURNAROUND)
     assert when["stop"] == pytest.approx(when["read_start"] + 30e-9 + lane.READ_TAIL)
     levels = {line.split()[0]: line.split()[3] for line in lines if line.startswith("v") and " s_" in line}
     assert [levels[f"vdtx{k}"] for k in range(7)] == ["0.0", "1.2", "1.2", "0.0", "0.0", "0.0", "1.2"]
-    assert [levels[f"vdllc{k}"] for k in range(5)] == ["0.0"] * 4 + ["1.2"]
+    assert [levels[f"vpi{k}"] for k in range(8)] == ["0.0", "1.2"] + ["0.0"] * 5 + ["1.2"]
+    slice_line = next(k for k, line in enumerate(lines) if line.startswith("xdq "))
+    assert lines[slice_line + 3] == "+ pi0 pi1 pi2 pi3 pi4 pi5 pi6 pi7 q_dll"
     low, high, delay, rise, fall, width, period = pulse_fields(next(line for line in lines if line.startswith("vckp")))
     assert (width + rise) / period == pytest.approx(lane.BENCH_DUTY)
 
 
-@pytest.mark.parametrize("field, value", [("dll_coarse", 32), ("dcc_rx", -1), ("vref_even", 128)])
+def pwl_levels(line):
+    values = [float(x) for x in line.split("pwl(")[1].rstrip(")").split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def test_lane_deck_keeps_a_dc_path_on_the_line_through_the_turnaround():
+    bits = measure.prbs7(120)
+    lines, when = lane.lane_deck(bare_deck(), Codes(), bits[:60], bits[60:], first_edge=4e-9)
+    source = {line.split()[0]: line for line in lines if "pwl(" in line}
+    turn = when["write_end"]
+    termination = pwl_levels(source["vodt_dq"])
+    assert termination[1][0] == 1
+    odt_en = pwl_levels(source["vodt_en"])
+    odt_on = odt_en[0][np.argmax(odt_en[1] > 0.6)]
+    termination_off = termination[0][np.argmax(termination[0] > 0) + 1]
+    driver = pwl_levels(source["venable_dq"])
+    driver_on = driver[0][np.argmax(driver[1] > 0.5)]
+    # the controller's termination needs about a nanosecond after odt_en to conduct fully
+    assert turn < odt_on < termination_off - 0.9e-9 < driver_on < when["read_start"]
+
+
+def test_lane_deck_launches_the_first_data_word_first():
+    bits = measure.prbs7(120)
+    lines, when = lane.lane_deck(bare_deck(), Codes(), bits[:60], bits[60:], first_edge=4e-9)
+    padded = bits[:60] + [1] * 4
+    for bit in range(8):
+        source = next(line for line in lines if line.startswith(f"vwdin{bit} "))
+        values = [float(x) for x in source.split("pwl(")[1].rstrip(")").split()]
+        times, levels = np.array(values[0::2]), np.array(values[1::2])
+        assert levels[0] == VDD
+        sent = [np.interp(launch + 1e-9, times, levels) / VDD for launch in when["launch"]]
+        assert sent == [padded[8 * k + bit] for k in range(8)] + [1]
+
+
+@pytest.mark.parametrize("field, value", [("pi", 256), ("pi", -1), ("dcc_rx", -1), ("vref_even", 128)])
 def test_check_codes_refuses_a_code_off_its_bus(field, value):
-    lane.check_codes(Codes(dll_coarse=31, dcc_rx=0, vref_even=127))
+    lane.check_codes(Codes(pi=255, dcc_rx=0, vref_even=127))
     with pytest.raises(ValueError, match=field):
         lane.check_codes(Codes(**{field: value}))
 
@@ -279,7 +360,7 @@ def synthetic_lane(weak_parity, odd_late=5e-12):
     delay = channel.delay()
 
     # write burst: ideal at the DRAM pin, odd UI boundaries late by odd_late at the pad
-    pin_first = when["launch"][1] + 9.3e-9
+    pin_first = when["launch"][0] + 9.3e-9
     sequence = [1] * 4 + write_bits + [1] * 4
     boundaries = pin_first + UI * np.arange(-3, 61)
     wave["v(dram_dq)"] = levels_at(t, boundaries, [0.5 + 0.7 * b for b in sequence])
@@ -293,14 +374,10 @@ def synthetic_lane(weak_parity, odd_late=5e-12):
     pad_read = levels_at(t, read_first + UI * np.arange(-3, 61), [1.2 if v == 1 else v for v in sequence])
     wave["v(dq)"] = np.where(t < when["write_end"] + 1e-9, pad_write, pad_read)
 
-    # forwarded clock at the pad and the read clock path, 1.94 ns to sclk in hops of 400 ps
+    # forwarded clock at the pad and the read clock path at code 150, 2.94 ns to sclk
     first_rise = read_first + UI / 2 - 20e-9
-    wave["v(rck_p)"] = clock_at(t, first_rise, low=0.7, high=1.1)
-    wave["v(rck_n)"] = 1.8 - wave["v(rck_p)"]
-    nodes = ["n0", "n1", "n2", "n3", "xdq.sclk"]
-    for k, node in enumerate(nodes):
-        wave[f"v({node})"] = clock_at(t, first_rise + min(k + 1, 4) * 400e-12 + (340e-12 if k == 4 else 0.0))
-    wave["v(xdq.sclk_b)"] = clock_at(t, first_rise + 1.94e-9 + UI + 3e-12)
+    wave.update(clock_path_wave(t, first_rise, 150, base=574.1e-12))
+    wave["v(xdq.sclk_b)"] = clock_at(t, first_rise + 2.94e-9 + UI + 3e-12)
 
     # captured words, three spare bits ahead of the burst and one wrong bit
     received = [1, 1, 1] + read_bits + [1] * 20
@@ -322,13 +399,13 @@ def synthetic_lane(weak_parity, odd_late=5e-12):
     wave["v(xdq.vref_e)"] = wave["v(xdq.vref_o)"] = np.full_like(t, 0.85)
     wave["i(vvdd)"] = np.where(t < when["write_end"], -10e-3, -20e-3)
     wave["i(vvddq)"] = np.full_like(t, -5e-3)
-    return wave, when, write_bits, read_bits, nodes
+    return wave, when, write_bits, read_bits
 
 
 @pytest.mark.parametrize("weak_parity, odd_late", [(0, 5e-12), (1, -5e-12)])
 def test_lane_figures_on_a_record_with_known_answers(weak_parity, odd_late):
-    wave, when, write_bits, read_bits, nodes = synthetic_lane(weak_parity, odd_late)
-    figures = lane.lane_figures(wave, when, VDD, VDD, write_bits, read_bits, 70e-12, nodes)
+    wave, when, write_bits, read_bits = synthetic_lane(weak_parity, odd_late)
+    figures = lane.lane_figures(wave, when, VDD, VDD, write_bits, read_bits, 70e-12, 150)
     assert (figures["write_errors"], figures["read_errors"], figures["bits_checked"]) == (0, 1, 120)
     weak, strong = ("even", "odd") if weak_parity == 0 else ("odd", "even")
     assert figures[f"read_eye_height_{weak}_mv"] == pytest.approx(600, abs=1)
@@ -341,7 +418,8 @@ def test_lane_figures_on_a_record_with_known_answers(weak_parity, odd_late):
     assert figures["sample_phase_odd_ps"] == pytest.approx(13, abs=0.5)
     assert figures["rx_spacing_error_ps"] == pytest.approx(3, abs=0.5)
     assert figures["rx_spacing_mean_ps"] == pytest.approx(3, abs=0.5)
-    assert figures["pad_to_sclk_ps"] == pytest.approx(1940, abs=1)
+    assert figures["pad_to_sclk_ps"] == pytest.approx(2940, abs=1)
+    assert figures["clock_interpolator_ps"] == pytest.approx(1160, abs=1)
     assert figures["write_even_odd_ps"] == pytest.approx(2e12 * odd_late, abs=0.5)
     assert figures["write_eye_height_mv"] == pytest.approx(700, abs=1)
     assert figures["write_energy_pj"] == pytest.approx(9.0, rel=1e-3)
@@ -351,7 +429,109 @@ def test_lane_figures_on_a_record_with_known_answers(weak_parity, odd_late):
 
 
 def test_lane_figures_without_a_clock_path_node_fail():
-    wave, when, write_bits, read_bits, nodes = synthetic_lane(0)
-    del wave["v(n2)"]
+    wave, when, write_bits, read_bits = synthetic_lane(0)
+    del wave[f"v({lane.CLOCK}.c_p)"]
+    with pytest.raises(SimulationError):
+        lane.lane_figures(wave, when, VDD, VDD, write_bits, read_bits, 70e-12, 150)
+
+
+# READ BURST ALONE
+
+def test_read_deck_terminates_holds_the_driver_off_and_stills_the_write_clock():
+    bits = measure.prbs7(120)[60:92]
+    lines, when = lane.read_deck(bare_deck(), Codes(pi=81), bits)
+    assert when["read_start"] == lane.READ_SETTLE
+    assert when["stop"] == pytest.approx(lane.READ_SETTLE + channel.delay() + 16e-9 + lane.READ_END)
+    levels = {line.split()[0]: line.split()[3] for line in lines if line.startswith("v") and " s_" in line}
+    assert (levels["voe"], levels["vodt_en"]) == ("0.0", "1.2")
+    assert not any("pulse" in line for line in lines if line.startswith(("vckp", "vckn")))
+    assert any(line.startswith("xdq ") for line in lines)
+
+
+# SOLVER CHECK
+
+def test_event_moves_take_the_largest_move_of_each_figure():
+    events = {"sclk rising": np.array([1e-9, 2e-9, 3e-9]), "receive spacing": np.array([2e-12, -1e-12])}
+    halved = {"sclk rising": np.array([1e-9 + 0.5e-12, 2e-9 - 1.5e-12, 3e-9]),
+              "receive spacing": np.array([2e-12, 1e-12])}
+    moves = lane.event_moves(events, halved)
+    assert moves["sclk rising"] == pytest.approx(1.5e-12)
+    assert moves["receive spacing"] == pytest.approx(2e-12)
+
+
+def test_event_moves_with_an_edge_missing_fail():
+    with pytest.raises(SimulationError):
+        lane.event_moves({"sclk rising": np.array([1e-9, 2e-9])}, {"sclk rising": np.array([1e-9])})
+
+
+@pytest.mark.parametrize("move, passed", [(1.2e-12, True), (2.4e-12, False)])
+def test_solver_page_passes_only_under_two_ps(move, passed):
+    figures = [{"read_time_points": 100, "read_cpu_s": 10.0, "pad_to_sclk_ps": 1700.0, "rx_spacing_error_ps": 3.0,
+                "rx_spacing_mean_ps": 1.0, "sample_phase_even_ps": 2.0, "sample_phase_odd_ps": 4.0,
+                "read_eye_height_mv": 300.0, "read_eye_width_ui": 0.8}] * 2
+    page, ok = lane.solver_page("slow", Codes(), 48e-12, [(5e-4, 15e-12), (2.5e-4, 7.5e-12)], figures,
+                                {"sclk rising": 0.3e-12, "receive spacing": move}, "make lane-solver")
+    assert ok is passed
+    assert ("**over**" in page) is not passed
+    assert "| half | 0.00025 | 7.5 ps |" in page
+
+
+# CODE STEPS
+
+def test_stepped_codes_move_one_code_at_a_time():
+    cases = lane.stepped_codes(Codes(dcc_tx=54, dcc_rx=62, pi=255, vref_even=67, vref_odd=0))
+    names = [name for name, _ in cases]
+    assert names[0] == "trained" and len(cases) == 10
+    assert "vref_odd -1" not in names
+    codes = dict(cases)
+    assert codes["pi +1"].pi == 0 and codes["pi -1"].pi == 254
+    assert codes["dcc_rx +1"] == Codes(dcc_tx=54, dcc_rx=63, pi=255, vref_even=67, vref_odd=0)
+
+
+def test_codes_page_lists_a_failed_lane():
+    figures = {key: 1.0 for key in lane.STEP_FIGURES}
+    page, ok = lane.codes_page("typical", 33e-12, [("trained", Codes(), figures, None),
+                                                   ("pi +1", Codes(pi=1), None, "time step too small")],
+                               "make lane-codes")
+    assert not ok and "- pi +1 failed: time step too small" in page
+
+
+# SIMULATION SETTINGS
+
+def test_simulate_keeps_the_maximum_step_and_only_the_probes(tmp_path):
+    deck = object.__new__(decks.Deck)
+    deck.folder, deck.runs, deck.cpu = tmp_path, 0, 0.0
+    (tmp_path / ".spiceinit").write_text("set wr_singlescale\nset wr_vecnames\nset num_threads=1\n")
+    lines = ["* rc", "v1 a 0 pulse(0 1 0 10p 10p 1n 2n)", "r1 a b 1k", "c1 b 0 100f"]
+    wave = deck.simulate("rc", lines, 2e-9, ["v(b)"], step=50e-12, maximum=5e-12, save=True)
+    assert set(wave) == {"time", "v(b)"}
+    assert np.max(np.diff(wave["time"])) <= 5e-12 * 1.001
+    # the RC time constant of 100 ps, read at one time constant
+    assert np.interp(100e-12 + 5e-12, wave["time"], wave["v(b)"]) == pytest.approx(1 - np.exp(-1), abs=0.02)
+
+
+def test_lane_page_gives_every_figure_and_fails_without_one(tmp_path):
+    figures = {key: float(k) for k, (key, _, _) in enumerate(lane.LANE_PAGE_FIGURES)}
+    page = lane.lane_page("slow", Codes(pi=65), 48e-12, figures, 5e-4, 15e-12, "python3 -m nowdq.lane", None)
+    assert "| pad to sclk (`pad_to_sclk_ps`) | 10 | ps |" in page and "pi_code 65" in page
+    assert "Extracted layouts: none" in page
+    netlist = tmp_path / "drawn.spice"
+    netlist.write_text(".subckt predrv in oe out vdd vss\n.ends\n.SUBCKT cml_pmux a b\n.ends\n")
+    page = lane.lane_page("slow", Codes(), 48e-12, figures, 5e-4, 15e-12, "python3 -m nowdq.lane", netlist)
+    assert f"Extracted layouts: predrv, cml_pmux from {netlist}" in page
+    del figures["pad_to_sclk_ps"]
     with pytest.raises(KeyError):
-        lane.lane_figures(wave, when, VDD, VDD, write_bits, read_bits, 70e-12, nodes)
+        lane.lane_page("slow", Codes(), 48e-12, figures, 5e-4, 15e-12, "python3 -m nowdq.lane", None)
+
+
+# BENCH OUTPUT
+
+def test_training_figures_print_the_logic_check_beside_the_codes():
+    from types import SimpleNamespace
+
+    from nowdq import run
+
+    trained = SimpleNamespace(training_us=226.0, codes=Codes(pi=81), prbs_lock=False, read_errors=3)
+    figures = run.training_figures(trained)
+    assert list(figures)[:2] == ["training_us", "dcc_tx_code"]
+    assert (figures["pi_code"], figures["training_prbs_lock"], figures["training_read_errors"]) == (81, 0, 3)

@@ -458,25 +458,64 @@ def toggling(t, delay, period=1 * NS):
     return np.where(((t - 0.05 * NS - delay) % period) < period / 2, HIGH, LOW)
 
 
-@pytest.mark.parametrize("delay, inverted", [(180 * PS, False), (420 * PS, True)])
-def test_hop_delay_matches_each_edge_to_the_next(delay, inverted):
+def edge(values, rising=True, name=""):
+    return measure.Edge(values, MID, rising, name)
+
+
+@pytest.mark.parametrize("delay, rising_after", [(180 * PS, True), (420 * PS, False)])
+def test_edge_delay_matches_each_edge_to_its_own(delay, rising_after):
     t = np.linspace(0, 20 * NS, 200001)
     after = toggling(t, delay)
-    if inverted:
+    if not rising_after:
         after = HIGH + LOW - after
-    found = measure.hop_delay(t, toggling(t, 0.0), after, 5 * NS, 15 * NS, 0.5 * NS, MID, MID)
+    found = measure.edge_delay(t, edge(toggling(t, 0.0)), edge(after, rising_after), 5 * NS, 15 * NS, 0.5 * NS)
     assert found == pytest.approx(delay, abs=0.2 * PS)
 
 
-def test_hop_delay_of_an_output_that_skips_edges_fails():
+def test_edge_delay_from_a_falling_edge():
     t = np.linspace(0, 20 * NS, 200001)
-    # the output toggles at half the input rate, so its matched delays do not repeat
+    # the falling edge comes half a period after the rising one, so from it the hop is 100 ps
+    found = measure.edge_delay(t, edge(toggling(t, 0.0), False), edge(toggling(t, 600 * PS)), 5 * NS, 15 * NS,
+                               0.5 * NS)
+    assert found == pytest.approx(100 * PS, abs=0.2 * PS)
+
+
+@pytest.mark.parametrize("delay", [30 * PS, 420 * PS])
+def test_edge_delay_of_a_swapped_edge_fails(delay):
+    t = np.linspace(0, 20 * NS, 200001)
+    swapped = HIGH + LOW - toggling(t, delay)
+    with pytest.raises(ValueError, match="other polarity"):
+        measure.edge_delay(t, edge(toggling(t, 0.0)), edge(swapped), 5 * NS, 15 * NS, 0.5 * NS)
+
+
+def test_edge_delay_of_an_output_that_skips_edges_fails():
+    t = np.linspace(0, 20 * NS, 200001)
     with pytest.raises(ValueError):
-        measure.hop_delay(t, toggling(t, 0.0), toggling(t, 100 * PS, period=2 * NS), 5 * NS, 15 * NS,
-                          0.5 * NS, MID, MID)
+        measure.edge_delay(t, edge(toggling(t, 0.0)), edge(toggling(t, 100 * PS, period=2 * NS)), 5 * NS,
+                           15 * NS, 0.5 * NS)
 
 
-def test_hop_delay_of_a_dead_output_fails():
+def test_edge_delay_of_a_dead_output_fails():
     t = np.linspace(0, 20 * NS, 2001)
     with pytest.raises(ValueError):
-        measure.hop_delay(t, toggling(t, 0.0), np.full_like(t, LOW), 5 * NS, 15 * NS, 0.5 * NS, MID, MID)
+        measure.edge_delay(t, edge(toggling(t, 0.0)), edge(np.full_like(t, LOW)), 5 * NS, 15 * NS, 0.5 * NS)
+
+
+def test_path_delay_adds_hops_past_a_period():
+    t = np.linspace(0, 20 * NS, 400001)
+    hops = [300 * PS, 400 * PS, 450 * PS, 400 * PS, 390 * PS]
+    edges, total = [edge(toggling(t, 0.0), name="in")], 0.0
+    for k, hop in enumerate(hops):
+        total += hop
+        # every other node inverts, so the path alternates the edge it follows
+        values = toggling(t, total) if k % 2 else HIGH + LOW - toggling(t, total)
+        edges.append(edge(values, rising=k % 2 == 1, name=f"n{k}"))
+    found, each = measure.path_delay(t, edges, 5 * NS, 15 * NS, 0.5 * NS)
+    assert found == pytest.approx(1.94 * NS, abs=0.5 * PS)
+    assert each == pytest.approx(hops, abs=0.2 * PS)
+
+
+def test_path_delay_with_one_edge_fails():
+    t = np.linspace(0, 20 * NS, 2001)
+    with pytest.raises(ValueError):
+        measure.path_delay(t, [edge(toggling(t, 0.0))], 5 * NS, 15 * NS, 0.5 * NS)

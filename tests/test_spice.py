@@ -30,6 +30,23 @@ def test_missing_load_netlist_fails(drawn_predrv):
         spice.prepare(drawn_predrv, cells=["predrv", "nocell"])
 
 
+def test_given_netlist_keeps_its_cells_and_gains_the_rest(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    netlist = tmp_path / "drawn.spice"
+    netlist.write_text(".subckt predrv in oe out vdd vss\nCw0 in vss 1f\n.ends\n")
+    folder = spice.prepare(tmp_path / "run", "slow", cells=["predrv", "pod_drv"], netlist=netlist)
+    cells = (folder / "cells.spice").read_text()
+    assert cells.count(".subckt predrv ") == 1 and "Cw0 in vss 1f" in cells
+    assert ".subckt pod_drv " in cells
+    assert "mos_ss" in (folder / "header.spice").read_text()
+
+
+def test_missing_given_netlist_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.prepare(tmp_path / "run", cells=["predrv"], netlist=tmp_path / "nofile.spice")
+
+
 def test_block_bench_under_a_mismatch_seed_gets_the_mismatch_models(tmp_path, capsys):
     deck = tmp_path / "divider.sp"
     deck.write_text("divider\n.include header.spice\nv1 a 0 1.2\nr1 a b 1k\nr2 b 0 3k\n"
@@ -64,6 +81,25 @@ def test_deck_over_its_time_out_fails(tmp_path, capsys):
                     ".control\nshell sleep 5\necho \"done = 1\"\n.endc\n.end\n")
     assert spice.main([str(deck), "--folder", str(tmp_path / "run")]) == 1
     assert "time-out after 1 s" in capsys.readouterr().err
+
+
+def test_run_reports_its_own_cpu_and_a_busy_deck_takes_more(tmp_path):
+    # a long transient against an idle sleep
+    busy = ("busy\nv1 a 0 sin(0 1 1meg)\nr1 a b 1k\nc1 b 0 1n\n.tran 1n 1m\n.control\nrun\n"
+            "echo \"done = 1\"\n.endc\n.end\n")
+    idle = "idle\nv1 a 0 1\nr1 a 0 1k\n.op\n.control\nrun\nshell sleep 1\necho \"done = 2\"\n.endc\n.end\n"
+    busy_usage, idle_usage = {}, {}
+    assert spice.run(busy, tmp_path, "busy", usage=busy_usage) == {"done": 1.0}
+    assert spice.run(idle, tmp_path, "idle", usage=idle_usage)["done"] == 2.0
+    assert idle_usage["cpu"] < 0.5
+    assert busy_usage["cpu"] > 2 * idle_usage["cpu"]
+
+
+def test_run_over_its_time_out_fails_and_keeps_its_log(tmp_path):
+    deck = "slow\nv1 a 0 1\nr1 a 0 1k\n.op\n.control\nrun\nshell sleep 5\n.endc\n.end\n"
+    with pytest.raises(spice.SimulationError, match="time-out after 1 s"):
+        spice.run(deck, tmp_path, "slow", timeout=1)
+    assert (tmp_path / "slow.log").exists()
 
 
 # MISMATCH HEADER
