@@ -35,7 +35,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="read margin scan against sampling phase and reference")
     parser.add_argument("record", help="characterisation record (JSON)")
     parser.add_argument("output", nargs="?", default=str(OUTPUT))
-    parser.add_argument("--codes", help="dcc_tx=N,dcc_rx=N,dll_coarse=N,dll_fine=N,vref_even=N,vref_odd=N")
+    parser.add_argument("--codes", help="dcc_tx=N,dcc_rx=N,pi=N,vref_even=N,vref_odd=N")
     args = parser.parse_args(argv)
 
     char = model.load(args.record)
@@ -44,7 +44,7 @@ def main(argv=None):
     eye = model.peak_eye(char, step=2e-12)
     ui = char.ui
     dac = np.asarray(char.dac)
-    loss = char.slicer.window / 2 + model.JITTER_SIGMAS * model.RANDOM_JITTER + model.ClockModel(char).at()[0][2]
+    loss = margin.loss
 
     figure, (left_axes, right_axes) = plt.subplots(1, 2, figsize=(10, 4), dpi=90)
 

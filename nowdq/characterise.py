@@ -5,14 +5,15 @@ import json
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 from nowdq import dram, measure, spice
-from nowdq.codes import DCC_BITS, DLL_BITS, VREF_BITS
-from nowdq.decks import EDGE, PERIOD, SOLVER, UI, Deck, cpu_seconds
+from nowdq.codes import DCC_BITS, PI_BITS, VREF_BITS
+from nowdq.decks import EDGE, PERIOD, SOLVER, TIMING_SOLVER, TIMING_STEP, UI, Deck, cpu_seconds
 from nowdq.spice import ROOT, SimulationError
 
 
@@ -54,14 +55,22 @@ class Sensor:
 
 @dataclass
 class ClockPoint:
-    """Read clock path at one temperature, supply and code pair."""
+    """Read clock path at one temperature, supply and interpolator code."""
     temp: float
     vdd: float
-    coarse: int
-    fine: int
-    pad_to_cko: float  # forwarded clock at the pad to the converter output, s
-    pad_to_sclk: float  # forwarded clock at the pad to sclk, s
-    replica: float  # sclk to the replica output, s
+    code: int
+    pad_to_ref: float  # forwarded clock rising edge at the pad to the reference converter's rising output, s
+    pad_to_sclk: float  # the same pad edge to the sclk rising edge it produces, s
+    replica: float  # sclk rising to the replica output rising, s
+
+
+@dataclass
+class Aperture:
+    """Decision instants of the slicer and the phase detector at one temperature and supply."""
+    temp: float
+    vdd: float
+    slicer: float  # after sclk's 50 % crossing, for the data step, s
+    detector: float  # after the replica output's 50 % crossing, for the detector's CMOS input, s
 
 
 @dataclass
@@ -78,7 +87,9 @@ class Characterisation:
     sensor_tx: Sensor
     sensor_rx: Sensor
     filter_tau: float  # duty sensor low-pass time constant, s
+    phase: list = field(default_factory=list)  # pad_to_sclk at codes 0 to 255 at the corner's temp and vdd, s, rising
     clock: list = field(default_factory=list)  # ClockPoint records
+    apertures: list = field(default_factory=list)  # Aperture records
     notes: dict = field(default_factory=dict)  # what was run, CPU seconds, settling found
 
     def to_json(self, path):
@@ -93,6 +104,7 @@ class Characterisation:
         data["sensor_tx"] = Sensor(**data["sensor_tx"])
         data["sensor_rx"] = Sensor(**data["sensor_rx"])
         data["clock"] = [ClockPoint(**point) for point in data["clock"]]
+        data["apertures"] = [Aperture(**point) for point in data.get("apertures", [])]
         return cls(**data)
 
 
@@ -264,7 +276,9 @@ SOLVER_NOISE = SOLVER.replace("klu ", "")  # KLU breaks .noise
 BENCH_DUTY = 0.52  # high time of ckin_p, the lane's bench clock
 SUPPLY_RAMP = 200e-12
 CODE_EDGE = 30e-12
-CODE_SETTLE = 0.3e-9  # the code inputs' own edge and inverters
+# A five-bit carry with 30 ps edges stopped a walk at slow with a time step of 1e-23 s at vdd;
+# the logic's flip-flops drive the interpolator's code through wires, with slower edges.
+PI_EDGE = 50e-12
 
 
 def ports(level):
@@ -305,19 +319,24 @@ def steps(schedule, value, edge=CODE_EDGE):
 
 @dataclass
 class Segment:
+    """Codes and supply held from start for length; the last measure of it is measured."""
     start: float
     length: float
-    supply: float = 1.0  # times the corner's vdd and vddq
     dcc: int = 64
-    coarse: int = 0
-    fine: int = 0
-    measure: float = 2 * PERIOD  # the last part of the segment that is measured
-    role: str = "code"  # warm, dcc or code
-    settle: float = CODE_SETTLE  # from the start to the first edge that may be measured
+    code: int = 0
+    supply: float = 1.0  # times the corner's vdd and vddq
+    measure: float = 2 * PERIOD
+    label: str = ""
 
     @property
     def window(self):
         return self.start + self.length - self.measure, self.start + self.length
+
+
+# Independent read clock decks (the quadrant walks, the temperatures, the aperture decks) run side
+# by side, each ngspice on one thread. CPU is the same, and a model bench ends in about a third
+# of the time.
+JOBS = int(os.environ.get("NOWDQ_JOBS", "4"))
 
 
 class Run:
@@ -336,17 +355,24 @@ class Run:
         return Deck(self.folder / name, self.corner, cells=None)
 
     def simulate(self, deck, name, lines, control):
-        before = cpu_seconds()
+        usage = {"cpu": 0.0}
         try:
-            values = spice.run("\n".join(lines + control) + "\n", deck.folder, name)
+            values = spice.run("\n".join(lines + control) + "\n", deck.folder, name, usage=usage)
         finally:
-            spent = cpu_seconds() - before
-            self.cpu[name] = round(self.cpu.get(name, 0.0) + spent, 1)
-            print(f"characterise {self.corner}: {name} {spent:.1f} s CPU", file=sys.stderr, flush=True)
+            self.cpu[name] = round(self.cpu.get(name, 0.0) + usage["cpu"], 1)
+            print(f"characterise {self.corner}: {name} {usage['cpu']:.1f} s CPU", file=sys.stderr, flush=True)
         return values
 
-    def transient(self, deck, name, lines, stop, probes, step=5e-12, maximum=None):
-        control = [SOLVER, f".tran {step:.3e} {stop:.4e} 0 {maximum or 10 * step:.3e}", ".control", "run",
+    def parallel(self, function, items):
+        """function over items, up to JOBS runs at once, results in order; the first failure raises."""
+        items = list(items)
+        if JOBS < 2 or len(items) < 2:
+            return [function(item) for item in items]
+        with ThreadPoolExecutor(max_workers=min(JOBS, len(items))) as pool:
+            return list(pool.map(function, items))
+
+    def transient(self, deck, name, lines, stop, probes, step=5e-12, maximum=None, solver=SOLVER):
+        control = [solver, f".tran {step:.3e} {stop:.4e} 0 {maximum or 10 * step:.3e}", ".control", "run",
                    f"wrdata {name}.txt " + " ".join(probes), ".endc", ".end"]
         self.simulate(deck, name, lines, control)
         return spice.read_wrdata(deck.folder / f"{name}.txt")
@@ -437,7 +463,7 @@ LEADS = {1: -250e-12, 0: 400e-12}  # step offsets that decide 1 and 0 beyond dou
 WAYS = ("up", "down")
 
 
-def strongarm_lines(run, name, points, vref):
+def strongarm_lines(run, name, points, vref, supply="vdd", clock="clock_source"):
     """One strongarm with its own clock inverters, a pad source of 25 ohm and 200 fF, and a DAC-like reference."""
     # 25 ohm is the termination beside the line, 200 fF the pad and ESD
     lines = pwl_source(f"pad{name}", f"pad{name}", points, 25)
@@ -445,22 +471,24 @@ def strongarm_lines(run, name, points, vref):
                     f"vref{name} ref_source{name} 0 {vref:.6f}",
                     f"rref{name} ref_source{name} ref{name} 10k",
                     f"xdecouple{name} ref{name} 0 cap_cmim w=45u l=45u m=1",
-                    f"xclock1_{name} clock_mid{name} clock_source vdd 0 clock_inverter",
-                    f"xclock2_{name} sclk{name} clock_mid{name} vdd 0 clock_inverter",
-                    f"xclock3_{name} sclk_b{name} sclk{name} vdd 0 clock_inverter",
+                    f"xclock1_{name} clock_mid{name} {clock} {supply} 0 clock_inverter",
+                    f"xclock2_{name} sclk{name} clock_mid{name} {supply} 0 clock_inverter",
+                    f"xclock3_{name} sclk_b{name} sclk{name} {supply} 0 clock_inverter",
                     f"csclk{name} sclk{name} 0 20f", f"csclk_b{name} sclk_b{name} 0 20f",
-                    f"xs{name} pad{name} ref{name} sclk{name} q{name} qb{name} vdd 0 strongarm",
+                    f"xs{name} pad{name} ref{name} sclk{name} q{name} qb{name} {supply} 0 strongarm",
                     f"xw_q{name} q{name} 0 cparasitic c=10f",
-                    f"xretime{name} q{name} sclk_b{name} retimed{name} vdd 0 retime_lat"]
+                    f"xretime{name} q{name} sclk_b{name} retimed{name} {supply} 0 retime_lat"]
+
+
+CLOCK_INVERTER = [".subckt clock_inverter y a vdd vss",
+                  "XP y a vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 m=1",
+                  "XN y a vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1",
+                  ".ends"]
 
 
 def clock_source(run, first):
-    return [".subckt clock_inverter y a vdd vss",
-            "XP y a vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 m=1",
-            "XN y a vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1",
-            ".ends",
-            f"vclock clock_source 0 pulse(0 {run.vdd} {first - EDGE / 2:.4e} {EDGE} {EDGE} "
-            f"{PERIOD / 2 - EDGE:.4e} {PERIOD})"]
+    return CLOCK_INVERTER + [f"vclock clock_source 0 pulse(0 {run.vdd} {first - EDGE / 2:.4e} {EDGE} {EDGE} "
+                             f"{PERIOD / 2 - EDGE:.4e} {PERIOD})"]
 
 
 def slicer_deck(run, deck, title, cycles, offset, ramp):
@@ -798,111 +826,68 @@ def tx_transfer(run, codes=(0, 64, 127)):
     return results, notes
 
 
-# RECEIVE CLOCK
-WARM_UP = 16e-9  # seven time constants of the forwarded clock's coupling at slow
-SUPPLY_SETTLE = 1e-9
-# With steps of up to 50 ps the reltol of 2e-3 leaves edge times wandering by up to 4 ps at
-# fast, 10 mV in the mean of the sensed latch pair. 20 ps holds them to about a ps at 1.45
-# times the CPU, so the run that measures the sensed pair takes it; delays alone do not.
-MAX_STEP_SENSED = 20e-12
-MAX_STEP_DELAYS = 50e-12
-WARM_UP_DELAYS = 10e-9  # four coupling time constants, enough for delays alone
+# READ CLOCK
+PI_CODES = 2 ** PI_BITS
+# The forwarded clock leaves mid-level in the middle of a high phase, where the coupling caps
+# of ck_ac sit in the steady state, so only the quadrature generator's own nodes need the warm-up.
+CLOCK_START = 0.3e-9
+WARM_UP = 12e-9
+START_UP = 4e-9  # edges before this are the chain starting, not yet a clock
+# A code step reaches the interpolator's output over about a period, because the weighted sum
+# keeps its past: a crossing 0.7 of a period after a one-unit step carried a quarter of it.
+# Codes therefore change just after a rising crossing, and each is measured on the next one.
+# The change then meets the sclk edge of the crossing before it still in the CMOS, which moves
+# alternate codes' edges by about 0.7 ps either way at typical; the weighted sum is not moved.
+CHANGE_AFTER = 60e-12
+CHANGE_MARGIN = 15e-12  # the crossing before a change must lead it by this much
+SETTLE_AFTER = 0.85 * PERIOD  # and a measured crossing must come this long after it
+QUADRANT = PI_CODES // 4
+# One code a period, each measured on the next crossing. The first crossing after a step still
+# carries the step's transient: the codes in HELD hold a second period, and their first crossing
+# lay up to 5 ps from their second at slow (first_edge_minus_second in the notes), which bounds
+# what the curve's steps carry from the walk.
+PERIODS_PER_CODE = 1
+HELD = (0, 32, 64, 96, 128, 160, 192, 224)  # boundary and mid-quadrant codes
+DCC_CODES = (0, 127, 64)
+DCC_HOLD = 7 * PERIOD  # the first two periods after a DCC step are not measured; the first overshoots
+POINT_CODES = (32,)  # one mid-quadrant code, where a supply step rings most
+SUPPLY_STEPS = (1.05, 0.95)
+# A supply step rings the CML part of the clock at about 500 MHz for 5 to 8 ns at slow (the bias
+# loop), so its worst edge comes in the first few periods and the window outlasts the ringing.
+STEP_WINDOW = 9e-9
+RETURN_WINDOW = 8e-9
+# edge-to-edge numerical scatter at the timing setting is about a picosecond
+EDGE_TOLERANCE = 2.5e-12
 SENSED_TOLERANCE = 2e-3
-NOMINAL_CODES = ((4, 0), (8, 0), (8, 31))  # besides (0, 0), which the warm-up runs at
-STEPPED_CODES = ((0, 0), (8, 0), (8, 31))
-DCC_CODES = (0, 127)  # besides 64, which the warm-up runs at
-# cko to sclk at code (0, 0) and per coarse unit, a first guess that sets segment lengths only
-GUESS = {"typical": (1.0e-9, 75e-12), "slow": (1.45e-9, 110e-12), "fast": (0.8e-9, 60e-12)}
-FINE_PER_UNIT = 1 / 20
-PAD_TO_CKO = 0.25e-9
-# Delays through the long delay line wander by several ps from edge to edge under the solver's
-# reltol of 2e-3, so a segment takes the median of three edges and fails only on a gross spread.
-SPREAD = 25e-12
-REPLICA = 0.25e-9
+LOAD_IN = 0.84  # slicer inputs of the sclk loads, balanced
 
 
-def guess(corner):
-    return GUESS.get(corner, GUESS["slow"])
+def rising_edges(t, v, level, band):
+    """Crossings of level on swings from below level - band to above it plus band, and back.
 
-
-def clock_schedule(supplies, with_dcc, estimate, warm_up=WARM_UP, nominal=NOMINAL_CODES):
-    """Warm-up at code (0, 0), the DCC codes, then for each supply the delay codes in turn.
-
-    A code is measured on sclk edges launched after its segment began, so each segment lasts
-    the path's delay at that code (estimate, s) plus three periods.
+    A wobble inside the band, such as the operating point before the clock starts, is no edge.
+    Returns (rising, falling) times by linear interpolation at level.
     """
-    schedule = [Segment(0.0, warm_up, role="warm", settle=warm_up - 5e-9)]
-
-    def add(coarse=0, fine=0, extra=0.0, **keys):
-        last = schedule[-1]
-        length = extra + CODE_SETTLE + 1.25 * estimate(coarse, fine) + 3 * PERIOD + 0.1e-9
-        schedule.append(Segment(last.start + last.length, length, coarse=coarse, fine=fine, **keys))
-
-    if with_dcc:
-        for code in DCC_CODES:
-            # three sclk edges, for a mean over two periods
-            add(dcc=code, role="dcc", extra=PERIOD + 0.2e-9)
-    for number, supply in enumerate(supplies):
-        codes = nominal if number == 0 else STEPPED_CODES
-        for index, (coarse, fine) in enumerate(codes):
-            first = index == 0 and number > 0
-            add(coarse, fine, extra=SUPPLY_SETTLE if first else 0.0, supply=supply)
-    return schedule
-
-
-def clock_run(run, temp, supplies, with_dcc, guide=None, warm_up=WARM_UP, name=None, schedule=None,
-              nominal=NOMINAL_CODES):
-    name = name or f"rx_clock_{temp:g}".replace("-", "m")
-    deck = run.deck(name)
-    base, unit = guess(run.corner)
-    schedule = schedule or clock_schedule(supplies, with_dcc,
-                                          lambda coarse, fine: base + (coarse + fine * FINE_PER_UNIT) * unit,
-                                          warm_up, nominal)
-    stop = schedule[-1].start + schedule[-1].length
-    sensed = sensed_pair()
-
-    lines = deck.head(f"receive clock at {temp:g} C, codes and supply stepped")
-    lines = [line for line in lines if not line.startswith(("vvdd ", "vvddq "))]
-    if temp != run.temp:
-        # a later .temp line wins over the corner header's
-        lines.append(f".temp {temp:g}")
-    # The sensor's filter would start at the rails and pull on the latch it reads for microseconds.
-    lines.append(f".ic v(xck.xduty.filter_a)={run.vdd / 2:.4f} v(xck.xduty.filter_b)={run.vdd / 2:.4f}")
-    for source, node, nominal in (("vvdd", "vdd", run.vdd), ("vvddq", "vddq", run.vddq)):
-        points = [(0.0, nominal * schedule[0].supply)]
-        for previous, segment in zip(schedule[:-1], schedule[1:]):
-            if segment.supply != previous.supply:
-                points += [(segment.start, nominal * previous.supply),
-                           (segment.start + SUPPLY_RAMP, nominal * segment.supply)]
-        lines.append(f"{source} {node} 0 pwl(" + " ".join(f"{t:.5e} {v:.5f}" for t, v in points) + ")")
-    lines += deck.reset()
-    for prefix, bits, key in (("drx", DCC_BITS, "dcc"), ("dllc", DLL_BITS, "coarse"), ("dllf", DLL_BITS, "fine")):
-        for k in range(bits):
-            def level(segment, k=k, key=key):
-                return (getattr(segment, key) >> k) & 1
-            points = [(t, run.vdd * bit) for t, bit in steps(schedule, level)]
-            lines += pwl_source(f"{prefix}{k}", f"{prefix}{k}", points, 100)
-    lines += deck.level("half", 0) + deck.level("chop_rx", 0) + deck.level("dclk_rx", 0)
-    lines += dram.dram_end([1, 1], UI, 1e-9, read_windows=[(0.2e-9, stop + 1e-9)], write_windows=(),
-                           pin="dram_dq", clock_pins=("dram_ck_p", "dram_ck_n")).splitlines()
-    lines += ["xch_ckp rck_p dram_ck_p channel", "xch_ckn rck_n dram_ck_n channel",
-              "xbias nbias vdd 0 cml_bias",
-              "xesdp rck_p vddq 0 pad_esd", "xesdn rck_n vddq 0 pad_esd", "rpin dram_dq 0 100k"]
-    nets = {f"dcc{k}": f"drx{k}" for k in range(DCC_BITS)}
-    nets.update({"chop": "chop_rx", "dclk": "dclk_rx", "q_duty": "q_duty_rx", "vss": "0"})
-    lines += instance("xck", "rx_clock", nets)
-    # slicer, retime latch and divider loads on the slicer clocks
-    lines += ["vload_in load_in 0 0.84",
-              "xle load_in load_in sclk le le_b vdd 0 strongarm",
-              "xlo load_in load_in sclk_b lo lo_b vdd 0 strongarm",
-              "xlr le sclk_b lr vdd 0 retime_lat",
-              "xld sclk sclk_b rst_n ld ld_b vdd 0 div2",
-              "xw_sclk_load sclk 0 cparasitic c=10f", "xw_sclk_b_load sclk_b 0 cparasitic c=10f"]
-    probes = ["v(rck_p)", "v(rck_n)", "v(xck.cko)", "v(sclk)", "v(sclk_b)", "v(xck.rep)",
-              "v(xck.a_p)", "v(xck.a_n)"] + [p for p in sensed if p not in ("v(sclk)", "v(sclk_b)")]
-    maximum = MAX_STEP_SENSED if with_dcc or not supplies else MAX_STEP_DELAYS
-    wave = run.transient(deck, name, lines, stop, probes, step=5e-12, maximum=maximum)
-    return measure_clock(run, wave, schedule, temp, sensed, guide or {}, unit, settled=with_dcc)
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 2:
+        raise ValueError("time and value must be flat and of one length, at least 2")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("waveform holds a NaN or an infinity")
+    if not band > 0:
+        raise ValueError("band must be positive")
+    state = np.where(v > level + band, 1, np.where(v < level - band, -1, 0))
+    index = np.flatnonzero(state)
+    found = {1: [], -1: []}
+    for before, after in zip(index[:-1], index[1:]):
+        if state[before] == state[after]:
+            continue
+        sign = state[after]
+        segment = v[before:after + 1] - level
+        # the last crossing of level inside the swing
+        crossing = np.flatnonzero((segment[:-1] <= 0) != (segment[1:] <= 0))[-1] + before
+        fraction = (level - v[crossing]) / (v[crossing + 1] - v[crossing])
+        found[sign].append(t[crossing] + fraction * (t[crossing + 1] - t[crossing]))
+    return np.array(found[1]), np.array(found[-1])
 
 
 def delays_before(reference, output, period):
@@ -919,151 +904,675 @@ def delays_before(reference, output, period):
     return delays
 
 
-def segment_delay(reference, output, segment, predicted, launch=0.0, period=PERIOD, spread=SPREAD):
-    """Delay of output edges launched inside a segment, unwrapped to the period nearest predicted.
+def traced_delay(stages, output):
+    """Delay from the first stage's edge to an output edge, stage by stage backwards.
 
-    Reference edges count from launch after the segment's start and its settling (launch is
-    the delay from the code inputs to the reference), so no edge in flight while a code
-    changed is measured. The edges are chosen on the predicted delay first, then again on the
-    delay found, and the last three of them are used.
+    stages holds the edge times at each stage, input first and output last. From the output
+    edge, each stage's edge is the latest one at its input before it, so every stage delay
+    lies between zero and a period, and their sum is the delay of the chain.
     """
-    low, high = segment.start + segment.settle + launch, segment.start + segment.length
-    delay = predicted
-    for _ in range(2):
-        # the last three, since the line creeps by a few ps for two periods after a code or supply step
-        edges = output[(output >= low + delay + 20e-12) & (output <= high)][-3:]
-        if len(edges) < 3:
-            raise SimulationError(f"segment at {segment.start * 1e9:.1f} ns holds {len(edges)} edges to measure")
-        # each edge unwrapped on its own, since a delay near a whole period wraps either way
-        delays = np.array([unwrap(value, predicted, period) for value in delays_before(reference, edges, period)])
-        if delays.max() - delays.min() > spread:
-            raise SimulationError(f"delays spread over {(delays.max() - delays.min()) * 1e12:.1f} ps "
-                                  f"in the segment at {segment.start * 1e9:.1f} ns")
-        delay = float(np.median(delays))
-    return delay
+    edge = float(output)
+    for times in stages[::-1][1:]:
+        times = np.asarray(times, dtype=float)
+        if not np.all(np.isfinite(times)):
+            raise ValueError("edge times hold a NaN or an infinity")
+        earlier = times[times < edge]
+        if len(earlier) == 0:
+            raise ValueError(f"no stage edge before {edge * 1e9:.3f} ns")
+        edge = float(earlier.max())
+    return float(output) - edge
 
 
-def measure_clock(run, wave, schedule, temp, sensed, guide, unit, settled=True):
-    t = wave["time"]
-    pad_rising, _ = measure.crossings(t, wave["v(rck_p)"] - wave["v(rck_n)"], 0.0)
-    difference = wave[sensed[0]] - wave[sensed[1]]
-    coupling = wave["v(xck.a_p)"] - wave["v(xck.a_n)"]
+def unwrap_turn(delays, start, period, codes=PI_CODES):
+    """Delays at successive codes of a walk, each moved by whole periods to follow the last.
 
-    # WARM-UP
-    # cko and sclk rest low before the clock starts, so the first sclk edge answers the first
-    # cko edge and gives the whole delay at code (0, 0), not just its part below a period.
-    threshold = run.vdd / 2
-    cko_rising, _ = measure.crossings(t, wave["v(xck.cko)"], threshold)
-    sclk_rising, _ = measure.crossings(t, wave["v(sclk)"], threshold)
-    if wave["v(xck.cko)"][0] > threshold or wave["v(sclk)"][0] > threshold:
-        raise SimulationError("the receive clock path does not rest low before the clock starts")
-    first_delay = float(sclk_rising[0] - cko_rising[0])
-    if first_delay <= 0:
-        raise SimulationError("sclk moves before the converter output")
-    warm = schedule[0]
-    # means over two periods, because the divider on sclk makes alternate periods differ
-    early = sclk_rising[(sclk_rising > 5e-9) & (sclk_rising <= warm.start + warm.length)][::-2][::-1]
-    series = period_means(t, difference, early)
-    notes = {"warm_up_ns": round(warm.length * 1e9, 1),
-             "sensed_pair": list(sensed),
-             "first_edge_cko_to_sclk_ps": round(first_delay * 1e12, 1),
-             "sensed_difference_mv_by_two_periods": [round(x * 1e3, 2) for x in series],
-             "coupling_mv_by_period": [round(x * 1e3, 2)
-                                       for x in period_means(t, coupling, pad_rising[pad_rising < warm.length])]}
-    if settled:
-        notes["sensed_settled_after_ns"] = round(float(early[settled_index(series, SENSED_TOLERANCE)]) * 1e9, 2)
-    periods = pad_rising[pad_rising < warm.length]
-    notes["coupling_tau_ns"] = round(decay_time_constant(periods[:-1], period_means(t, coupling, periods), 1e-3)
-                                     * 1e9, 2)
-
-    points, delays = [], {}
-    sensor = {"codes": [], "difference": [], "spacing": [], "cm": []}
-    for segment in schedule:
-        vdd = run.vdd * segment.supply
-        cko, _ = measure.crossings(t, wave["v(xck.cko)"], vdd / 2)
-        sclk, _ = measure.crossings(t, wave["v(sclk)"], vdd / 2)
-        sclk_b, _ = measure.crossings(t, wave["v(sclk_b)"], vdd / 2)
-        rep, _ = measure.crossings(t, wave["v(xck.rep)"], vdd / 2)
-        code = (segment.coarse, segment.fine)
-        same = {key[1:]: value for key, value in delays.items() if key[0] == segment.supply}
-        nominal = {key[1:]: value for key, value in delays.items() if key[0] == 1.0}
-        if segment.role == "warm":
-            predicted = first_delay
-        else:
-            predicted = predict(code, same, guide or nominal, unit)
-        if segment.role == "dcc":
-            # the DCC moves the converter's edges, so only the sensed pair is measured here
-            cko_to_sclk = delays[(1.0, 0, 0)]
-        else:
-            pad_to_cko = segment_delay(pad_rising, cko, segment, PAD_TO_CKO)
-            cko_to_sclk = segment_delay(cko, sclk, segment, predicted)
-
-        # DUTY SENSOR INPUTS
-        if segment.role in ("warm", "dcc"):
-            edges = sclk[(sclk >= segment.start + segment.settle + cko_to_sclk + 0.2e-9)
-                         & (sclk <= segment.start + segment.length)][-3:]
-            if len(edges) < 3:
-                raise SimulationError(f"DCC segment at {segment.start * 1e9:.1f} ns holds no two periods")
-            sensor["codes"].append(segment.dcc)
-            sensor["difference"].append(float(np.mean(period_means(t, difference, edges))))
-            sensor["spacing"].append(float(np.mean(edge_delays(edges[:-1], sclk_b, PERIOD))) - PERIOD / 2)
-            common = (wave[sensed[0]] + wave[sensed[1]]) / 2
-            sensor["cm"].append(float(np.mean(period_means(t, common, edges))))
-            if segment.role == "dcc":
-                continue
-
-        # DELAYS
-        replica = segment_delay(sclk, rep, segment, REPLICA, launch=cko_to_sclk)
-        delays[(segment.supply, *code)] = cko_to_sclk
-        points.append(ClockPoint(temp=temp, vdd=round(vdd, 4), coarse=segment.coarse, fine=segment.fine,
-                                 pad_to_cko=pad_to_cko, pad_to_sclk=pad_to_cko + cko_to_sclk, replica=replica))
-    sensor["cm"] = float(np.mean(sensor["cm"]))
-    nominal = {key[1:]: value for key, value in delays.items() if key[0] == 1.0}
-    return points, sensor, notes, nominal
-
-
-def predict(code, same, guide, unit):
-    """Expected cko to sclk delay at a code, for unwrapping its measurement.
-
-    From a guide (the same codes measured under other conditions) shifted to this supply's
-    code (0, 0), else from the coarse line already measured here, else from a guessed unit.
+    Each is taken nearest the one before plus a nominal step (a period over the codes of a
+    turn), starting from start. A step farther than an eighth of a period from the nominal
+    one means that an edge was miscounted.
     """
-    coarse, fine = code
-    if (0, 0) not in same:
-        if (0, 0) not in guide:
-            raise SimulationError("no delay at code (0, 0) to predict from")
-        return guide[(0, 0)]
-    if code in guide and (0, 0) in guide:
-        return same[(0, 0)] + guide[code] - guide[(0, 0)]
-    line = sorted((c, value) for (c, f), value in same.items() if f == 0)
-    if fine and (coarse, 0) in same:
-        return same[(coarse, 0)] + fine * FINE_PER_UNIT * unit
-    if len(line) >= 2:
-        codes, values = zip(*line)
-        slope, intercept = np.polyfit(codes, values, 1)
-        return float(slope * coarse + intercept + fine * FINE_PER_UNIT * unit)
-    return same[(0, 0)] + (coarse + fine * FINE_PER_UNIT) * unit
+    delays = np.asarray(delays, dtype=float)
+    if delays.ndim != 1 or len(delays) == 0 or not np.all(np.isfinite(delays)) or not np.isfinite(start):
+        raise ValueError("delays must be a flat list of finite values")
+    nominal = period / codes
+    out, predicted = [], float(start)
+    for value in delays:
+        value = unwrap(value, predicted, period)
+        if abs(value - predicted) > period / 8:
+            raise ValueError(f"a step of {(value - predicted + nominal) * 1e12:.0f} ps against a nominal "
+                             f"{nominal * 1e12:.1f} ps")
+        out.append(value)
+        predicted = value + nominal
+    return np.array(out)
 
 
-def settling_evidence(folder, corner, length=60e-9):
-    """The receive clock held at its warm-up codes for a long run: what the figures do after WARM_UP."""
-    run = Run(folder, corner)
-    points, sensor, notes, _ = clock_run(run, run.temp, [], with_dcc=False, warm_up=length, name="rx_settling")
-    wave = spice.read_wrdata(run.folder / "rx_settling" / "rx_settling.txt")
+def farthest(values, reference):
+    """The value farthest from reference, with its sign (the worst instant of a step response)."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) == 0 or not np.all(np.isfinite(values)) or not np.isfinite(reference):
+        raise ValueError("values must be a flat, finite and non-empty list")
+    return float(values[np.argmax(abs(values - reference))])
+
+
+def steady(values, tolerance, count=2):
+    """Mean of the last count values, which must agree with each other within tolerance."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) < count or not np.all(np.isfinite(values)):
+        raise ValueError(f"a steady value needs {count} finite values")
+    last = values[-count:]
+    if last.max() - last.min() > tolerance:
+        raise ValueError(f"the last {count} values spread over {(last.max() - last.min()) * 1e12:.1f} ps")
+    return float(last.mean())
+
+
+# READ CLOCK DECK
+def forwarded_clock(name, pins, start=CLOCK_START):
+    """The DRAM bench's clock legs, 40 ohm push-pull, leaving mid-level in the middle of a high phase.
+
+    The PULSE sources run a quarter period ahead, and an envelope that opens over half an edge
+    at start takes the legs from mid-level to them, so the first half-edge has the slope of
+    every other edge.
+    """
+    delay = start - PERIOD / 4 - dram.EDGE / 2
+    lines = [f"venv_{name} envelope_{name} 0 pwl(0 0 {start:.5e} 0 {start + dram.EDGE / 2:.5e} 1)"]
+    for leg, pin, (low, high) in zip("pn", pins, ((0, 1), (1, 0))):
+        lines += [
+            f"vphase_{name}{leg} phase_{name}{leg} 0 pulse({low} {high} {delay:.5e} {dram.EDGE:.3e} "
+            f"{dram.EDGE:.3e} {PERIOD / 2 - dram.EDGE:.5e} {PERIOD:.3e})",
+            f"bsource_{name}{leg} source_{name}{leg} 0 v = v({dram.SUPPLY}) * "
+            f"(0.5 + (v(phase_{name}{leg}) - 0.5) * v(envelope_{name}))",
+            f"rdrive_{name}{leg} source_{name}{leg} {pin} {dram.DRIVER_OHMS:g}",
+            f"cpin_{name}{leg} {pin} 0 {dram.PIN_CAPACITANCE:.6g}"]
+    return lines
+
+
+def code_sources(schedule, prefix, bits, key, vdd, edge=CODE_EDGE):
+    lines = []
+    for k in range(bits):
+        points = [(t, vdd * bit) for t, bit in steps(schedule, lambda s, k=k: (getattr(s, key) >> k) & 1, edge)]
+        lines += pwl_source(f"{prefix}{k}", f"{prefix}{k}", points, 100)
+    return lines
+
+
+def supply_sources(run, schedule):
+    lines = []
+    for source, node, nominal in (("vvdd", "vdd", run.vdd), ("vvddq", "vddq", run.vddq)):
+        points = [(t, nominal * level) for t, level in steps(schedule, lambda s: s.supply, SUPPLY_RAMP)]
+        lines.append(f"{source} {node} 0 pwl(" + " ".join(f"{t:.5e} {v:.5f}" for t, v in points) + ")")
+    return lines
+
+
+def read_clock(name, pi, dcc, bias="nbias"):
+    """One read clock from its forwarded clock source to the slicer clock loads, nets suffixed by name."""
+    lines = forwarded_clock(name, (f"dram_ck_p{name}", f"dram_ck_n{name}"))
+    lines += [f"xch_ckp{name} rck_p{name} dram_ck_p{name} channel", f"xch_ckn{name} rck_n{name} dram_ck_n{name} channel",
+              f"xesdp{name} rck_p{name} vddq 0 pad_esd", f"xesdn{name} rck_n{name} vddq 0 pad_esd",
+              f"xbias{name} {bias}{name} vdd 0 cml_bias"]
+    nets = {f"dcc{k}": dcc[k] for k in range(DCC_BITS)}
+    nets.update({f"pi{k}": pi[k] for k in range(PI_BITS)})
+    nets.update({"rck_p": f"rck_p{name}", "rck_n": f"rck_n{name}", "chop": "chop_rx", "dclk": "dclk_rx",
+                 "q_duty": f"q_duty{name}", "q_dll": f"q_dll{name}", "sclk": f"sclk{name}",
+                 "sclk_b": f"sclk_b{name}", "nbias": f"{bias}{name}", "vss": "0"})
+    lines += instance(f"xck{name}", "rx_clock", nets)
+    # the slicers, the even slicer's retime latch and the receive divider load the slicer clocks
+    sclk, sclk_b = f"sclk{name}", f"sclk_b{name}"
+    lines += [f"xle{name} load_in load_in {sclk} le{name} le_b{name} vdd 0 strongarm",
+              f"xlo{name} load_in load_in {sclk_b} lo{name} lo_b{name} vdd 0 strongarm",
+              f"xlr{name} le{name} {sclk_b} lr{name} vdd 0 retime_lat",
+              f"xld{name} {sclk} {sclk_b} rst_n ld{name} ld_b{name} vdd 0 div2",
+              f"xw_sclk_load{name} {sclk} 0 cparasitic c=10f", f"xw_sclk_b_load{name} {sclk_b} 0 cparasitic c=10f"]
+    return lines
+
+
+def read_clock_deck(run, deck, title, temp, schedule, instances):
+    """Supplies, codes and shared levels, then one read clock for each (name, pi nets, dcc nets)."""
+    lines = [line for line in deck.head(title) if not line.startswith(("vvdd ", "vvddq "))]
+    if temp != run.temp:
+        # a later .temp line wins over the corner header's
+        lines.append(f".temp {temp:g}")
+    lines += supply_sources(run, schedule) + deck.reset()
+    lines += [dram.supply(), f"vload_in load_in 0 {LOAD_IN}"]
+    lines += deck.level("half", 0) + deck.level("chop_rx", 0) + deck.level("dclk_rx", 0)
+    for name, pi, dcc in instances:
+        lines += read_clock(name, pi, dcc)
+    return lines
+
+
+def clock_probes(name=""):
+    nets = ["rck_p", "rck_n", "sclk", "sclk_b"]
+    inner = ["b_p", "b_n", "i_p", "i_n", "p_p", "p_n", "ref", "rep"]
+    return [f"v({net}{name})" for net in nets] + [f"v(xck{name}.{net})" for net in inner]
+
+
+def clock_edges(wave, vdd, name=""):
+    """Rising edges of the read clock's nodes, differential ones at zero and CMOS ones at vdd / 2."""
     t = wave["time"]
+    edges = {}
+    for key, p, n, band in (("pad", f"v(rck_p{name})", f"v(rck_n{name})", 0.05),
+                            ("b", f"v(xck{name}.b_p)", f"v(xck{name}.b_n)", 0.05),
+                            ("i", f"v(xck{name}.i_p)", f"v(xck{name}.i_n)", 0.03),
+                            ("p", f"v(xck{name}.p_p)", f"v(xck{name}.p_n)", 0.05)):
+        edges[key] = rising_edges(t, wave[p] - wave[n], 0.0, band)[0]
+    for key, node in (("sclk", f"v(sclk{name})"), ("sclk_b", f"v(sclk_b{name})"),
+                      ("ref", f"v(xck{name}.ref)"), ("rep", f"v(xck{name}.rep)")):
+        # the supply steps, so the threshold follows it
+        level = wave["v(vdd)"] / 2 if "v(vdd)" in wave else vdd / 2
+        edges[key] = rising_edges(t, wave[node] - level, 0.0, 0.1 * vdd)[0]
+    for key, times in edges.items():
+        if len(times) < 3:
+            raise SimulationError(f"read clock{name}: {len(times)} rising edges at {key}")
+    return edges
+
+
+def edge_record(edges, sclk, predicted):
+    """pad_to_sclk, pad_to_ref and replica for one sclk edge, pad_to_sclk unwrapped nearest predicted."""
+    pad = edges["pad"]
+    to_sclk = unwrap(delays_before(pad, [sclk], PERIOD)[0], predicted, PERIOD)
+    launch = sclk - to_sclk
+    later = edges["ref"][edges["ref"] > launch]
+    after = edges["rep"][edges["rep"] > sclk]
+    if len(later) == 0 or len(after) == 0:
+        raise SimulationError(f"no reference or replica edge after the sclk edge at {sclk * 1e9:.3f} ns")
+    to_ref, replica = later[0] - launch, after[0] - sclk
+    if not (0 < to_ref < PERIOD and 0 < replica < PERIOD):
+        raise SimulationError(f"pad_to_ref {to_ref * 1e12:.0f} ps or replica {replica * 1e12:.0f} ps "
+                              "outside a period")
+    return float(to_sclk), float(to_ref), float(replica)
+
+
+def sclk_after(edges, crossing):
+    """The sclk edge that an interpolator crossing makes."""
+    later = edges["sclk"][edges["sclk"] > crossing]
+    if len(later) == 0 or later[0] - crossing >= PERIOD:
+        raise SimulationError(f"no sclk edge within a period of the crossing at {crossing * 1e9:.3f} ns")
+    return float(later[0])
+
+
+# READ CLOCK AT A HELD CODE: START, SENSOR TRANSFER AND THE WALK'S PLACE
+def sensor_run(run, warm_up=WARM_UP):
+    """pi code 0 from the start, then the receive DCC codes: start-up, sensor transfer, the walk's anchor."""
+    deck = run.deck("rx_sensor")
+    schedule = [Segment(0.0, warm_up, label="warm")]
+    for code in DCC_CODES:
+        schedule.append(Segment(schedule[-1].start + schedule[-1].length, DCC_HOLD, dcc=code, label="dcc"))
+    stop = schedule[-1].start + schedule[-1].length
+    lines = read_clock_deck(run, deck, "read clock at pi code 0, receive DCC codes stepped", run.temp, schedule,
+                            [("", [f"pi{k}" for k in range(PI_BITS)], [f"drx{k}" for k in range(DCC_BITS)])])
+    lines += code_sources(schedule, "pi", PI_BITS, "code", run.vdd)
+    lines += code_sources(schedule, "drx", DCC_BITS, "dcc", run.vdd)
     sensed = sensed_pair()
-    sclk, _ = measure.crossings(t, wave["v(sclk)"], run.vdd / 2)
-    sclk_b, _ = measure.crossings(t, wave["v(sclk_b)"], run.vdd / 2)
-    evidence = {}
+    probes = clock_probes() + [p for p in sensed if p not in ("v(sclk)", "v(sclk_b)")] + ["v(xck.a_p)", "v(xck.a_n)"]
+    wave = run.transient(deck, "rx_sensor", lines, stop, probes, step=5e-12, maximum=TIMING_STEP,
+                         solver=TIMING_SOLVER)
+    t = wave["time"]
+    edges = clock_edges(wave, run.vdd)
+
+    # START
+    warm = schedule[0]
+    crossings = edges["p"][(edges["p"] > START_UP) & (edges["p"] < warm.length - PERIOD)]
+    series, refs, replicas = [], [], []
+    for crossing in crossings:
+        sclk = sclk_after(edges, crossing)
+        traced = traced_delay([edges["pad"], edges["b"], edges["i"], edges["p"], edges["sclk"]], sclk)
+        to_sclk, to_ref, replica = edge_record(edges, sclk, traced)
+        series.append(to_sclk)
+        refs.append(to_ref)
+        replicas.append(replica)
+    series = np.array(series)
+    settled = settled_index(series, EDGE_TOLERANCE)
+    start = {"pad_to_sclk": steady(series, EDGE_TOLERANCE), "pad_to_ref": float(np.mean(refs[-2:])),
+             "replica": float(np.mean(replicas[-2:])),
+             "crossing": float(crossings[-1] % PERIOD)}
+    coupling = wave["v(xck.a_p)"] - wave["v(xck.a_n)"]
+    pads = edges["pad"][edges["pad"] < warm.length]
+    notes = {"warm_up_ns": round(warm_up * 1e9, 1),
+             "pad_to_sclk_ps_by_edge": [round(x * 1e12, 2) for x in series],
+             "pad_to_sclk_settled_after_ns": round(float(sclk_after(edges, crossings[settled])) * 1e9, 2),
+             "coupling_mv_by_period": [round(x * 1e3, 2) for x in period_means(t, coupling, pads)],
+             "stages_ps": stage_delays(edges, sclk_after(edges, crossings[-1]))}
+
+    # SENSOR TRANSFER
+    # two-period means, because the divider on sclk makes alternate periods differ
     difference = wave[sensed[0]] - wave[sensed[1]]
-    for label, stop in (("at_warm_up", WARM_UP), ("at_end", length)):
-        edges = sclk[sclk <= stop][-3:]
-        evidence[label] = {
-            "sensed_difference_mv": round(float(np.mean(period_means(t, difference, edges))) * 1e3, 3),
-            "spacing_ps": round((float(np.mean(edge_delays(edges[:-1], sclk_b, PERIOD))) - PERIOD / 2) * 1e12, 3)}
-    evidence["cpu_s"] = run.cpu
-    evidence["series_mv"] = notes["sensed_difference_mv_by_two_periods"]
-    return evidence
+    common = (wave[sensed[0]] + wave[sensed[1]]) / 2
+    sensor = {"codes": [], "difference": [], "spacing": [], "cm": []}
+    for segment in schedule[1:]:
+        inside = edges["sclk"][(edges["sclk"] > segment.start + 2 * PERIOD)
+                               & (edges["sclk"] <= segment.start + segment.length)]
+        if len(inside) < 5:
+            raise SimulationError(f"{len(inside)} sclk edges to measure at DCC code {segment.dcc}")
+        last = inside[-5:]
+        means = period_means(t, difference, last[::2])
+        if abs(means[1] - means[0]) > SENSED_TOLERANCE:
+            raise SimulationError(f"sensed pair at DCC code {segment.dcc} not settled: "
+                                  f"{np.round(means * 1e3, 2).tolist()} mV by two periods")
+        sensor["codes"].append(segment.dcc)
+        sensor["difference"].append(float(np.mean(means)))
+        sensor["spacing"].append(float(np.mean(edge_delays(last[-3:-1], edges["sclk_b"], PERIOD))) - PERIOD / 2)
+        sensor["cm"].append(float(np.mean(period_means(t, common, last[::2]))))
+    notes["sensed_pair"] = list(sensed)
+    return start, sensor, notes
+
+
+def stage_delays(edges, sclk):
+    """Each stage's delay behind one sclk edge, ps."""
+    names = ["pad", "b", "i", "p", "sclk"]
+    found = {}
+    edge = sclk
+    for later, earlier in zip(names[::-1][:-1], names[::-1][1:]):
+        previous = edges[earlier][edges[earlier] < edge].max()
+        found[f"{earlier}_to_{later}"] = round((edge - previous) * 1e12, 2)
+        edge = previous
+    return found
+
+
+# PHASE CURVE
+def walk_schedule(crossing, first=0, count=QUADRANT, held=HELD, warm_up=WARM_UP):
+    """Code first through its warm-up, then one unit a step for count codes.
+
+    crossing is the interpolator's rising crossing at code first, modulo a period. Each code
+    holds PERIODS_PER_CODE periods (one more for those in held) and a 256th, the nominal step,
+    so every change keeps its place just after that crossing.
+    """
+    change = crossing + CHANGE_AFTER + PERIOD * np.ceil((warm_up - crossing - CHANGE_AFTER) / PERIOD)
+    schedule = [Segment(0.0, float(change), code=first, label="warm")]
+    for step in range(1, count + 1):
+        code = (first + step) % PI_CODES
+        periods = PERIODS_PER_CODE + (code in held)
+        begin = schedule[-1].start + schedule[-1].length
+        schedule.append(Segment(begin, periods * PERIOD + PERIOD / PI_CODES, code=code, label="walk"))
+    return schedule
+
+
+def walk_crossings(crossings, schedule):
+    """The interpolator crossings that each code of a walk is measured on.
+
+    No crossing may fall between CHANGE_MARGIN ahead of a change and SETTLE_AFTER behind it,
+    because it would carry part of both codes.
+    """
+    crossings = np.asarray(crossings, dtype=float)
+    found = []
+    for segment in schedule[1:]:
+        start, stop = segment.start, segment.start + segment.length
+        near = crossings[(crossings > start - CHANGE_MARGIN) & (crossings < start + SETTLE_AFTER)]
+        if len(near):
+            raise SimulationError(f"code {segment.code} changed {(near[0] - start) * 1e12:+.0f} ps from a "
+                                  "crossing of the interpolator")
+        inside = crossings[(crossings >= start + SETTLE_AFTER) & (crossings <= stop)]
+        if len(inside) == 0:
+            raise SimulationError(f"no interpolator crossing to measure code {segment.code}")
+        found.append(inside)
+    return found
+
+
+def walk_wave(run, schedule, name):
+    deck = run.deck(name)
+    stop = schedule[-1].start + schedule[-1].length + 0.6e-9
+    lines = read_clock_deck(run, deck, f"read clock, interpolator code walked one unit a step from "
+                            f"{schedule[0].code}", run.temp, schedule,
+                            [("", [f"pi{k}" for k in range(PI_BITS)], ["dcc_low"] * 6 + ["dcc_high"])])
+    lines += code_sources(schedule, "pi", PI_BITS, "code", run.vdd, PI_EDGE)
+    lines += deck.level("dcc_low", 0) + deck.level("dcc_high", 1)
+    return run.transient(deck, name, lines, stop, clock_probes(), step=5e-12, maximum=TIMING_STEP,
+                         solver=TIMING_SOLVER)
+
+
+def walk_measure(edges, schedule, predicted):
+    """The held first code through the warm-up, then each code of the walk from the one before.
+
+    predicted is the first code's pad_to_sclk to within a quarter period. Returns the
+    warm-up's series, the walk's pad_to_sclk at each of its codes, every code's last
+    (pad_to_sclk, pad_to_ref, replica), and the first minus the last edge of the held codes.
+    """
+    warm = edges["p"][(edges["p"] > START_UP) & (edges["p"] < schedule[0].length - PERIOD / 2)]
+    start_series = np.array([edge_record(edges, sclk_after(edges, c), predicted)[0] for c in warm])
+    measured = walk_crossings(edges["p"], schedule)
+    sclks = [[sclk_after(edges, c) for c in crossings] for crossings in measured]
+    values = [edge_record(edges, times[-1], predicted)[0] % PERIOD for times in sclks]
+    phases = unwrap_turn(values, steady(start_series, EDGE_TOLERANCE) + PERIOD / PI_CODES, PERIOD)
+    records, first_minus_last = [], {}
+    for segment, times, value in zip(schedule[1:], sclks, phases):
+        every = [edge_record(edges, sclk, value) for sclk in times]
+        records.append(every[-1])
+        if len(every) > 1:
+            first_minus_last[segment.code] = round((every[0][0] - every[-1][0]) * 1e12, 2)
+    return start_series, phases, records, first_minus_last
+
+
+def phase_walk(run, start):
+    """pad_to_sclk at every code: one walk a quadrant, each from its boundary code held from the start.
+
+    A boundary step swaps the polarity of a pair at zero weight and leaves an offset on its
+    AC-coupled gates that takes tens of nanoseconds to go. On one walk through the turn, one
+    code a period, the codes 32 after a boundary read 8 to 20 ps late at typical against the
+    same codes held from the start, so every quadrant starts settled at its boundary instead.
+    """
+    phase = np.zeros(PI_CODES)
+    walked, notes = {}, {"codes_held_two_periods": list(HELD), "first_edge_minus_second_ps": {},
+                         "boundary_walked_minus_held_ps": {}, "start_pad_to_sclk_ps_by_edge": {}}
+    ends = {}
+    firsts = range(0, PI_CODES, QUADRANT)
+    schedules = [walk_schedule((start["crossing"] + first * PERIOD / PI_CODES) % PERIOD, first) for first in firsts]
+    waves = run.parallel(lambda schedule: walk_wave(run, schedule, f"rx_walk_{schedule[0].code}"), schedules)
+    for first, schedule, wave in zip(firsts, schedules, waves):
+        nominal = first * PERIOD / PI_CODES
+        edges = clock_edges(wave, run.vdd)
+        series, phases, records, first_minus_last = walk_measure(edges, schedule, start["pad_to_sclk"] + nominal)
+        phase[first] = steady(series, EDGE_TOLERANCE)
+        phase[first + 1:first + QUADRANT] = phases[:QUADRANT - 1]
+        ends[(first + QUADRANT) % PI_CODES] = phases[-1] - (PERIOD if first + QUADRANT == PI_CODES else 0.0)
+        for segment, record in zip(schedule[1:], records):
+            walked[segment.code] = record
+        walked[first] = (phase[first], *records[0][1:])
+        notes["first_edge_minus_second_ps"].update({str(k): v for k, v in first_minus_last.items()})
+        notes["start_pad_to_sclk_ps_by_edge"][str(first)] = [round(x * 1e12, 2) for x in series]
+    for code, value in ends.items():
+        notes["boundary_walked_minus_held_ps"][str(code)] = round((value - phase[code]) * 1e12, 2)
+    steps_ps = np.diff(np.append(phase, phase[0] + PERIOD)) * 1e12
+    notes["step_ps"] = {"largest": round(float(steps_ps.max()), 2), "at": int(np.argmax(steps_ps)),
+                        "smallest": round(float(steps_ps.min()), 2), "at_smallest": int(np.argmin(steps_ps))}
+    notes["change_after_crossing_ps"] = round(CHANGE_AFTER * 1e12, 1)
+    return [float(x) for x in phase], {code: walked[code] for code in POINT_CODES}, notes
+
+
+# PHASE WINDOW FOR THE LANE
+WINDOW = 32  # codes walked around the predicted lock
+WINDOW_GUARD = 3  # a trained code this near a window's end fails
+
+
+def first_null(start, detector):
+    """The code where the detector first changes state, walking up from code 0, on a straight curve.
+
+    The curve runs from the held code 0 one nominal step a code, and the detector's null lies
+    where pad_to_sclk + replica + detector aperture meets pad_to_ref modulo half a period.
+    """
+    lead = start["pad_to_ref"] - start["pad_to_sclk"] - start["replica"] - detector
+    return int(np.ceil(np.mod(lead, PERIOD / 2) / (PERIOD / PI_CODES)))
+
+
+def window_fill(start, window_phase, first):
+    """All 256 codes: the walked window as measured, and straight lines from the held code 0 to it and on."""
+    known = np.arange(first, first + len(window_phase))
+    codes = np.concatenate([[0], known, [PI_CODES]])
+    values = np.concatenate([[start["pad_to_sclk"]], window_phase, [start["pad_to_sclk"] + PERIOD]])
+    if np.any(np.diff(codes) <= 0):
+        raise ValueError(f"window {first} to {known[-1]} does not lie inside codes 1 to 255")
+    return np.interp(np.arange(PI_CODES), codes, values)
+
+
+def phase_window(run, start, detector):
+    """pad_to_sclk over WINDOW codes around the predicted lock, walked from a held code; lines elsewhere.
+
+    The lane trains at its own corner only, and the logic locks near the detector's first null,
+    so the lane walks that part of the turn alone. The codes outside the window are a straight
+    line through the held codes 0 and the window's ends, and the lane fails if its training ends
+    within WINDOW_GUARD codes of an end.
+    """
+    centre = first_null(start, detector)
+    first = min(max(1, centre - WINDOW // 2), PI_CODES - 1 - WINDOW)
+    nominal = first * PERIOD / PI_CODES
+    schedule = walk_schedule((start["crossing"] + nominal) % PERIOD, first, count=WINDOW)
+    edges = clock_edges(walk_wave(run, schedule, f"rx_window_{first}"), run.vdd)
+    series, phases, records, first_minus_last = walk_measure(edges, schedule, start["pad_to_sclk"] + nominal)
+    window_phase = np.concatenate([[steady(series, EDGE_TOLERANCE)], phases])
+    phase = window_fill(start, window_phase, first)
+    point = ClockPoint(temp=run.temp, vdd=round(run.vdd, 4), code=first, pad_to_sclk=float(window_phase[0]),
+                       pad_to_ref=records[0][1], replica=records[0][2])
+    notes = {"predicted_null": centre, "window": [first, first + WINDOW],
+             "first_edge_minus_second_ps": {str(k): v for k, v in first_minus_last.items()},
+             "line_below_ps_a_code": round((window_phase[0] - start["pad_to_sclk"]) / first * 1e12, 3),
+             "line_above_ps_a_code": round((start["pad_to_sclk"] + PERIOD - window_phase[-1])
+                                           / (PI_CODES - first - WINDOW) * 1e12, 3)}
+    return [float(x) for x in phase], point, notes
+
+
+def in_window(char, code):
+    """True when code lies inside the walked window of a lane record, WINDOW_GUARD codes from its ends,
+    or when the record walked the whole turn."""
+    walk = char.notes.get("phase_window")
+    if walk is None:
+        return True
+    low, high = walk["window"]
+    return low + WINDOW_GUARD <= code <= high - WINDOW_GUARD
+
+
+# CLOCK POINTS AT A TEMPERATURE, WITH SUPPLY STEPS
+def points_schedule(crossing, warm_up=WARM_UP):
+    """Nominal supply through the warm-up and two periods, then each step and a return to nominal.
+
+    Steps start just after the interpolator's rising crossing at code 0, like the walk's changes.
+    """
+    first = crossing + CHANGE_AFTER + PERIOD * np.ceil((warm_up + 2 * PERIOD - crossing - CHANGE_AFTER) / PERIOD)
+    schedule = [Segment(0.0, float(first), label="nominal")]
+    for supply in SUPPLY_STEPS:
+        for level, length, label in ((supply, STEP_WINDOW, "step"), (1.0, RETURN_WINDOW, "return")):
+            schedule.append(Segment(schedule[-1].start + schedule[-1].length, length, supply=level, label=label))
+    return schedule[:-1]
+
+
+def step_response(records, launches, segment, nominal):
+    """Worst and settled pad_to_sclk of the edges launched after a supply step began."""
+    inside = [record for record, launch in zip(records, launches)
+              if segment.start <= launch and launch + record[0] <= segment.start + segment.length]
+    if len(inside) < 3:
+        raise SimulationError(f"{len(inside)} sclk edges inside the supply step at {segment.start * 1e9:.1f} ns")
+    delays = [record[0] for record in inside]
+    return {"worst": farthest(delays, nominal), "first": delays[0], "settled": float(np.mean(delays[-2:])),
+            "last_spread": float(abs(delays[-1] - delays[-2])),
+            "pad_to_ref": float(np.mean([record[1] for record in inside[-2:]])),
+            "replica": float(np.mean([record[2] for record in inside[-2:]])),
+            "by_edge": delays}
+
+
+def points_run(run, temp, predicted, crossing, codes=POINT_CODES, supplies=True):
+    """One read clock for each code, held from the start, under the same supply steps.
+
+    Each instance has its own forwarded clock source, channel, pads, bias and slicer clock
+    loads, so the clocks see exactly the walk's deck at their codes.
+    """
+    name = f"rx_points_{temp:g}".replace("-", "m")
+    deck = run.deck(name)
+    schedule = points_schedule(crossing) if supplies else points_schedule(crossing)[:1]
+    stop = schedule[-1].start + schedule[-1].length + 0.6e-9
+    instances, lines = [], []
+    for code in codes:
+        label = f"_{code}"
+        pi = ["pi_high" if (code >> k) & 1 else "pi_low" for k in range(PI_BITS)]
+        instances.append((label, pi, ["dcc_low"] * 6 + ["dcc_high"]))
+    lines = read_clock_deck(run, deck, f"read clock at {temp:g} C, codes held, supply stepped", temp, schedule,
+                            instances)
+    lines += deck.level("pi_low", 0) + deck.level("pi_high", 1) + deck.level("dcc_low", 0) + deck.level("dcc_high", 1)
+    probes = ["v(vdd)"] + [p for label, _, _ in instances for p in clock_probes(label)]
+    wave = run.transient(deck, name, lines, stop, probes, step=5e-12, maximum=TIMING_STEP, solver=TIMING_SOLVER)
+
+    points, notes = [], {}
+    vdd = run.vdd
+    for code, (label, _, _) in zip(codes, instances):
+        edges = clock_edges(wave, vdd, label)
+        records, launches = [], []
+        # the last edges of the run may have no replica edge after them
+        for sclk in edges["sclk"][(edges["sclk"] > START_UP) & (edges["sclk"] < edges["rep"].max())]:
+            record = edge_record(edges, sclk, predicted[code])
+            records.append(record)
+            launches.append(sclk - record[0])
+        nominal_segment = schedule[0]
+        before = [r for r, launch in zip(records, launches) if launch + r[0] <= nominal_segment.length]
+        series = np.array([r[0] for r in before])
+        nominal = steady(series, EDGE_TOLERANCE)
+        entry = {"settled_after_ns": round(float(launches[settled_index(series, EDGE_TOLERANCE)] + series[0]) * 1e9, 2)
+                 if len(series) > 3 else None,
+                 "nominal_by_edge_ps": [round(x * 1e12, 2) for x in series[-4:]]}
+        points.append(ClockPoint(temp=temp, vdd=round(vdd, 4), code=code, pad_to_ref=float(np.mean([r[1] for r in before[-2:]])),
+                                 pad_to_sclk=nominal, replica=float(np.mean([r[2] for r in before[-2:]]))))
+        for segment in schedule[1:]:
+            if segment.label == "return":
+                response = step_response(records, launches, segment, nominal)
+                if abs(response["settled"] - nominal) > 2 * EDGE_TOLERANCE:
+                    raise SimulationError(f"code {code} at {temp:g} C: {(response['settled'] - nominal) * 1e12:.1f} ps "
+                                          "from nominal at the end of a return")
+                continue
+            response = step_response(records, launches, segment, nominal)
+            points.append(ClockPoint(temp=temp, vdd=round(vdd * segment.supply, 4), code=code,
+                                     pad_to_ref=response["pad_to_ref"], pad_to_sclk=response["worst"],
+                                     replica=response["replica"]))
+            entry[f"shift_{segment.supply:g}_ps"] = {
+                "worst": round((response["worst"] - nominal) * 1e12, 2),
+                "first": round((response["first"] - nominal) * 1e12, 2),
+                "last_two_edges": round((response["settled"] - nominal) * 1e12, 2),
+                "last_two_apart": round(response["last_spread"] * 1e12, 2),
+                "by_edge": [round((x - nominal) * 1e12, 2) for x in response["by_edge"]]}
+        notes[str(code)] = entry
+    return points, notes
+
+
+# APERTURES AT A TEMPERATURE AND ITS SUPPLIES
+APERTURE_STEP = 3e-12
+# The sweeps are placed on guessed clock delays, which miss by up to 30 ps over the corners,
+# supplies and temperatures, so each spans more than the instants move. They centre on the
+# corner's slicer instant, the detector's on twice it (68 and 95 ps against 33 and 48 ps at
+# typical and slow), both scaled for the supply.
+SLICER_SPAN = 54e-12
+DETECTOR_SPAN = 60e-12
+SUPPLY_SCALE = 2.7  # relative change of the instants per relative change of supply
+CML_EDGE = 100e-12  # bench source into the detector's cml_buf
+
+
+def cell_of(level, name):
+    """Cell of an instance in a spice/ level, so a bench uses the cell that the level uses."""
+    text = (ROOT / "spice" / f"{level}.spice").read_text()
+    match = re.search(rf"^{name}\s.*?\s(\S+)\s*$", text, re.M)
+    if not match:
+        raise SimulationError(f"no instance {name} in spice/{level}.spice")
+    return match.group(1)
+
+
+def aperture_sweep(centre, span):
+    return centre + np.arange(-span, span + APERTURE_STEP / 2, APERTURE_STEP)
+
+
+def aperture_cycles(offsets, way, late):
+    """Offsets of every cycle: a lead-in that decides clearly the way the sweep starts, then the sweep."""
+    offsets = list(offsets)
+    return [offsets[0] - late] + offsets if way == "up" else [offsets[-1] + late] + offsets[::-1]
+
+
+def detector_lines(name, supply, clock, bias, points, vdd):
+    """A replica-clocked strongarm sampling a reference converter, as in the read clock.
+
+    A bench source steps a cml_buf, which drives the converter with a CML edge; the replica
+    takes an sclk-like edge from two clock inverters and drives the strongarm's clock.
+    """
+    converter, replica, detector = cell_of("rx_clock", "xref"), cell_of("rx_clock", "xrep"), cell_of("rx_clock", "xpd")
+    cm, swing = 0.75 * vdd, 0.25
+    lines = []
+    for leg, sign in (("p", 1), ("n", -1)):
+        body = " ".join(f"{t:.5e} {cm + sign * level * swing / 2:.5f}" for t, level in points)
+        lines += [f"vcml{leg}{name} s_cml{leg}{name} 0 pwl({body})",
+                  f"rcml{leg}{name} s_cml{leg}{name} in_{leg}{name} 50"]
+    return lines + [
+        f"xbuf{name} in_p{name} in_n{name} b_p{name} b_n{name} {bias} {supply} 0 cml_buf",
+        f"xw_b_p{name} b_p{name} 0 cparasitic c=10f", f"xw_b_n{name} b_n{name} 0 cparasitic c=10f",
+        f"xref{name} b_p{name} b_n{name} ref{name} ref_b{name} {supply} 0 {converter}",
+        f"xw_ref{name} ref{name} 0 cparasitic c=6f", f"xw_ref_b{name} ref_b{name} 0 cparasitic c=6f",
+        f"xclock1_{name} clock_mid{name} {clock} {supply} 0 clock_inverter",
+        f"xclock2_{name} sclk{name} clock_mid{name} {supply} 0 clock_inverter",
+        f"csclk{name} sclk{name} 0 20f",
+        f"xrep{name} sclk{name} rep{name} {supply} 0 {replica}",
+        f"xw_rep{name} rep{name} 0 cparasitic c=16f",
+        f"xpd{name} ref{name} ref_b{name} rep{name} q{name} qb{name} {supply} 0 {detector}",
+        f"xw_q{name} q{name} 0 cparasitic c=10f"]
+
+
+def cml_points(expected, offsets, lead):
+    """Differential levels (+1 or -1) of the detector's bench source: a rising edge at each expected
+    instant plus its offset less lead, and a falling one half a period later."""
+    points = [(0.0, -1)]
+    for instant, offset in zip(expected, offsets):
+        centre = instant + offset - lead
+        points += [(centre - CML_EDGE / 2, -1), (centre + CML_EDGE / 2, 1),
+                   (centre + PERIOD / 2 - CML_EDGE / 2, 1), (centre + PERIOD / 2 + CML_EDGE / 2, -1)]
+    return points
+
+
+def aperture_deck(run, temp, supply, slicer, replica, lead):
+    """Slicer and detector decision instants at one temperature and supply.
+
+    slicer is the corner's slicer record, whose offset and instant centre the slicer sweeps.
+    replica is the replica delay and lead the delay from the pad to the reference converter's
+    output, both at the corner, for placing the detector sweeps. Every instant is taken on the
+    crossings found in the run, as the mean of a rising and a falling sweep. The detector sees
+    a rising reference only: its converter and strongarm are symmetric, and a falling one gave
+    the same instant to 0.01 ps at typical.
+    """
+    name = f"apertures_{temp:g}_{supply:g}".replace("-", "m").replace(".", "p")
+    deck = run.deck(name)
+    centre = slicer.aperture * (1 - SUPPLY_SCALE * (supply - 1))
+    slicer_offsets = aperture_sweep(centre, SLICER_SPAN)
+    detector_offsets = aperture_sweep(2 * centre, DETECTOR_SPAN)
+    cycles = 1 + max(len(slicer_offsets), len(detector_offsets))
+    first = 1.0e-9
+    sources = first + PERIOD * np.arange(cycles + 1)
+    stop = sources[-1] + 1.1e-9
+    vref = 0.7 * run.vddq
+    level = run.vdd * supply
+    lines = [line for line in deck.head(f"slicer and detector apertures at {temp:g} C and {level:.3f} V")
+             if not line.startswith("vvdd ")]
+    if temp != run.temp:
+        lines.append(f".temp {temp:g}")
+    # the pad and reference levels stay at the corner's, since only the timing is wanted here
+    lines += [f"vvdd vdd 0 {level:.5f}", "xbias nbias vdd 0 cml_bias"] + CLOCK_INVERTER
+    lines += [f"vclock clock_source 0 pulse(0 {level:.5f} {first - EDGE / 2:.4e} {EDGE} {EDGE} "
+              f"{PERIOD / 2 - EDGE:.4e} {PERIOD})"]
+    # the clock reaches sclk about 45 ps after its source edge, through two inverters
+    scale = 1 - 2.2 * (supply - 1)  # CMOS delay against supply, for placing only
+    below, above = vref + slicer.offset - 0.5 * STEP, vref + slicer.offset + 0.5 * STEP
+    for way in WAYS:
+        points = [(0, below)]
+        for edge, offset in zip(sources[:cycles] + 45e-12, aperture_cycles(slicer_offsets, way, 250e-12)):
+            rise = edge + offset
+            points += [(rise - 5e-12, below), (rise + 5e-12, above), (edge + 0.45e-9, above), (edge + 0.46e-9, below)]
+        lines += strongarm_lines(run, f"s{way}", points, vref)
+        expected = sources[:cycles] + (45e-12 + replica) * scale
+        offsets = aperture_cycles(detector_offsets, way, 250e-12)
+        lines += detector_lines(f"d{way}", "vdd", "clock_source", "nbias", cml_points(expected, offsets, lead * scale),
+                                level)
+    probes = []
+    for way in WAYS:
+        probes += [f"v(sclks{way})", f"v(qs{way})", f"v(pads{way})",
+                   f"v(repd{way})", f"v(qd{way})", f"v(refd{way})", f"v(ref_bd{way})"]
+    wave = run.transient(deck, name, lines, stop, probes, step=2e-12, maximum=TIMING_STEP, solver=TIMING_SOLVER)
+    t = wave["time"]
+
+    found = {}
+    for way in WAYS:
+        for kind in ("s", "d"):
+            label = f"{kind}{way}"
+            if kind == "s":
+                clocks, _ = measure.crossings(t, wave[f"v(sclk{label})"], level / 2)
+                inputs, _ = measure.crossings(t, wave[f"v(pad{label})"], vref + slicer.offset)
+            else:
+                clocks, _ = measure.crossings(t, wave[f"v(rep{label})"], level / 2)
+                inputs, _ = rising_edges(t, wave[f"v(ref{label})"] - wave[f"v(ref_b{label})"], 0.0, 0.1 * level)
+            clocks = clocks[clocks < t[-1] - PERIOD]
+            decisions = measure.sample(t, wave[f"v(q{label})"], clocks + PERIOD - 30e-12) > level / 2
+            inputs = inputs[1:]  # the lead-in
+            nearest = np.array([np.argmin(abs(clocks - edge)) for edge in inputs])
+            if len(set(nearest)) != len(inputs):
+                raise SimulationError(f"{name}: two input edges fall on one clock edge of {label}")
+            offsets = inputs - clocks[nearest]
+            try:
+                instant, up = threshold_from_ramp(offsets, decisions[nearest])
+            except ValueError as exc:
+                raise SimulationError(f"{name}: {label} over {offsets.min() * 1e12:.0f} to "
+                                      f"{offsets.max() * 1e12:.0f} ps: {exc}") from None
+            # a later input edge must lose the decision to the level before it
+            if up:
+                raise SimulationError(f"{name}: {label} decides the wrong way round")
+            found[label] = instant
+    record = Aperture(temp=temp, vdd=round(level, 4), slicer=float(np.mean([found[f"s{way}"] for way in WAYS])),
+                      detector=float(np.mean([found[f"d{way}"] for way in WAYS])))
+    notes = {"slicer_lean_ps": round((found["sup"] - found["sdown"]) / 2 * 1e12, 2),
+             "detector_lean_ps": round((found["dup"] - found["ddown"]) / 2 * 1e12, 2)}
+    return record, notes
 
 
 # WHOLE CHARACTERISATION
@@ -1082,44 +1591,68 @@ def characterise(folder, corner, *, full=False):
     notes["filter_tau_from"] = "60 ns transient, 20 mV step on a, first-order fit of filter_a"
     tx, notes["tx_clock"] = tx_transfer(run)
 
+    # READ CLOCK
+    start, rx, notes["rx_sensor"] = sensor_run(run)
     temps = [run.temp]
-    supplies = [1.0]
+    supplies = (1.0,)
     if full:
         temps += [temp for temp in (-20.0, 105.0) if temp != run.temp]
-        supplies = [1.0, 1.05, 0.95]
-    clock, rx, notes["rx_clock"], guide = clock_run(run, run.temp, supplies, with_dcc=True)
-    for temp in temps[1:]:
-        points, _, extra, _ = clock_run(run, temp, supplies, with_dcc=False, guide=guide,
-                                        warm_up=WARM_UP_DELAYS, nominal=NOMINAL_CODES[1:])
-        clock += points
-        notes[f"rx_clock_{temp:g}"] = {key: extra[key] for key in ("coupling_tau_ns", "first_edge_cko_to_sclk_ps")}
+        supplies = (1.0,) + SUPPLY_STEPS
+    records, grid = [], [(temp, supply) for temp in temps for supply in supplies]
+    found = run.parallel(lambda point: aperture_deck(run, *point, slicer_record, start["replica"], start["pad_to_ref"]),
+                         grid)
+    for (temp, supply), (record, note) in zip(grid, found):
+        notes.setdefault(f"apertures_{temp:g}", {})[f"{supply:g}"] = note
+        records.append(record)
 
-    thresholds, notes["sensor"] = sensor_thresholds(run, tau, float(np.mean(tx["cm"])), rx["cm"])
+    if not full:
+        corner_aperture = records[0]
+        phase, point, notes["phase_window"] = phase_window(run, start, corner_aperture.detector)
+        clock = [point]
+    else:
+        phase, walked, notes["phase_walk"] = phase_walk(run, start)
+        clock = []
+        found = run.parallel(lambda temp: points_run(run, temp, phase, start["crossing"]), temps)
+        for temp, (points, note) in zip(temps, found):
+            notes[f"clock_points_{temp:g}"] = note
+            clock += points
+        # the walk against the held codes at the corner, a check that the walk's crossings settled
+        notes["walk_minus_held_ps"] = {
+            str(p.code): round((walked[p.code][0] - p.pad_to_sclk) * 1e12, 2)
+            for p in clock if p.temp == run.temp and p.vdd == round(run.vdd, 4)}
+
+    thresholds, notes["sensor"] = sensor_thresholds(run, tau, float(np.mean(tx["cm"])), float(np.mean(rx["cm"])))
     sensor_tx = Sensor(thresholds=thresholds["tx"], codes=[0, 64, 127], difference=tx["difference"],
                        spacing=tx["spacing"], cm=float(np.mean(tx["cm"])))
     order = np.argsort(rx["codes"])
     sensor_rx = Sensor(thresholds=thresholds["rx"], codes=[int(rx["codes"][k]) for k in order],
                        difference=[rx["difference"][k] for k in order],
-                       spacing=[rx["spacing"][k] for k in order], cm=rx["cm"])
+                       spacing=[rx["spacing"][k] for k in order], cm=float(np.mean(rx["cm"])))
 
-    notes["settling"] = (
-        "The slowest element that the clock figures see is the forwarded clock's AC coupling in ck_ac "
-        "(cap_cmim into rhigh). The first clock edges kick its differential output, which then decays with "
-        "the time constant in coupling_tau_ns. Every receive clock run holds code (0, 0) for "
-        f"{WARM_UP * 1e9:.0f} ns before its first measurement ({WARM_UP_DELAYS * 1e9:.0f} ns where only delays "
-        "are taken), and the sensed pair's two-period means must agree to 2 mV by then. The duty sensors' "
-        "own filters (filter_tau) would start at the rails and pull on the pair they read for microseconds, "
-        "so every run starts them at the pair's common mode with .ic.")
-    notes["temperature"] = "a later .temp line in the deck, which overrides the corner header's"
-    notes["max_step_ps"] = {"sensed pair and corner delays": MAX_STEP_SENSED * 1e12,
-                            "delays at the temperature ends": MAX_STEP_DELAYS * 1e12}
-    notes["solver"] = SOLVER + "; .noise without klu"
+    notes["read_clock"] = {
+        "solver": f"{TIMING_SOLVER}, maximum step {TIMING_STEP * 1e12:g} ps",
+        "start": "the forwarded clock leaves mid-level in the middle of a high phase, so the coupling in ck_ac "
+                 f"starts in its steady state; code 0 is held {WARM_UP * 1e9:g} ns for the quadrature generator",
+        "phase": f"{WINDOW} codes around the detector's first null predicted on a straight curve, walked from a "
+                 "held code one code a period, and straight lines through the held code 0 elsewhere (the lane "
+                 "fails a training that ends near a window's end)" if not full else
+                 "one walk a quadrant, from its boundary code held from the start, one code a period and one "
+                 "unit a step, each change 60 ps after the interpolator's rising crossing and each code measured on "
+                 "the next crossing; the codes in codes_held_two_periods are held two periods and measured on the "
+                 "second, and boundary_walked_minus_held compares each walk's last code with the next walk's held "
+                 "start",
+        "clock": "at the corner's temperature and supply, the window's held code" if not full else
+                 "each code held from the start of its run in an instance of its own; a supply step's point "
+                 "holds the sclk edge farthest from nominal over the step window (the worst instant before the "
+                 "loop re-tracks), with pad_to_ref and replica from the window's last two edges",
+        "temperature": "a later .temp line in the deck, which overrides the corner header's"}
+    notes["solver"] = SOLVER + " for the rest; .noise without klu"
     notes["cpu_s"] = run.cpu
     notes["cpu_total_s"] = round(cpu_seconds() - started, 1)
     return Characterisation(corner=corner, vdd=run.vdd, vddq=run.vddq, temp=run.temp, ui=UI,
                             read_pulse=read, write_pulse=write, slicer=slicer_record, dac=dac,
                             sensor_tx=sensor_tx, sensor_rx=sensor_rx, filter_tau=tau,
-                            clock=clock, notes=notes)
+                            phase=phase, clock=clock, apertures=records, notes=notes)
 
 
 def main(argv=None):
@@ -1128,18 +1661,8 @@ def main(argv=None):
     parser.add_argument("--out", required=True)
     parser.add_argument("--folder")
     parser.add_argument("--full", action="store_true", help="temperature ends and supply steps (model bench)")
-    parser.add_argument("--settling", action="store_true",
-                        help="only a 60 ns receive clock run, to show that it settles")
     args = parser.parse_args(argv)
     folder = args.folder or ROOT / "build" / "run" / "characterise" / args.corner
-    if args.settling:
-        try:
-            evidence = settling_evidence(Path(folder) / "settling", args.corner)
-        except (SimulationError, ValueError) as exc:
-            print(f"settling run failed: {exc}", file=sys.stderr)
-            return 1
-        Path(args.out).write_text(json.dumps(evidence, indent=1) + "\n")
-        return 0
     try:
         record = characterise(folder, args.corner, full=args.full)
     except (SimulationError, ValueError) as exc:

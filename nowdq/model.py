@@ -6,8 +6,8 @@ from dataclasses import dataclass
 import numpy as np
 
 from nowdq import measure
-from nowdq.characterise import Characterisation, Pulse
-from nowdq.codes import DCC_BITS, DLL_BITS, VREF_BITS, Codes
+from nowdq.characterise import Aperture, Characterisation, ClockPoint, Pulse
+from nowdq.codes import DCC_BITS, PI_BITS, VREF_BITS, Codes
 
 # RAMP AND SUPPLY STEP
 RAMP_LOW = -20.0  # C
@@ -17,14 +17,19 @@ GAP = 4e-6  # idle gap spacing, s
 SUPPLY_STEP = 0.05
 STEP_INSTANTS = 17  # supply step instants tried along each ramp
 SETTLE_GAPS = 64  # tracking at the start temperature before the ramp
+RETRACK_GAPS = 128  # after a supply step at the corner temperature, for its budget line
 
 # JITTER
 RANDOM_JITTER = 3e-12  # rms
 JITTER_SIGMAS = 7.03  # each side at 1e-12
 
 DCC_TOP = 2 ** DCC_BITS - 1
-DLL_TOP = 2 ** DLL_BITS - 1
 VREF_TOP = 2 ** VREF_BITS - 1
+
+# INTERPOLATOR
+PI_CODES = 2 ** PI_BITS  # one clock period
+PI_TOP = PI_CODES - 1
+ACQUIRE_CODES = PI_CODES + 16  # one turn plus 16, as the logic's pass test
 
 
 # RECORD CHECKS
@@ -66,8 +71,7 @@ def check(char):
         values = np.concatenate([np.asarray(sensor.difference, float), np.asarray(sensor.spacing, float)])
         if np.any(np.diff(codes) <= 0) or not np.all(np.isfinite(values)):
             raise ValueError(f"sensor_{side} codes must rise and its values must be finite")
-    if not char.clock:
-        raise ValueError("no clock path records")
+    ClockModel(char)
     return char
 
 
@@ -273,7 +277,7 @@ def lane_eye(char, codes, bits=None):
     bits = measure.prbs7(120)[60:] if bits is None else bits
     clock = ClockModel(char)
     phases = slicer_phases(clock, char, codes)
-    parity = lock_parity(clock, char, codes.dll_coarse, codes.dll_fine)
+    parity = lock_parity(clock, char, _pi_code(codes.pi))
     dac = np.asarray(char.dac)
     eye = burst_eye(char, bits, phases, (dac[codes.vref_even], dac[codes.vref_odd]), parity)
     return {"read_eye_height_mv": 1e3 * min(eye["height_v"]), "read_eye_width_ui": min(eye["width_ui"])}
@@ -287,46 +291,124 @@ def error_pct(model_value, transistor_value):
 
 
 # CLOCK PATH
-class ClockModel:
-    """Read clock path delays against codes, temperature and supply.
+# columns of ClockModel.at after the clock points' shifts
+PAD_TO_REF, REPLICA, SLICER, DETECTOR = -4, -3, -2, -1
 
-    pad_to_sclk = intrinsic + coarse unit + fine step, a least-squares fit at each (temp, vdd),
-    with pad_to_cko and replica their means there; between the characterised points every term
-    is linear in temperature and then in supply (constant along an axis with one point).
+
+def _finite(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def _whole_code(code, top):
+    if isinstance(code, (bool, np.bool_)) or not isinstance(code, (int, float, np.integer, np.floating)):
+        return False
+    return math.isfinite(code) and int(code) == code and 0 <= code <= top
+
+
+class ClockModel:
+    """Read clock delays against the interpolator code, temperature and supply.
+
+    The code is unwrapped (n = turns * 256 + code), so pad_to_sclk(n) = phase[n mod 256]
+    + period floor(n / 256) + shift, and a tracked instant never jumps by a period. The shift
+    is how far the clock points have moved from their own values at the corner's temperature
+    and supply, linear between the points' codes and periodic over a turn. pad_to_ref, replica
+    and both apertures take no code. Between the characterised temperatures and supplies every
+    term is linear in temperature and then in supply, and constant along an axis with one point.
     """
 
     def __init__(self, char):
-        points = char.clock
-        if not points:
-            raise ValueError("no clock path records")
-        self.temps = np.array(sorted({float(p.temp) for p in points}))
-        self.vdds = np.array(sorted({round(float(p.vdd), 6) for p in points}))
-        terms = np.zeros((self.temps.size, self.vdds.size, 5))
-        for i, temp in enumerate(self.temps):
-            for j, vdd in enumerate(self.vdds):
-                chosen = [p for p in points if p.temp == temp and round(p.vdd, 6) == vdd]
-                if not chosen:
-                    raise ValueError(f"no clock record at {temp} C and {vdd} V; the records must form a grid")
-                codes = np.array([[1.0, p.coarse, p.fine] for p in chosen])
-                delays = np.array([p.pad_to_sclk for p in chosen])
-                if np.linalg.matrix_rank(codes) < 3:
-                    raise ValueError(f"clock records at {temp} C and {vdd} V do not vary coarse and fine apart")
-                fit, *_ = np.linalg.lstsq(codes, delays, rcond=None)
-                cko = np.mean([p.pad_to_cko for p in chosen])
-                replica = np.mean([p.replica for p in chosen])
-                terms[i, j] = [*fit, cko, replica]
-        if not np.all(np.isfinite(terms)):
-            raise ValueError("clock records hold a value that is not finite")
-        self.terms = terms
+        self.period = 2 * float(char.ui)
         self.temp = float(char.temp)
         self.vdd = float(char.vdd)
 
+        # PHASE CURVE
+        if not isinstance(char.phase, (list, tuple, np.ndarray)) or len(char.phase) != PI_CODES \
+                or not all(_finite(value) for value in np.asarray(char.phase, dtype=object).tolist()):
+            raise ValueError(f"phase must hold {PI_CODES} finite delays, one for each interpolator code")
+        phase = np.asarray(char.phase, dtype=float)
+        # A walk measures each code on the first crossing after its step, which carries up to 5 ps of
+        # the step's transient, so a step down by less than a nominal step is taken as measured.
+        steps = np.diff(np.append(phase, phase[0] + self.period))
+        nominal = self.period / PI_CODES
+        if np.any(steps <= -nominal) or np.any(steps >= self.period / 10):
+            worst = int(np.flatnonzero((steps <= -nominal) | (steps >= self.period / 10))[0])
+            raise ValueError(f"phase step from code {worst} to {(worst + 1) % PI_CODES} is "
+                             f"{steps[worst] * 1e12:.1f} ps; every step, 255 to 0 included, must lie above minus "
+                             f"one nominal step and under a tenth of the {self.period * 1e12:.0f} ps period")
+        self.phase = phase
+
+        # CLOCK POINTS ON A GRID
+        if not char.clock:
+            raise ValueError("no clock path records")
+        grid = {}
+        for point in char.clock:
+            if not isinstance(point, ClockPoint):
+                raise ValueError(f"not a clock point: {point!r}")
+            values = (point.temp, point.vdd, point.pad_to_ref, point.pad_to_sclk, point.replica)
+            if not all(_finite(value) for value in values) or not _whole_code(point.code, PI_TOP):
+                raise ValueError(f"clock point holds a value that is not finite or a code off 0 to {PI_TOP}: {point}")
+            codes = grid.setdefault((round(point.temp, 3), round(point.vdd, 4)), {})
+            if int(point.code) in codes:
+                raise ValueError(f"two clock points at {point.temp} C, {point.vdd} V and code {point.code}")
+            codes[int(point.code)] = point
+        self.temps = np.array(sorted({temp for temp, _ in grid}))
+        self.vdds = np.array(sorted({vdd for _, vdd in grid}))
+        self.codes = np.array(sorted(next(iter(grid.values()))))
+        for temp in self.temps:
+            for vdd in self.vdds:
+                if (temp, vdd) not in grid:
+                    raise ValueError(f"no clock points at {temp} C and {vdd} V; the points must form a grid")
+                if sorted(grid[temp, vdd]) != self.codes.tolist():
+                    raise ValueError(f"clock points at {temp} C and {vdd} V are not at the codes of the others")
+        corner = (round(self.temp, 3), round(self.vdd, 4))
+        if corner not in grid:
+            raise ValueError(f"no clock points at the corner's own {self.temp} C and {self.vdd} V")
+
+        # APERTURES AT EVERY GRID POINT
+        apertures = {}
+        for aperture in char.apertures:
+            if not isinstance(aperture, Aperture):
+                raise ValueError(f"not an aperture record: {aperture!r}")
+            values = (aperture.temp, aperture.vdd, aperture.slicer, aperture.detector)
+            if not all(_finite(value) for value in values):
+                raise ValueError(f"aperture record holds a value that is not finite: {aperture}")
+            key = (round(aperture.temp, 3), round(aperture.vdd, 4))
+            if key in apertures:
+                raise ValueError(f"two aperture records at {aperture.temp} C and {aperture.vdd} V")
+            apertures[key] = aperture
+
+        # TERMS AT EACH GRID POINT
+        terms = np.zeros((self.temps.size, self.vdds.size, self.codes.size + 4))
+        for i, temp in enumerate(self.temps):
+            for j, vdd in enumerate(self.vdds):
+                if (temp, vdd) not in apertures:
+                    raise ValueError(f"no aperture record at {temp} C and {vdd} V, where there are clock points")
+                points = [grid[temp, vdd][code] for code in self.codes]
+                shift = np.array([p.pad_to_sclk - grid[corner][p.code].pad_to_sclk for p in points])
+                if np.any(abs(shift) >= self.period / 4):
+                    raise ValueError(f"clock points at {temp} C and {vdd} V move {np.max(abs(shift)) * 1e12:.0f} ps "
+                                     "from the corner's, a quarter period or more, so a delay is unwrapped wrongly")
+                aperture = apertures[temp, vdd]
+                terms[i, j] = [*shift, np.mean([p.pad_to_ref for p in points]), np.mean([p.replica for p in points]),
+                               aperture.slicer, aperture.detector]
+        self.terms = terms
+
+        # PERIODIC INTERPOLATION OVER CODE
+        code = np.arange(PI_CODES)
+        right = np.searchsorted(self.codes, code, side="right") % self.codes.size
+        left = (right - 1) % self.codes.size
+        low = self.codes[left] - np.where(code < self.codes[left], PI_CODES, 0)
+        span = (self.codes[right] - low) % PI_CODES
+        span = np.where(span == 0, PI_CODES, span)
+        self.left, self.right = left, right
+        self.weight = np.where(self.codes.size == 1, 0.0, (code - low) / span)
+
     def at(self, temp=None, vdd=None):
-        """(intrinsic, unit, step, pad_to_cko, replica) at each temp and vdd, along the last axis."""
+        """Terms at each temp and vdd: the shift at each of self.codes, pad_to_ref, replica, slicer, detector."""
         temp = np.atleast_1d(np.asarray(self.temp if temp is None else temp, dtype=float))
         vdd = np.atleast_1d(np.asarray(self.vdd if vdd is None else vdd, dtype=float))
         temp, vdd = np.broadcast_arrays(temp, vdd)
-        along_temp = _linear(temp, self.temps, self.terms)  # (n, vdds, 5)
+        along_temp = _linear(temp, self.temps, self.terms)  # (n, vdds, terms)
         if self.vdds.size == 1:
             return along_temp[:, 0, :]
         index = np.clip(np.searchsorted(self.vdds, vdd) - 1, 0, self.vdds.size - 2)
@@ -334,9 +416,17 @@ class ClockModel:
         rows = np.arange(temp.size)
         return along_temp[rows, index] * (1 - weight) + along_temp[rows, index + 1] * weight
 
-    def pad_to_sclk(self, coarse, fine, temp=None, vdd=None):
-        terms = self.at(temp, vdd)
-        return terms[:, 0] + np.asarray(coarse) * terms[:, 1] + np.asarray(fine) * terms[:, 2]
+    def delay(self, n, terms):
+        """pad_to_sclk at unwrapped codes n with rows of terms from at(), broadcast against each other."""
+        terms = np.atleast_2d(terms)
+        n, row = np.broadcast_arrays(np.asarray(n), np.arange(terms.shape[0]))
+        code = np.mod(n, PI_CODES)
+        weight = self.weight[code]
+        shift = terms[row, self.left[code]] * (1 - weight) + terms[row, self.right[code]] * weight
+        return self.phase[code] + self.period * np.floor_divide(n, PI_CODES) + shift
+
+    def pad_to_sclk(self, n, temp=None, vdd=None):
+        return self.delay(n, self.at(temp, vdd))
 
     def covers(self, low, high, vdd_low, vdd_high):
         # records give vdd to 4 digits
@@ -344,32 +434,33 @@ class ClockModel:
                 and self.vdds[0] <= vdd_low * (1 + 1e-3) and self.vdds[-1] >= vdd_high * (1 - 1e-3))
 
 
-def detector_state(clock, char, coarse, fine, temp=None, vdd=None):
-    """Phase detector decision: 1 when the replica-clocked strongarm samples the converter output high.
+def detector_state(clock, n, temp=None, vdd=None, shift=0.0, terms=None):
+    """Phase detector decision: 1 when the replica-clocked strongarm samples the reference converter high.
 
-    It decides at pad_to_sclk + replica + aperture after a forwarded clock edge at the pad, and
-    the converter output rises pad_to_cko after that edge and stays high for half a period.
-    Its null is pad_to_sclk + replica + aperture = pad_to_cko modulo one UI.
+    It decides at pad_to_sclk + replica + detector aperture after a rising forwarded clock edge
+    at the pad, and the reference converter's output rises pad_to_ref after that edge and stays
+    high for half a period. Its null is pad_to_sclk + replica + detector = pad_to_ref modulo half
+    a period, where the slicers decide at pad_to_ref - replica + slicer - detector.
     """
+    terms = clock.at(temp, vdd) if terms is None else terms
+    instant = clock.delay(n, terms) + shift + terms[..., REPLICA] + terms[..., DETECTOR]
+    return np.mod(instant - terms[..., PAD_TO_REF], clock.period) < clock.period / 2
+
+
+def sampling_instant(clock, n, temp=None, vdd=None, shift=0.0):
+    """Even slicer's decision after the rising forwarded clock edge at the pad: pad_to_sclk + slicer aperture."""
     terms = clock.at(temp, vdd)
-    sclk = terms[:, 0] + np.asarray(coarse) * terms[:, 1] + np.asarray(fine) * terms[:, 2]
-    instant = sclk + terms[:, 4] + char.slicer.aperture
-    return np.mod(instant - terms[:, 3], 2 * char.ui) < char.ui
+    return clock.delay(n, terms) + shift + terms[..., SLICER]
 
 
-def sampling_instant(clock, char, coarse, fine, temp=None, vdd=None):
-    """Even slicer's decision after the forwarded clock edge at the pad: pad_to_sclk + aperture."""
-    return clock.pad_to_sclk(coarse, fine, temp, vdd) + char.slicer.aperture
-
-
-def lock_parity(clock, char, coarse, fine, temp=None, vdd=None):
-    """0 when the even slicer (sclk) takes the even bit indices at these codes, else 1.
+def lock_parity(clock, char, pi, temp=None, vdd=None, shift=0.0):
+    """0 when the even slicer (sclk) takes the even bit indices at this code, else 1.
 
     Bit 2m is centred on the m-th rising forwarded edge at the pad, and the even slicer decides
     the bit whose centre lies a whole number of UIs before its decision, so the parity is that
     number's.
     """
-    _, whole = residual(sampling_instant(clock, char, coarse, fine, temp, vdd), char.ui)
+    _, whole = residual(sampling_instant(clock, pi, temp, vdd, shift), char.ui)
     return int(whole[0] % 2)
 
 
@@ -436,31 +527,49 @@ def dcc_code(sensor, extra=0.0, offset=0.0):
     return int(math.floor((first + second) / 2 + 0.5))
 
 
-# DLL ACQUISITION
-def acquire(clock, char, guard=8):
-    """Lock point as the logic acquires it: the least delay with a guard below it.
+# PHASE ACQUISITION
+def _pi_code(code):
+    if not _whole_code(code, PI_TOP):
+        raise ValueError(f"interpolator code must be a whole number from 0 to {PI_TOP}, not {code!r}")
+    return int(code)
 
-    Review finding D1: every picosecond of delay in use moves with the supply, so the linear
-    code n walks up from the guard and the first change of the detector's decision is taken,
-    of either polarity. Tracking later walks the whole line, so no room is kept above.
+
+def acquire(clock, start=0, temp=None, vdd=None, shift=0.0):
+    """Lock code as the logic acquires it, and the detector's state there.
+
+    The code walks up from start, wrapping, and the first change of the detector's decision is
+    taken, of either polarity. A detector that does not change within one turn plus 16 codes
+    fails, as it fails the logic's phase step.
     """
-    codes = np.arange(guard, DLL_LINEAR_TOP - guard + 1)
-    coarse, fine = dll_split(codes)
-    state = detector_state(clock, char, coarse, fine)
+    n = _pi_code(start) + np.arange(ACQUIRE_CODES + 1)
+    state = detector_state(clock, n, temp, vdd, shift)
     changed = np.flatnonzero(state[1:] != state[0])
     if changed.size == 0:
-        raise ValueError("the DLL phase detector never changes state over the delay line's codes")
+        raise ValueError(f"the phase detector never changes state within {ACQUIRE_CODES} codes from code {start}")
     first = changed[0] + 1
-    return int(coarse[first]), int(fine[first]), bool(state[first])
+    return int(n[first] % PI_CODES), bool(state[first])
+
+
+def lock_state(clock, pi, temp=None, vdd=None):
+    """The detector's state on the far side of the transition at pi, which tracking steps back from.
+
+    pi is the code after a change, as acquired, or the code before it, the other half of the
+    dither. A code at no transition raises, because the polarity that the logic follows is then unknown.
+    """
+    below, at, above = detector_state(clock, _pi_code(pi) + np.arange(-1, 2), temp, vdd)
+    if below != at:
+        return bool(at)
+    if above != at:
+        return bool(above)
+    raise ValueError(f"interpolator code {pi} is not at a transition of the phase detector")
 
 
 def ideal_codes(char):
     """Codes that a correct training would reach on this record, for tests and standalone use."""
     check(char)
     clock = ClockModel(char)
-    coarse, fine, _ = acquire(clock, char)
-    codes = Codes(dcc_tx=dcc_code(char.sensor_tx), dcc_rx=dcc_code(char.sensor_rx),
-                  dll_coarse=coarse, dll_fine=fine)
+    pi, _ = acquire(clock)
+    codes = Codes(dcc_tx=dcc_code(char.sensor_tx), dcc_rx=dcc_code(char.sensor_rx), pi=pi)
     eye = peak_eye(char)
     phases = slicer_phases(clock, char, codes)
     dac = np.asarray(char.dac)
@@ -470,25 +579,26 @@ def ideal_codes(char):
     return codes
 
 
-def slicer_phases(clock, char, codes, temp=None, vdd=None):
-    """(even, odd) decision instants after the nearest forwarded clock edge at the pad, s."""
-    even, _ = residual(sampling_instant(clock, char, codes.dll_coarse, codes.dll_fine, temp, vdd), char.ui)
+def slicer_phases(clock, char, codes, temp=None, vdd=None, shift=0.0):
+    """(even, odd) decision instants after the forwarded clock edge at the pad that centres their bits, s."""
+    even, _ = residual(sampling_instant(clock, _pi_code(codes.pi), temp, vdd, shift), char.ui)
     odd = even + sensor_spacing(char.sensor_rx, codes.dcc_rx)
     return float(even[0]), float(odd[0])
 
 
 # PLANT FOR THE LOGIC BENCH
 class Plant:
-    """The analog side as the RTL sees it: duty comparators, DLL phase detector and slicers.
+    """The analog side as the RTL sees it: duty comparators, phase detector and slicers.
 
     sensor_offset_*: extra comparator input offset, V. duty_error_*: extra DC difference of the
     sensed pair, V (duty_difference converts a duty error). clock_stuck: no forwarded clock, so
-    the detector and the slicers never fire and hold 0.
+    the detector and the slicers never fire and hold 0. phase_shift: extra pad-to-sclk delay, s,
+    in every instant the plant computes; a bench may change the attribute while it runs.
     """
 
     def __init__(self, char, *, sensor_offset_tx=0.0, sensor_offset_rx=0.0, duty_error_tx=0.0,
                  duty_error_rx=0.0, clock_stuck=False, seed=1, slicer_offsets=(0.0, 0.0),
-                 temp=None, vdd=None):
+                 temp=None, vdd=None, phase_shift=0.0):
         self.char = check(char)
         self.clock = ClockModel(char)
         self.offset = {"tx": float(sensor_offset_tx), "rx": float(sensor_offset_rx)}
@@ -498,6 +608,7 @@ class Plant:
         self.slicer_offsets = tuple(float(x) + char.slicer.offset for x in slicer_offsets)
         self.temp = char.temp if temp is None else float(temp)
         self.vdd = char.vdd if vdd is None else float(vdd)
+        self.phase_shift = float(phase_shift)
         self.dcc_rx = None
         self.arrival = clock_arrival(char)
         self.filter = {}  # side: (code, time of the change, value then)
@@ -515,7 +626,7 @@ class Plant:
         return getattr(self.char, f"sensor_{side}")
 
     def _code(self, code):
-        if isinstance(code, bool) or int(code) != code or not 0 <= code <= DCC_TOP:
+        if not _whole_code(code, DCC_TOP):
             raise ValueError(f"DCC code must be a whole number from 0 to {DCC_TOP}, not {code!r}")
         return int(code)
 
@@ -559,46 +670,38 @@ class Plant:
         value = self.sensed(side, time)
         return bool(comparator(value, sensor.thresholds, int(bool(chop)), self.offset[side]))
 
-    # DLL PHASE DETECTOR
-    def detector(self, coarse, fine, temp=None, vdd=None):
-        """q_dll at these codes: True when the detector samples the converter output high."""
+    # PHASE DETECTOR
+    def detector(self, pi):
+        """q_dll at interpolator code pi: True when the detector samples the reference converter high."""
+        pi = _pi_code(pi)
         if self.clock_stuck:
             return False
-        self._dll(coarse, fine)
-        temp = self.temp if temp is None else temp
-        vdd = self.vdd if vdd is None else vdd
-        return bool(detector_state(self.clock, self.char, coarse, fine, temp, vdd)[0])
+        return bool(detector_state(self.clock, pi, self.temp, self.vdd, self.phase_shift)[0])
 
-    def _dll(self, coarse, fine):
-        for name, code in (("coarse", coarse), ("fine", fine)):
-            if isinstance(code, bool) or int(code) != code or not 0 <= code <= DLL_TOP:
-                raise ValueError(f"DLL {name} code must be a whole number from 0 to {DLL_TOP}, not {code!r}")
-
-    def lock_parity(self, coarse, fine):
-        """0 when the even slicer (sclk) takes the even bit indices at these codes, else 1."""
-        self._dll(coarse, fine)
-        return lock_parity(self.clock, self.char, coarse, fine, self.temp, self.vdd)
+    def lock_parity(self, pi):
+        """0 when the even slicer (sclk) takes the even bit indices at code pi, else 1."""
+        return lock_parity(self.clock, self.char, _pi_code(pi), self.temp, self.vdd, self.phase_shift)
 
     # SLICERS
-    def phases(self, coarse, fine, dcc_rx=None):
+    def phases(self, pi, dcc_rx=None):
         """(even, odd) decision instants after the clock edge at the pad that centres the bit, s."""
-        self._dll(coarse, fine)
-        even, _ = residual(sampling_instant(self.clock, self.char, coarse, fine, self.temp, self.vdd),
-                           self.char.ui)
+        instant = sampling_instant(self.clock, _pi_code(pi), self.temp, self.vdd, self.phase_shift)
+        even, _ = residual(instant, self.char.ui)
         if dcc_rx is None:
             dcc_rx = self.dcc_rx if self.dcc_rx is not None else dcc_code(self.char.sensor_rx)
-        odd = even + sensor_spacing(self.char.sensor_rx, dcc_rx)
+        odd = even + sensor_spacing(self.char.sensor_rx, self._code(dcc_rx))
         return float(even[0]), float(odd[0])
 
-    def slicer_bits(self, bits, vref_even, vref_odd, coarse, fine, first_parity=0, dcc_rx=None):
+    def slicer_bits(self, bits, vref_even, vref_odd, pi, first_parity=0, dcc_rx=None):
         """Slicer decisions (0/1) for every bit sent, bit k by the even slicer when (k + first_parity) is even.
 
         A decision is v_pad(instant) + noise > dac[vref] + offset, the pad voltage by superposition
         of the read pulse, with the line idle before the first bit.
         """
         bits = _bits(bits)
+        _pi_code(pi)
         for code in (vref_even, vref_odd):
-            if isinstance(code, bool) or int(code) != code or not 0 <= code <= VREF_TOP:
+            if not _whole_code(code, VREF_TOP):
                 raise ValueError(f"reference code must be a whole number from 0 to {VREF_TOP}, not {code!r}")
         if self.clock_stuck:
             return np.zeros(bits.size, dtype=np.int8)
@@ -607,7 +710,7 @@ class Plant:
         zeros = (bits == 0).astype(float)
         own = (np.arange(bits.size) + first_parity) % 2
         pad = np.empty(bits.size)
-        for slicer, phase in enumerate(self.phases(coarse, fine, dcc_rx)):
+        for slicer, phase in enumerate(self.phases(pi, dcc_rx)):
             shifts, h = cursors(char.read_pulse, char.ui, np.array([self.arrival + phase]))
             h = h[:, 0]
             # v_k = idle + sum over m of zeros[k - m] h_m; m < 0 are later bits
@@ -625,6 +728,52 @@ class Plant:
         return (pad + noise > threshold).astype(np.int8)
 
 
+# PHASE TRACKING
+def _track(clock, char, pi, profiles, profile, step_sign, step_gap):
+    """Even slicer's decision instants as the loop tracks, one run per element of profile.
+
+    profiles holds the temperature at every gap, a row for each profile. In each idle gap the
+    code moves one step, down when the detector reads the state found past the transition at
+    pi and up otherwise, as the logic tracks, and it wraps. The supply steps by step_sign times
+    5 % (none at 0) right after gap step_gap. Returns the least and greatest instant after the
+    forwarded clock edge over each run, and the least and greatest unwrapped code it visits.
+    """
+    ui = char.ui
+    gaps = profiles.shape[1] - 1
+    supplies = char.vdd * np.array([1.0, 1 + SUPPLY_STEP, 1 - SUPPLY_STEP])
+    table = np.stack([np.stack([clock.at(temps, np.full(temps.shape, vdd)) for vdd in supplies])
+                      for temps in profiles])  # (profile, supply, gap, term)
+    stepped = np.where(step_sign > 0, 1, 2)
+    past = lock_state(clock, pi)
+    _, whole = residual(sampling_instant(clock, pi), ui)
+
+    def move(n, terms):
+        state = detector_state(clock, n, terms=terms)
+        return n + np.where(state == past, -1, 1)
+
+    def instants(n, terms):
+        return clock.delay(n, terms) + terms[:, SLICER] - whole[0] * ui
+
+    # tracking at the start temperature first
+    code = np.full(profile.size, pi)
+    for _ in range(SETTLE_GAPS):
+        code = move(code, table[profile, 0, 0])
+
+    low = np.full(profile.size, np.inf)
+    high = np.full(profile.size, -np.inf)
+    lowest, highest = code.copy(), code.copy()
+    for gap in range(gaps):
+        during = np.where((step_sign != 0) & (gap > step_gap), stepped, 0)
+        after = np.where((step_sign != 0) & (gap >= step_gap), stepped, 0)
+        code = move(code, table[profile, during, gap])
+        lowest, highest = np.minimum(lowest, code), np.maximum(highest, code)
+        for edge in (gap, gap + 1):
+            values = instants(code, table[profile, after, edge])
+            low = np.minimum(low, values)
+            high = np.maximum(high, values)
+    return low, high, lowest, highest
+
+
 # READ TIMING MARGIN
 @dataclass
 class Margin:
@@ -633,75 +782,8 @@ class Margin:
     worst_run: str
     lines: dict  # budget lines, UI
     codes: Codes
-
-
-# DLL CODE AS THE LOGIC WALKS IT
-DLL_LINEAR_TOP = 31 * 16 + DLL_TOP  # n = 527, coarse 31 and fine 31
-
-
-def dll_split(n):
-    """Coarse and fine codes of the logic's linear delay code n = coarse * 16 + fine.
-
-    fine stays in 8 to 23 away from the line's ends, so a coarse step trades one unit for 16
-    fine steps; below n = 8 coarse is 0, and above n = 519 coarse stays 31.
-    """
-    n = np.clip(np.asarray(n), 0, DLL_LINEAR_TOP)
-    coarse = np.minimum(np.where(n < 8, 0, (n - 8) // 16), 31)
-    return coarse, n - 16 * coarse
-
-
-def _ramp(clock, char, codes, step_sign, step_gap, direction, gaps):
-    """Even slicer's decision instants through the ramp, one scenario per array element.
-
-    The linear delay code moves one step toward the detector's null in each idle gap, as the
-    logic tracks, and the supply steps right after gap step_gap where step_sign is not 0.
-    Returns the least and greatest instant after the forwarded clock edge over each run.
-    """
-    ui = char.ui
-    aperture = char.slicer.aperture
-
-    # terms at every gap, per direction and supply: (direction, supply, gap, term)
-    temps = RAMP_LOW + RAMP_RATE * GAP * np.arange(gaps + 1)
-    supplies = char.vdd * np.array([1.0, 1 + SUPPLY_STEP, 1 - SUPPLY_STEP])
-    table = np.stack([np.stack([clock.at(ramp, np.full(ramp.shape, vdd)) for vdd in supplies])
-                      for ramp in (temps, temps[::-1])])
-    way = np.where(direction > 0, 0, 1)
-    stepped_supply = np.where(step_sign > 0, 1, 2)
-
-    # lock polarity and the UIs taken off, from the start codes at the corner
-    start = 16 * codes.dll_coarse + codes.dll_fine
-    _, whole = residual(sampling_instant(clock, char, codes.dll_coarse, codes.dll_fine), ui)
-    below = detector_state(clock, char, *(int(x) for x in dll_split(start - 1)))[0]
-    above = detector_state(clock, char, *(int(x) for x in dll_split(start + 1)))[0]
-    rising = bool(above) and not bool(below)
-
-    def delay(n, terms):
-        coarse, fine = dll_split(n)
-        return terms[:, 0] + coarse * terms[:, 1] + fine * terms[:, 2] + aperture
-
-    def move(n, terms):
-        state = np.mod(delay(n, terms) + terms[:, 4] - terms[:, 3], 2 * ui) < ui
-        return np.clip(n + np.where(state == rising, -1, 1), 0, DLL_LINEAR_TOP)
-
-    def instants(n, terms):
-        return delay(n, terms) - whole * ui
-
-    # tracking at the start temperature before the ramp
-    code = np.full(step_sign.size, start)
-    for _ in range(SETTLE_GAPS):
-        code = move(code, table[way, 0, 0])
-
-    low = np.full(step_sign.size, np.inf)
-    high = np.full(step_sign.size, -np.inf)
-    for gap in range(gaps):
-        during = np.where((step_sign != 0) & (gap > step_gap), stepped_supply, 0)
-        after = np.where((step_sign != 0) & (gap >= step_gap), stepped_supply, 0)
-        code = move(code, table[way, during, gap])
-        for edge in (gap, gap + 1):
-            values = instants(code, table[way, after, edge])
-            low = np.minimum(low, values)
-            high = np.maximum(high, values)
-    return low, high
+    loss: float  # taken off setup and off hold: half the slicer window, jitter and the interpolator step, s
+    code_range: tuple  # least and greatest unwrapped interpolator code over the runs
 
 
 def read_margin(char, codes=None):
@@ -709,14 +791,14 @@ def read_margin(char, codes=None):
 
     For each slicer, setup = instant - left eye edge and hold = right eye edge - instant at its
     reference on the peak-distortion eye, each less half the slicer window, 7.03 sigma of 3 ps
-    random jitter and one fine step of DLL dither. The margin is the worst setup over the run
-    plus the worst hold over the run (review finding R14), or the worse of the two alone when it
-    is negative, so a sampling point outside the eye never passes. The run ramps -20 to 105 C at
-    10 C/ms each way, moves the fine code one step toward the detector's null in each idle gap,
-    and steps the supply by +5 % or -5 % right after a gap at one of several instants; the worst
-    run counts. The fine code toggling about the null is part of the run as well, so the dither
-    is counted twice, which errs low. The budget lines are estimated apart from the run and are
-    for the datasheet.
+    random jitter and the interpolator's largest step over the codes in use. The margin is the
+    worst setup over the run plus the worst hold over the run (review finding R14), or the worse
+    of the two alone when it is negative, so a sampling point outside the eye never passes. The
+    run ramps -20 to 105 C at 10 C/ms each way, moves the interpolator code one step in each idle
+    gap as the logic tracks, and steps the supply by +5 % or -5 % right after a gap at one of
+    several instants; the worst run counts. The code's dither about the null is part of the run
+    as well, so it is counted twice, which errs low. The budget lines are estimated apart from
+    the run and are for the datasheet.
     """
     check(char)
     clock = ClockModel(char)
@@ -724,27 +806,33 @@ def read_margin(char, codes=None):
         raise ValueError(f"clock records span {clock.temps[0]} to {clock.temps[-1]} C and {clock.vdds[0]} to "
                          f"{clock.vdds[-1]} V, not the ramp and the supply step")
     codes = ideal_codes(char) if codes is None else codes
+    pi = _pi_code(codes.pi)
     ui = char.ui
     gaps = int(round((RAMP_HIGH - RAMP_LOW) / RAMP_RATE / GAP))
 
     # scenarios: each direction without a step, then each sign at each instant
     instants = np.linspace(0, gaps - 1, STEP_INSTANTS).round().astype(int)
     scenarios = []
-    for way, label in ((1, "up"), (-1, "down")):
+    for way, label in ((0, "up"), (1, "down")):
         scenarios.append((way, 0, gaps, f"ramp {label}, no step"))
         for polarity in (1, -1):
             scenarios += [(way, polarity, gap, f"ramp {label}, {polarity * SUPPLY_STEP:+.0%} supply after gap {gap}")
                           for gap in instants]
-    direction, sign, step_gap = (np.array(column) for column in list(zip(*scenarios))[:3])
+    way, sign, step_gap = (np.array(column) for column in list(zip(*scenarios))[:3])
     names = [scenario[3] for scenario in scenarios]
-    low, high = _ramp(clock, char, codes, sign, step_gap, direction, gaps)
+    ramp = RAMP_LOW + RAMP_RATE * GAP * np.arange(gaps + 1)
+    low, high, lowest, highest = _track(clock, char, pi, np.stack([ramp, ramp[::-1]]), way, sign, step_gap)
+
+    # largest interpolator step over the codes in use
+    corner = clock.at()
+    visited = np.arange(int(lowest.min()) - 1, int(highest.max()) + 1)
+    step = float(np.max(clock.delay(visited + 1, corner) - clock.delay(visited, corner)))
 
     # eye edges at each slicer's reference
     eye = peak_eye(char)
     even, odd = slicer_phases(clock, char, codes)
     spacing = odd - even
     dac = np.asarray(char.dac)
-    step = float(clock.at()[0][2])
     loss = char.slicer.window / 2 + JITTER_SIGMAS * RANDOM_JITTER + step
     slicers = []
     margins = []
@@ -767,25 +855,31 @@ def read_margin(char, codes=None):
                         "hold_s": float(slicer["hold"][run]), "margin_ui": float(slicer["margin"][run] / ui),
                         "left_s": slicer["left"], "right_s": slicer["right"], "threshold_v": slicer["threshold"]})
 
-    # budget lines
+    # REPLICA, APERTURES AND SUPPLY STEP LINES
     temps = np.linspace(RAMP_LOW, RAMP_HIGH, 126)
     terms = clock.at(temps, np.full(temps.shape, char.vdd))
-    drift = float(np.ptp(terms[:, 3] - terms[:, 4]))
-    nominal = clock.pad_to_sclk(codes.dll_coarse, codes.dll_fine, temps, np.full(temps.shape, char.vdd))
-    travel = max(float(np.max(abs(clock.pad_to_sclk(codes.dll_coarse, codes.dll_fine, temps,
-                                                      np.full(temps.shape, char.vdd * (1 + s))) - nominal)))
-                 for s in (SUPPLY_STEP, -SUPPLY_STEP))
+    drift = float(np.ptp(terms[:, PAD_TO_REF] - terms[:, REPLICA]))
+    mismatch = float(np.max(abs(clock.terms[..., DETECTOR] - clock.terms[..., SLICER])))
+
+    # The step line is the decision instant's peak to peak at the corner temperature, from before
+    # the step through re-tracking (review finding P3), stepped in either half of the dither.
+    steady = np.full((1, 16 + RETRACK_GAPS + 1), char.temp)
+    step_sign, step_gap = np.array([1, 1, -1, -1]), np.array([16, 17, 16, 17])
+    step_low, step_high, _, _ = _track(clock, char, pi, steady, np.zeros(4, dtype=int), step_sign, step_gap)
+
     lines = {
         "eye_width": min(s["right_s"] - s["left_s"] for s in summary) / ui,
         "window": char.slicer.window / ui,
         "jitter": 2 * JITTER_SIGMAS * RANDOM_JITTER / ui,
         "spacing_error": abs(spacing) / ui,
-        "dll_step": 2 * step / ui,
+        "pi_step": 2 * step / ui,
         "replica_drift": drift / ui,
-        "supply_step": travel / ui,
+        "aperture_mismatch": mismatch / ui,
+        "supply_step": float(np.max(step_high - step_low)) / ui,
         "excursion": float(high[run] - low[run]) / ui,
     }
-    return Margin(float(per_run[run] / ui), summary, names[run], lines, codes)
+    return Margin(float(per_run[run] / ui), summary, names[run], lines, codes, loss,
+                  (int(lowest.min()), int(highest.max())))
 
 
 # FIGURES
@@ -809,7 +903,7 @@ def figures(char, codes=None, margin=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="model figures from a characterisation record")
     parser.add_argument("record")
-    parser.add_argument("--codes", help="dcc_tx=N,dcc_rx=N,dll_coarse=N,dll_fine=N,vref_even=N,vref_odd=N")
+    parser.add_argument("--codes", help="dcc_tx=N,dcc_rx=N,pi=N,vref_even=N,vref_odd=N")
     args = parser.parse_args(argv)
     try:
         char = load(args.record)

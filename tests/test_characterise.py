@@ -118,22 +118,6 @@ def test_a_missing_output_edge_fails():
         ch.edge_delays(reference, output, PERIOD)
 
 
-def test_an_unsteady_delay_fails():
-    reference = clock_edges(7)
-    segment = ch.Segment(0.0, 8e-9)
-    steady = reference + 100e-12
-    assert ch.segment_delay(reference, steady, segment, 100e-12) == pytest.approx(100e-12)
-    unsteady = reference + np.array([100, 100, 100, 100, 100, 140, 100]) * 1e-12
-    with pytest.raises(ch.SimulationError):
-        ch.segment_delay(reference, unsteady, segment, 100e-12)
-
-
-def test_segment_delay_takes_the_last_edges_after_a_creeping_start():
-    reference = clock_edges(8)
-    creeping = reference + np.array([100, 100, 160, 130, 110, 100, 100, 100]) * 1e-12
-    assert ch.segment_delay(reference, creeping, ch.Segment(0.0, 9e-9), 100e-12) == pytest.approx(100e-12)
-
-
 @pytest.mark.parametrize("reference, output", [([], clock_edges(3)), (clock_edges(3), []),
                                                (clock_edges(3), [np.nan, 2e-9, 3e-9])])
 def test_delays_refuse_empty_or_garbled_edges(reference, output):
@@ -149,21 +133,6 @@ def test_unwrap_to_the_predicted_period():
     assert ch.unwrap(0.3e-9, 0.4e-9, PERIOD) == pytest.approx(0.3e-9)
 
 
-def test_predict_follows_the_coarse_line_here():
-    same = {(0, 0): 300e-12, (4, 0): 600e-12}
-    assert ch.predict((8, 0), same, {}, 75e-12) == pytest.approx(900e-12)
-    assert ch.predict((8, 31), {**same, (8, 0): 950e-12}, {}, 80e-12) == pytest.approx(950e-12 + 31 * 4e-12)
-    assert ch.predict((4, 0), {(0, 0): 300e-12}, {}, 75e-12) == pytest.approx(600e-12)
-
-
-def test_predict_shifts_a_guide_to_this_supply():
-    guide = {(0, 0): 1000e-12, (8, 0): 1600e-12}
-    assert ch.predict((8, 0), {(0, 0): 950e-12}, guide, 75e-12) == pytest.approx(1550e-12)
-    assert ch.predict((0, 0), {}, guide, 75e-12) == pytest.approx(1000e-12)
-    with pytest.raises(ch.SimulationError):
-        ch.predict((8, 0), {}, {}, 75e-12)
-
-
 def test_delays_before_known_answer_and_swap():
     reference = clock_edges(9)
     output = clock_edges(6, delay=1.3e-9)
@@ -171,26 +140,6 @@ def test_delays_before_known_answer_and_swap():
     assert ch.delays_before(output, reference[3:8], PERIOD) == pytest.approx(np.full(5, 0.7e-9))
     with pytest.raises(ValueError):
         ch.delays_before(np.delete(reference, 3), output, PERIOD)
-
-
-def test_segment_delay_near_a_whole_period_does_not_wrap():
-    segment = ch.Segment(10e-9, 6e-9)
-    reference = np.arange(0, 20e-9, PERIOD)
-    output = reference + np.tile([0.997e-9, 1.0035e-9], 10)
-    assert ch.segment_delay(reference, output, segment, 1.0e-9) == pytest.approx(1.0e-9, abs=4e-12)
-
-
-def test_segment_delay_measures_only_edges_launched_inside_the_segment():
-    segment = ch.Segment(10e-9, 6e-9)
-    reference = np.arange(0, 20e-9, PERIOD) + 0.05e-9
-    # 1.4 ns before the segment, 1.6 ns inside it
-    launched = reference + np.where(reference < segment.start, 1.4e-9, 1.6e-9)
-    output = np.sort(launched)
-    assert ch.segment_delay(reference, output, segment, 1.5e-9) == pytest.approx(1.6e-9)
-    assert ch.segment_delay(reference, output, segment, 1.9e-9) == pytest.approx(1.6e-9)
-    short = ch.Segment(10e-9, 2.5e-9)
-    with pytest.raises(ch.SimulationError):
-        ch.segment_delay(reference, output, short, 1.5e-9)
 
 
 # SETTLING
@@ -288,6 +237,285 @@ def test_uniform_grid_stays_inside_the_record():
         ch.uniform(t, t, 0.5e-9, 0.1e-9, 10)
 
 
+# EDGES WITH A BAND
+
+def sine(t, period=PERIOD, delay=0.0, amplitude=0.3):
+    return amplitude * np.sin(2 * np.pi * (t - delay) / period)
+
+
+def test_banded_edges_of_a_sine_known_answer():
+    t = np.linspace(0, 5e-9, 20001)
+    rising, falling = ch.rising_edges(t, sine(t, delay=0.1e-9), 0.0, 0.05)
+    assert rising == pytest.approx(0.1e-9 + PERIOD * np.arange(5), abs=0.2e-12)
+    assert falling == pytest.approx(0.6e-9 + PERIOD * np.arange(0, 5), abs=0.2e-12)
+
+
+def test_banded_edges_ignore_a_wobble_inside_the_band():
+    t = np.linspace(0, 5e-9, 20001)
+    v = np.where(t < 1.5e-9, 1e-3 * np.sin(2 * np.pi * t / 37e-12), sine(t))
+    rising, falling = ch.rising_edges(t, v, 0.0, 0.05)
+    assert measure.crossings(t, v, 0.0)[0].size > 20
+    assert rising == pytest.approx(PERIOD * np.arange(2, 5), abs=0.2e-12)
+    # a runt that turns back inside the band is no edge either
+    runt = sine(t)
+    runt[(t > 3.3e-9) & (t < 3.45e-9)] = 0.02
+    assert len(ch.rising_edges(t, runt, 0.0, 0.05)[0]) == len(ch.rising_edges(t, sine(t), 0.0, 0.05)[0])
+
+
+def test_banded_edges_follow_the_level_and_keep_the_sign():
+    t = np.linspace(0, 3e-9, 12001)
+    rising, falling = ch.rising_edges(t, 0.6 + sine(t), 0.6, 0.05)
+    swapped_rising, swapped_falling = ch.rising_edges(t, 0.6 - sine(t), 0.6, 0.05)
+    assert rising == pytest.approx(swapped_falling) and falling == pytest.approx(swapped_rising)
+    assert rising[0] == pytest.approx(1e-9, abs=0.2e-12)
+
+
+@pytest.mark.parametrize("t, v, band", [
+    (np.linspace(0, 1e-9, 11), np.append(np.zeros(10), np.nan), 0.05),
+    (np.linspace(0, 1e-9, 11), np.zeros(10), 0.05),
+    (np.linspace(0, 1e-9, 11), np.zeros(11), 0.0),
+])
+def test_banded_edges_refuse_a_garbled_wave(t, v, band):
+    with pytest.raises(ValueError):
+        ch.rising_edges(t, v, 0.0, band)
+
+
+# A DELAY TRACED STAGE BY STAGE
+
+def test_traced_delay_adds_the_stages_past_a_period():
+    pad = clock_edges(8)
+    stages = [pad, pad + 40e-12, pad + 40e-12 + 800e-12, pad + 40e-12 + 800e-12 + 300e-12]
+    sclk = stages[-1][5]
+    assert ch.traced_delay(stages, sclk) == pytest.approx(1140e-12, abs=1e-15)
+    # the same output against its input alone sees the delay less a period
+    assert ch.traced_delay([pad, stages[-1]], sclk) == pytest.approx(140e-12, abs=1e-15)
+
+
+def test_traced_delay_fails_without_an_earlier_stage_edge():
+    pad = clock_edges(3, start=5e-9)
+    with pytest.raises(ValueError):
+        ch.traced_delay([pad, pad + 0.1e-9], 4e-9)
+    with pytest.raises(ValueError):
+        ch.traced_delay([np.array([np.nan, 1e-9]), pad], 6e-9)
+
+
+def synthetic_clock(count=12, pad_to_b=40e-12, b_to_i=700e-12, i_to_p=300e-12, p_to_sclk=250e-12,
+                    pad_to_ref=130e-12, replica=140e-12):
+    pad = clock_edges(count)
+    edges = {"pad": pad, "b": pad + pad_to_b, "i": pad + pad_to_b + b_to_i,
+             "p": pad + pad_to_b + b_to_i + i_to_p, "ref": pad + pad_to_ref}
+    edges["sclk"] = edges["p"] + p_to_sclk
+    edges["rep"] = edges["sclk"] + replica
+    return edges
+
+
+def test_edge_record_and_stages_of_a_known_chain():
+    edges = synthetic_clock()
+    sclk = ch.sclk_after(edges, edges["p"][5])
+    assert sclk == pytest.approx(edges["sclk"][5])
+    record = ch.edge_record(edges, sclk, 1.3e-9)
+    assert record == pytest.approx((1290e-12, 130e-12, 140e-12), abs=1e-15)
+    # a prediction a period off moves only pad_to_sclk, by the period
+    assert ch.edge_record(edges, sclk, 0.3e-9)[0] == pytest.approx(290e-12, abs=1e-15)
+    stages = ch.stage_delays(edges, sclk)
+    assert stages == {"p_to_sclk": pytest.approx(250.0), "i_to_p": pytest.approx(300.0),
+                      "b_to_i": pytest.approx(700.0), "pad_to_b": pytest.approx(40.0)}
+
+
+def test_edge_record_fails_without_a_replica_edge_or_an_sclk_edge():
+    edges = synthetic_clock()
+    sclk = edges["sclk"][5]
+    edges["rep"] = edges["rep"][:5]
+    with pytest.raises(ch.SimulationError):
+        ch.edge_record(edges, sclk, 1.3e-9)
+    edges = synthetic_clock()
+    edges["sclk"] = np.delete(edges["sclk"], 5)
+    with pytest.raises(ch.SimulationError):
+        ch.sclk_after(edges, edges["p"][5])
+
+
+# PHASE OVER A TURN
+
+def test_unwrap_turn_follows_a_curve_through_its_wrap():
+    codes = np.arange(1, 257)
+    true = 1.2e-9 + codes * PERIOD / 256 + 10e-12 * np.sin(2 * np.pi * codes / 64)
+    found = ch.unwrap_turn(true % PERIOD, 1.2e-9 + PERIOD / 256, PERIOD)
+    assert found == pytest.approx(true, abs=1e-15)
+    assert found[-1] - found[0] > PERIOD / 2
+
+
+def test_unwrap_turn_fails_on_a_miscounted_edge():
+    codes = np.arange(1, 40)
+    true = 0.4e-9 + codes * PERIOD / 256
+    true[20] += 0.3e-9
+    with pytest.raises(ValueError):
+        ch.unwrap_turn(true % PERIOD, 0.4e-9 + PERIOD / 256, PERIOD)
+
+
+@pytest.mark.parametrize("delays, start", [([], 0.0), ([1e-10, np.nan], 0.0), ([1e-10], np.inf)])
+def test_unwrap_turn_refuses_garbled_input(delays, start):
+    with pytest.raises(ValueError):
+        ch.unwrap_turn(delays, start, PERIOD)
+
+
+# WORST INSTANT AND STEADY VALUE
+
+@pytest.mark.parametrize("values, worst", [([5.0, 21.0, -12.0, 9.0], 21.0), ([5.0, -12.0, 21.0, 9.0], 21.0),
+                                           ([-3.0, -25.0, 10.0], -25.0), ([10.0, -25.0, -3.0], -25.0)])
+def test_farthest_keeps_the_sign_in_either_order(values, worst):
+    assert ch.farthest(np.array(values) * 1e-12, 0.0) == pytest.approx(worst * 1e-12)
+    assert ch.farthest(np.array(values[::-1]) * 1e-12, 0.0) == pytest.approx(worst * 1e-12)
+
+
+def test_farthest_is_taken_from_the_reference():
+    assert ch.farthest([880e-12, 910e-12, 877e-12], 889e-12) == pytest.approx(910e-12)
+    assert ch.farthest([880e-12, 910e-12, 860e-12], 889e-12) == pytest.approx(860e-12)
+
+
+@pytest.mark.parametrize("values", [[], [1e-12, np.nan]])
+def test_farthest_refuses_empty_or_garbled_values(values):
+    with pytest.raises(ValueError):
+        ch.farthest(values, 0.0)
+
+
+def test_steady_takes_the_last_values_and_checks_them():
+    assert ch.steady([900e-12, 880e-12, 888e-12, 889e-12], 2e-12) == pytest.approx(888.5e-12)
+    with pytest.raises(ValueError):
+        ch.steady([888e-12, 893e-12], 2e-12)
+    with pytest.raises(ValueError):
+        ch.steady([888e-12], 2e-12)
+    with pytest.raises(ValueError):
+        ch.steady([888e-12, np.nan], 2e-12)
+
+
+# WALK SCHEDULE
+
+@pytest.mark.parametrize("first", [0, 64, 192])
+def test_walk_changes_keep_their_place_after_the_crossing(first):
+    crossing = 0.48e-9
+    schedule = ch.walk_schedule(crossing, first)
+    assert [s.code for s in schedule] == [(first + k) % 256 for k in range(65)]
+    for before, after in zip(schedule[:-1], schedule[1:]):
+        assert after.start == pytest.approx(before.start + before.length)
+    assert schedule[0].length >= ch.WARM_UP
+    # a crossing moving a nominal step a code stays CHANGE_AFTER ahead of every change
+    for k, segment in enumerate(schedule[1:]):
+        moved = crossing + k * PERIOD / 256
+        assert (segment.start - moved) % PERIOD == pytest.approx(ch.CHANGE_AFTER, abs=1e-13)
+    lengths = {s.code: s.length for s in schedule[1:]}
+    assert lengths[(first + 1) % 256] == pytest.approx(ch.PERIODS_PER_CODE * PERIOD + PERIOD / 256)
+    held = [code for code, length in lengths.items() if length > (ch.PERIODS_PER_CODE + 0.5) * PERIOD]
+    assert held == [(first + 32) % 256, (first + 64) % 256]
+
+
+def test_walk_crossings_pick_the_settled_crossings_and_refuse_one_at_a_change():
+    crossing = 0.48e-9
+    schedule = ch.walk_schedule(crossing)[:6]
+    # crossings through the warm-up, then one a period, a nominal step later at each change
+    crossings = list(np.arange(crossing, schedule[1].start - ch.CHANGE_AFTER + 1e-12, PERIOD))
+    for segment in schedule[1:]:
+        first = crossings[-1] + PERIOD + PERIOD / 256
+        crossings += [first + k * PERIOD for k in range(round(segment.length / PERIOD))]
+    crossings = np.array(crossings)
+    found = ch.walk_crossings(crossings, schedule)
+    for segment, inside in zip(schedule[1:], found):
+        assert len(inside) == round(segment.length / PERIOD)
+        assert inside[0] - segment.start == pytest.approx(PERIOD + PERIOD / 256 - ch.CHANGE_AFTER, abs=1e-13)
+    early = crossings.copy()
+    early[np.searchsorted(early, schedule[2].start)] = schedule[2].start + 5e-12
+    with pytest.raises(ch.SimulationError):
+        ch.walk_crossings(early, schedule)
+    with pytest.raises(ch.SimulationError):
+        ch.walk_crossings(crossings[crossings < schedule[-1].start + ch.SETTLE_AFTER], schedule)
+
+
+# SUPPLY STEPS
+
+def test_points_schedule_steps_and_returns():
+    schedule = ch.points_schedule(0.64e-9)
+    assert [s.supply for s in schedule] == [1.0, 1.05, 1.0, 0.95]
+    assert [s.label for s in schedule] == ["nominal", "step", "return", "step"]
+    assert schedule[0].length >= ch.WARM_UP + 2 * PERIOD
+    assert (schedule[1].start - 0.64e-9) % PERIOD == pytest.approx(ch.CHANGE_AFTER, abs=1e-13)
+    for before, after in zip(schedule[:-1], schedule[1:]):
+        assert after.start == pytest.approx(before.start + before.length)
+
+
+def test_step_response_worst_first_and_settled():
+    segment = ch.Segment(10e-9, 6e-9, supply=0.95, label="step")
+    shifts = np.array([70.0, 95.0, 76.0, 78.0, 77.0]) * 1e-12
+    nominal = 812e-12
+    records = [(nominal + x, 160e-12, 200e-12 + x / 5) for x in shifts]
+    launches = [10.2e-9 + k * PERIOD for k in range(5)]
+    # an edge launched before the step does not count
+    found = ch.step_response([(nominal, 160e-12, 200e-12)] + records, [9.5e-9] + launches, segment, nominal)
+    assert found["worst"] - nominal == pytest.approx(95e-12)
+    assert found["first"] - nominal == pytest.approx(70e-12)
+    assert found["settled"] - nominal == pytest.approx(77.5e-12)
+    assert found["last_spread"] == pytest.approx(1e-12)
+    with pytest.raises(ch.SimulationError):
+        ch.step_response(records[:2], launches[:2], segment, nominal)
+
+
+# APERTURE SWEEPS
+
+def test_aperture_cycles_lead_in_and_both_ways():
+    offsets = ch.aperture_sweep(40e-12, 9e-12)
+    assert offsets == pytest.approx(np.array([31, 34, 37, 40, 43, 46, 49]) * 1e-12)
+    up, down = ch.aperture_cycles(offsets, "up", 250e-12), ch.aperture_cycles(offsets, "down", 250e-12)
+    assert up[0] == pytest.approx(-219e-12) and up[1:] == pytest.approx(list(offsets))
+    assert down[0] == pytest.approx(299e-12) and down[1:] == pytest.approx(list(offsets[::-1]))
+
+
+# PHASE WINDOW
+def test_first_null_lies_where_the_detector_meets_the_reference():
+    start = {"pad_to_sclk": 1300e-12, "pad_to_ref": 100e-12, "replica": 120e-12}
+    # 100 - 1300 - 120 - 60 = -1380 ps, which is 120 ps modulo half a period: 30.72 steps
+    assert ch.first_null(start, 60e-12) == 31
+    # a later detector moves the null to a lower code
+    assert ch.first_null(start, 80e-12) == 26
+    assert ch.first_null(start, 20e-12) == 41
+
+
+def test_window_fill_keeps_the_window_and_runs_lines_to_it():
+    start = {"pad_to_sclk": 1.0e-9}
+    window = 1.5e-9 + np.arange(5) * 4e-12
+    phase = ch.window_fill(start, window, 100)
+    assert phase[0] == pytest.approx(1.0e-9)
+    assert phase[100:105] == pytest.approx(window)
+    # below: 0.5 ns over 100 codes, above: on to code 0 plus a period
+    assert phase[50] == pytest.approx(1.25e-9)
+    assert phase[255] == pytest.approx(window[-1] + (2.0e-9 - window[-1]) * 151 / 152)
+    assert np.all(np.diff(phase) > 0)
+
+
+def test_window_outside_the_turn_fails():
+    with pytest.raises(ValueError, match="inside codes"):
+        ch.window_fill({"pad_to_sclk": 1e-9}, np.full(40, 1.5e-9), 230)
+
+
+def test_in_window_refuses_a_code_near_either_end():
+    class Record:
+        notes = {"phase_window": {"window": [40, 72]}}
+
+    assert ch.in_window(Record, 43) and ch.in_window(Record, 69)
+    assert not ch.in_window(Record, 42) and not ch.in_window(Record, 70)
+    Record.notes = {}
+    assert ch.in_window(Record, 200)
+
+
+def test_cml_points_step_each_cycle_and_return_half_a_period_later():
+    expected = 1e-9 + PERIOD * np.arange(3)
+    points = ch.cml_points(expected, [0.0, 10e-12, 20e-12], 150e-12)
+    levels = [level for _, level in points]
+    assert levels[0] == -1 and max(levels) == 1
+    times = np.array([t for t, _ in points])
+    assert np.all(np.diff(times) > 0)
+    middles = (times[1::2] + times[2::2]) / 2
+    assert middles[0::2] == pytest.approx(expected + np.array([0.0, 10e-12, 20e-12]) - 150e-12)
+    assert middles[1::2] == pytest.approx(expected + np.array([0.0, 10e-12, 20e-12]) - 150e-12 + PERIOD / 2)
+
+
 # DECK PIECES
 
 def test_instances_follow_the_subcircuit_ports():
@@ -307,20 +535,6 @@ def test_slicer_sweeps_start_with_a_clear_lead_in_and_run_both_ways():
     assert down[1:] == pytest.approx(list(ch.sweep(0.5))[::-1])
 
 
-def test_clock_schedule_is_contiguous_and_settles_after_each_supply_step():
-    schedule = ch.clock_schedule([1.0, 1.05, 0.95], True, lambda coarse, fine: 1e-9 + coarse * 0.1e-9)
-    for before, after in zip(schedule[:-1], schedule[1:]):
-        assert after.start == pytest.approx(before.start + before.length)
-    assert [s.dcc for s in schedule if s.role in ("warm", "dcc")] == [64, 0, 127]
-    assert [(s.coarse, s.fine) for s in schedule if s.role == "code" and s.supply == 1.0] == list(ch.NOMINAL_CODES)
-    # a segment outlasts its code's delay plus three periods, and a supply step adds its settling
-    for before, segment in zip(schedule[:-1], schedule[1:]):
-        wanted = 1e-9 + segment.coarse * 0.1e-9 + 3 * PERIOD
-        if segment.supply != before.supply:
-            wanted += ch.SUPPLY_SETTLE
-        assert segment.length > wanted
-
-
 # RECORDED CASES
 
 @pytest.mark.parametrize("corner", ["typical", "slow", "fast"])
@@ -338,15 +552,21 @@ def test_recorded_case_reads_back(corner):
         assert v.min() < pulse.idle - 0.1
     assert record.sensor_tx.codes == [0, 64, 127]
     assert record.sensor_tx.difference[0] < record.sensor_tx.difference[2]
+    assert record.sensor_rx.codes == [0, 64, 127]
+    period = 2 * record.ui
+    assert len(record.phase) == 256
+    steps = np.diff(np.append(record.phase, record.phase[0] + period))
+    assert abs(steps.sum() - period) < 1e-15 and np.all(abs(steps) < period / 16)
     temps = {point.temp for point in record.clock}
     vdds = {point.vdd for point in record.clock}
     assert {-20.0, 105.0} <= temps and len(vdds) == 3
-    # every temperature and supply holds two coarse and two fine codes at least
     for temp in temps:
         for vdd in vdds:
-            codes = {(p.coarse, p.fine) for p in record.clock if p.temp == temp and p.vdd == vdd}
-            assert len({c for c, _ in codes}) >= 2 and len({f for _, f in codes}) >= 2
-    assert all(0 < p.pad_to_cko < p.pad_to_sclk for p in record.clock)
+            codes = sorted(p.code for p in record.clock if p.temp == temp and p.vdd == vdd)
+            assert codes == list(ch.POINT_CODES)
+            assert any(a.temp == temp and a.vdd == vdd for a in record.apertures)
+    assert all(0 < p.pad_to_ref < period and 0 < p.replica < period for p in record.clock)
+    assert all(0 < a.slicer < period / 4 and abs(a.detector) < period / 4 for a in record.apertures)
 
 
 # ONE TINY DECK

@@ -12,7 +12,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parents[2]))
 
 from nowdq import channel  # noqa: E402
-from nowdq.characterise import Characterisation, ClockPoint, Pulse, Sensor, Slicer  # noqa: E402
+from nowdq.characterise import Aperture, Characterisation, ClockPoint, Pulse, Sensor, Slicer  # noqa: E402
 
 UI = 500e-12
 PERIOD = 2 * UI
@@ -30,15 +30,23 @@ STEP = 4e-12
 DURATION = 16e-9
 
 # CLOCK PATH
-CML_DELAY = 150e-12  # ck_ac, cml_buf and cml_dcc, held by the replica bias
-CONVERTER_DELAY = 100e-12
-LINE_BASE = 75e-12  # delay line at code 0 plus clkdrv
-COARSE_UNIT = 80e-12
-FINE_STEP = 5e-12
-REPLICA_DELAY = 255e-12
+# The CML part is held by the replica bias, so it moves little with temperature and supply;
+# the converter and clkdrv after the interpolator are CMOS.
+CML_DELAY = 180e-12  # ck_ac, cml_buf, cml_quad, cml_pi and cml_dcc at code 0
+CML_REFERENCE = 60e-12  # ck_ac and cml_buf, ahead of the reference converter
+CONVERTER_DELAY = 110e-12  # cml2cmos_diff
+CLKDRV_DELAY = 140e-12
+PI_CODES = 256
+PI_INL = 1.5e-12  # peak, one sine period a quadrant
+SLICER_APERTURE = 90e-12
+DETECTOR_APERTURE = 95e-12
 CML_TEMPCO = 0.0005  # per C
 CMOS_TEMPCO = 0.0012  # per C
-CMOS_SUPPLY = 1.0  # relative delay change per relative supply change
+CML_SUPPLY = 0.25  # relative delay change per relative supply change, delay falling as the supply rises
+CMOS_SUPPLY = 2.4
+CLOCK_CODES = list(range(0, PI_CODES, 32))
+CLOCK_TEMPS = (-20.0, TEMP, 105.0)
+CLOCK_SUPPLIES = (0.95, 1.0, 1.05)
 
 # SENSORS
 TX_SWING = 0.6  # CML pair at the multiplexer
@@ -67,17 +75,28 @@ def pulse(source_capacitance, load_capacitance, vddq=VDDQ):
     return Pulse(t0=0.0, dt=STEP, v=[round(float(x), 6) for x in v], idle=vddq)
 
 
-def cmos_scale(temp, vdd):
-    return (1 + CMOS_TEMPCO * (temp - TEMP)) * (1 - CMOS_SUPPLY * (vdd / VDD - 1))
+class ClockPath:
+    """Read clock delays at one temperature and supply."""
+
+    def __init__(self, temp, vdd, cml_supply=CML_SUPPLY, cmos_supply=CMOS_SUPPLY):
+        relative = vdd / VDD - 1
+        self.cml = (1 + CML_TEMPCO * (temp - TEMP)) * (1 - cml_supply * relative)
+        self.cmos = (1 + CMOS_TEMPCO * (temp - TEMP)) * (1 - cmos_supply * relative)
+
+    def pad_to_sclk(self, code):
+        rotation = code * PERIOD / PI_CODES + PI_INL * np.sin(2 * np.pi * code / 64)
+        return CML_DELAY * self.cml + rotation + (CONVERTER_DELAY + CLKDRV_DELAY) * self.cmos
+
+    def pad_to_ref(self):
+        return CML_REFERENCE * self.cml + CONVERTER_DELAY * self.cmos
+
+    def replica(self):
+        # trimmed to pad_to_ref at 25 C and nominal supply, and all CMOS
+        return (CML_REFERENCE + CONVERTER_DELAY) * self.cmos
 
 
-def clock_point(temp, vdd, coarse, fine):
-    cml = CML_DELAY * (1 + CML_TEMPCO * (temp - TEMP))
-    cmos = cmos_scale(temp, vdd)
-    return ClockPoint(temp=temp, vdd=round(vdd, 4), coarse=coarse, fine=fine,
-                      pad_to_cko=cml + CONVERTER_DELAY * cmos,
-                      pad_to_sclk=cml + (CONVERTER_DELAY + LINE_BASE + coarse * COARSE_UNIT + fine * FINE_STEP) * cmos,
-                      replica=REPLICA_DELAY * cmos)
+def seconds(value):
+    return round(float(value), 16)
 
 
 def sensor(swing, spacing_per_duty, error, comparator_offset, systematic):
@@ -89,23 +108,33 @@ def sensor(swing, spacing_per_duty, error, comparator_offset, systematic):
                   spacing=[spacing_per_duty * d for d in duty])
 
 
-def synthetic():
-    clock = []
-    for temp in (-20.0, TEMP, 105.0):
-        for vdd in (0.95 * VDD, VDD, 1.05 * VDD):
-            for coarse, fine in ((0, 0), (0, 31), (8, 16), (16, 0), (24, 8), (31, 31)):
-                clock.append(clock_point(temp, vdd, coarse, fine))
+def synthetic(cml_supply=CML_SUPPLY, cmos_supply=CMOS_SUPPLY):
+    corner = ClockPath(TEMP, VDD, cml_supply, cmos_supply)
+    phase = [seconds(corner.pad_to_sclk(code)) for code in range(PI_CODES)]
+    clock, apertures = [], []
+    for temp in CLOCK_TEMPS:
+        for supply in CLOCK_SUPPLIES:
+            vdd = round(supply * VDD, 4)
+            path = ClockPath(temp, vdd, cml_supply, cmos_supply)
+            for code in CLOCK_CODES:
+                clock.append(ClockPoint(temp=temp, vdd=vdd, code=code, pad_to_ref=seconds(path.pad_to_ref()),
+                                        pad_to_sclk=seconds(path.pad_to_sclk(code)),
+                                        replica=seconds(path.replica())))
+            apertures.append(Aperture(temp=temp, vdd=vdd, slicer=seconds(SLICER_APERTURE * path.cmos),
+                                      detector=seconds(DETECTOR_APERTURE * path.cmos)))
     return Characterisation(
         corner="typical", vdd=VDD, vddq=VDDQ, temp=TEMP, ui=UI,
         read_pulse=pulse(DRAM_PIN_CAPACITANCE, PAD_CAPACITANCE),
         write_pulse=pulse(PAD_CAPACITANCE, DRAM_PIN_CAPACITANCE),
-        slicer=Slicer(offset=0.0, noise_rms=1.0e-3, aperture=90e-12, window=10e-12),
+        slicer=Slicer(offset=0.0, noise_rms=1.0e-3, aperture=SLICER_APERTURE, window=10e-12),
         dac=[round(VDDQ * (0.5 + 0.4 * code / 127), 6) for code in range(128)],
         # tx spacing is even minus odd half period, (2 D - 1) T; rx is sclk to sclk_b minus T / 2, (D - 1/2) T
         sensor_tx=sensor(TX_SWING, 2 * PERIOD, 0.004, 0.0025, 0.0005),
         sensor_rx=sensor(RX_SWING, PERIOD, 0.008, -0.0015, 0.0005),
         filter_tau=300e-9,
+        phase=phase,
         clock=clock,
+        apertures=apertures,
         notes={"generated": "by tests/cases/model/make_synthetic.py, synthetic, do not edit"},
     )
 
