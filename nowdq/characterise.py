@@ -337,6 +337,7 @@ class Segment:
 # by side, each ngspice on one thread. CPU is the same, and a model bench ends in about a third
 # of the time.
 JOBS = int(os.environ.get("NOWDQ_JOBS", "4"))
+BREAKPOINT_STOP = re.compile(r"Timestep too small; time = \S+, timestep = ([0-9.eE+-]+)")
 
 
 class Run:
@@ -346,6 +347,7 @@ class Run:
         self.folder = Path(folder)
         self.corner = corner
         self.cpu = {}
+        self.repeated = []
         self.vdd = spice.corner_value(corner, "vdd")
         self.vddq = spice.corner_value(corner, "vddq")
         self.temp = spice.corner_value(corner, "temp")
@@ -372,9 +374,25 @@ class Run:
             return list(pool.map(function, items))
 
     def transient(self, deck, name, lines, stop, probes, step=5e-12, maximum=None, solver=SOLVER):
-        control = [solver, f".tran {step:.3e} {stop:.4e} 0 {maximum or 10 * step:.3e}", ".control", "run",
-                   f"wrdata {name}.txt " + " ".join(probes), ".endc", ".end"]
-        self.simulate(deck, name, lines, control)
+        # A step that lands within a rounding error of a source's breakpoint can leave a time step
+        # of about 1e-23 s (a read clock walk at slow stopped so at a corner of the forwarded
+        # clock, 250 ps after a code carry, and again with its stop time moved). Such a run is
+        # repeated once with a maximum step 1 % shorter, which moves every time point and is no
+        # less accurate; any other failure stands.
+        maximum = maximum or 10 * step
+        for attempt in range(2):
+            control = [solver, f".tran {step:.3e} {stop:.4e} 0 {maximum * (1 - 0.01 * attempt):.{3 + attempt}e}",
+                       ".control", "run", f"wrdata {name}.txt " + " ".join(probes), ".endc", ".end"]
+            try:
+                self.simulate(deck, name, lines, control)
+                break
+            except SimulationError as exc:
+                found = BREAKPOINT_STOP.search(str(exc))
+                if attempt or not found or float(found.group(1)) > 1e-20:
+                    raise
+                self.repeated.append(name)
+                print(f"characterise {self.corner}: {name} stopped with a time step of {found.group(1)} s, "
+                      "repeated with a maximum step 1 % shorter", file=sys.stderr, flush=True)
         return spice.read_wrdata(deck.folder / f"{name}.txt")
 
 
@@ -1648,6 +1666,7 @@ def characterise(folder, corner, *, full=False):
         "temperature": "a later .temp line in the deck, which overrides the corner header's"}
     notes["solver"] = SOLVER + " for the rest; .noise without klu"
     notes["cpu_s"] = run.cpu
+    notes["repeated_after_a_breakpoint_stop"] = run.repeated
     notes["cpu_total_s"] = round(cpu_seconds() - started, 1)
     return Characterisation(corner=corner, vdd=run.vdd, vddq=run.vddq, temp=run.temp, ui=UI,
                             read_pulse=read, write_pulse=write, slicer=slicer_record, dac=dac,

@@ -467,6 +467,44 @@ def test_aperture_cycles_lead_in_and_both_ways():
     assert down[0] == pytest.approx(299e-12) and down[1:] == pytest.approx(list(offsets[::-1]))
 
 
+# BREAKPOINT STOP
+def stopping_run(tmp_path, messages):
+    run = ch.Run(tmp_path, "typical")
+    stops = []
+
+    def simulate(deck, name, lines, control):
+        stops.append(float(control[1].split()[4]))
+        if messages:
+            raise ch.SimulationError(messages.pop(0))
+        (Path(deck.folder) / f"{name}.txt").write_text(" time v(a)\n 0 0\n 1e-9 1\n")
+
+    run.simulate = simulate
+    return run, stops
+
+
+class Folder:
+    def __init__(self, path):
+        self.folder = path
+
+
+def test_a_breakpoint_stop_is_repeated_once_with_a_shorter_step(tmp_path):
+    message = "deck.sp: ngspice exit 1: doAnalyses: TRAN:  Timestep too small; time = 4.408e-08, timestep = 9.375e-24"
+    run, stops = stopping_run(tmp_path, [message])
+    wave = run.transient(Folder(tmp_path), "walk", [], 50e-9, ["v(a)"], maximum=7.5e-12)
+    assert stops == pytest.approx([7.5e-12, 7.425e-12])
+    assert run.repeated == ["walk"] and wave["v(a)"][-1] == 1
+
+
+@pytest.mark.parametrize("messages", [
+    ["Timestep too small; time = 4.408e-08, timestep = 1e-15"],  # a real convergence stop
+    ["Timestep too small; time = 1e-8, timestep = 1e-23"] * 2,  # repeated once only
+    ["ngspice exit 1: Error: no such vector"]])
+def test_other_stops_fail(tmp_path, messages):
+    run, _ = stopping_run(tmp_path, list(messages))
+    with pytest.raises(ch.SimulationError):
+        run.transient(Folder(tmp_path), "walk", [], 50e-9, ["v(a)"])
+
+
 # PHASE WINDOW
 def test_first_null_lies_where_the_detector_meets_the_reference():
     start = {"pad_to_sclk": 1300e-12, "pad_to_ref": 100e-12, "replica": 120e-12}

@@ -10,7 +10,6 @@ from nowdq import model, training
 from nowdq.training import CTRL, STEPS, Bench, make_plant
 
 RECORDS = Path(__file__).resolve().parents[1] / "cases"
-SYNTHETIC = RECORDS / "model" / "typical.json"  # the corner records hold no phase curve yet
 SENSOR_OFFSET = 0.045  # V
 DCC_TOLERANCE = 2  # codes from the model's mean of the two trip codes
 RESIDUAL_PS = 10.0  # duty left at the code found, 0.02 UI of receive spacing
@@ -21,10 +20,6 @@ NOTES = "cases.jsonl"
 def record(corner):
     path = RECORDS / f"char_{corner}.json"
     return model.load(path), path.name
-
-
-def synthetic():
-    return model.load(SYNTHETIC), f"{SYNTHETIC.parent.name}/{SYNTHETIC.name}"
 
 
 def note(dut, case, **facts):
@@ -178,7 +173,7 @@ async def training_fast(dut):
 
 # SENSOR OFFSETS
 async def offset_case(dut, offset):
-    char, name = synthetic()
+    char, name = record("typical")
     bench, status, elapsed = await bring_up(dut, char, word_phase=7, sensor_offset_tx=offset,
                                             sensor_offset_rx=offset)
     assert_trained(bench, status, f"offset {offset * 1e3:+.0f} mV")
@@ -202,7 +197,7 @@ async def sensor_offset_minus(dut):
 # CALIBRATION THAT CANNOT SUCCEED
 @cocotb.test()
 async def duty_beyond_range(dut):
-    char, name = synthetic()
+    char, name = record("typical")
     bench, status, elapsed = await bring_up(dut, char, duty_tx=0.15)
     assert STEPS[status["failed_step"]] == "transmit duty", f"failed step {STEPS.get(status['failed_step'])}"
     await assert_never_ready(bench, "duty beyond range")
@@ -211,7 +206,7 @@ async def duty_beyond_range(dut):
 
 @cocotb.test()
 async def forwarded_clock_stuck(dut):
-    char, name = synthetic()
+    char, name = record("typical")
     bench, status, elapsed = await bring_up(dut, char, clock_stuck=True)
     assert STEPS[status["failed_step"]] == "phase lock", f"failed step {STEPS.get(status['failed_step'])}"
     await assert_never_ready(bench, "stuck clock")
@@ -219,7 +214,7 @@ async def forwarded_clock_stuck(dut):
 
 
 async def stuck_dq_case(dut, level):
-    char, name = synthetic()
+    char, name = record("typical")
     bench, status, elapsed = await bring_up(dut, char, stuck_dq=level)
     assert STEPS[status["failed_step"]] == "reference even", f"failed step {STEPS.get(status['failed_step'])}"
     await bench.write(CTRL, bench.control(pattern=1, clear_errors=1))
@@ -242,7 +237,7 @@ async def dq_stuck_high(dut):
 @cocotb.test()
 async def trip_code_at_rail(dut):
     """Input duty inside the DCC range, but the offset puts one swap state's trip code past a rail."""
-    char, name = synthetic()
+    char, name = record("typical")
     duty = 0.055
     sensor = char.sensor_tx
     error = model.duty_difference(char, "tx", duty)
@@ -262,7 +257,7 @@ async def trip_code_at_rail(dut):
 
 # WORD ALIGNMENT
 async def rotation_case(dut, rotation):
-    char, name = synthetic()
+    char, name = record("typical")
     bench, status, elapsed = await bring_up(dut, char, word_phase=rotation)
     assert_trained(bench, status, f"rotation {rotation}")
     word_shift = (await bench.found_codes()).word_shift
@@ -297,7 +292,7 @@ async def gaps(bench, count, length_ns, spacing_ns):
 
 @cocotb.test()
 async def idle_gaps_short(dut):
-    char, name = synthetic()
+    char, name = record("typical")
     bench, status, _ = await bring_up(dut, char, word_phase=2)
     assert_trained(bench, status, "short gaps")
     before = dict(bench.codes)
@@ -314,7 +309,7 @@ async def idle_gaps_short(dut):
 
 @cocotb.test()
 async def idle_gaps_long(dut):
-    char, name = synthetic()
+    char, name = record("typical")
     bench, status, _ = await bring_up(dut, char, word_phase=12)
     assert_trained(bench, status, "long gaps")
     before = dict(bench.codes)
@@ -359,7 +354,7 @@ def wrapped(trace, column):
 @cocotb.test()
 async def tracking_wrap(dut):
     """A drift carries the lock from code 12 down through 0 to the 240s while idle gaps run."""
-    char, name = synthetic()
+    char, name = record("typical")
     plant = make_plant(char)
     start = place_transition(plant, 12, False)
     bench, status, elapsed = await bring_up(dut, char, plant=plant, word_phase=4)
@@ -384,7 +379,7 @@ async def tracking_wrap(dut):
 
 async def polarity_case(dut, below, word_phase):
     """Code 0 reads below; the lock and the tracking after it follow that transition's polarity."""
-    char, name = synthetic()
+    char, name = record("typical")
     plant = make_plant(char)
     start = place_transition(plant, 64, below)
     assert plant.detector(0) == below, f"premise: code 0 reads {plant.detector(0)}"
@@ -419,7 +414,7 @@ async def acquisition_from_1(dut):
 @cocotb.test()
 async def detector_stuck(dut):
     """A detector that never toggles while every clock runs fails the phase step after 272 codes."""
-    char, name = synthetic()
+    char, name = record("typical")
     bench, status, elapsed = await bring_up(dut, char, stuck_detector=1)
     assert STEPS[status["failed_step"]] == "phase lock", f"failed step {STEPS.get(status['failed_step'])}"
     await assert_never_ready(bench, "stuck detector")
@@ -431,7 +426,7 @@ async def detector_stuck(dut):
 # HALF MODE
 @cocotb.test()
 async def half_mode(dut):
-    char, name = synthetic()
+    char, name = record("typical")
     bench, status, elapsed = await bring_up(dut, char, half=True, word_phase=9)
     assert_trained(bench, status, "half mode")
     lock, errors = await assert_clean_end(bench, "half mode")
@@ -443,7 +438,7 @@ async def half_mode(dut):
 @cocotb.test()
 async def half_mode_duty_and_offset(dut):
     """+3 % input duty and a 45 mV sensor offset in half mode must still train (review finding D4)."""
-    char, name = synthetic()
+    char, name = record("typical")
     bench, status, elapsed = await bring_up(dut, char, half=True, word_phase=6, duty_tx=0.03, duty_rx=0.03,
                                             sensor_offset_tx=SENSOR_OFFSET, sensor_offset_rx=SENSOR_OFFSET)
     assert_trained(bench, status, "half mode")
@@ -453,7 +448,7 @@ async def half_mode_duty_and_offset(dut):
 
 @cocotb.test()
 async def mode_change(dut):
-    char, name = synthetic()
+    char, name = record("typical")
     bench, status, elapsed = await bring_up(dut, char, word_phase=10)
     assert_trained(bench, status, "full mode")
     await assert_reads(bench, "full mode")
