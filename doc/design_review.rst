@@ -50,27 +50,28 @@ First review of the plan
        aperture delay, so the slicers sample 0.12 to 0.18 UI late.
      - serious
      - The detector is a ``strongarm`` clocked by the ``replica`` output that
-       samples the converter output.
+       samples a reference converter on the un-rotated clock.
      - The lane prints each slicer's decision instant against the forwarded
        clock edge at the pad (``sample_phase_even_ps``,
        ``sample_phase_odd_ps``). The model's detector nulls at
-       pad_to_sclk + replica + aperture = pad_to_cko, so the aperture
-       cancels by construction. The planted fault ``replica_trim`` (the
-       replica's trim capacitors at ten times their area) takes the fast
-       corner's model read margin from 0.44 to -0.19 UI. It counts as a catch
-       only once the row is met at every corner, so it stands pending.
+       pad_to_sclk + replica + detector aperture = pad_to_ref modulo half a
+       period, with both apertures characterised. The planted fault
+       ``replica_trim`` (the replica's trim capacitor at ten times its area,
+       about 50 ps more replica delay at typical) moves the sampling instant
+       by that much, which the read margin (setup plus hold) does not see
+       while both slacks stay positive: 0.569 against 0.573 UI on the model
+       at typical. It stands pending with that reason.
    * - R4
      - A 0.35 ns delay line has no lock point in half mode at fast and runs
        into its end on the slow ramp.
      - serious
-     - ``dcdl`` has coarse and fine sections sized for 0.8 ns (full) and
-       1.6 ns (half) at fast, and acquisition takes the lock point with the
-       least delay above a guard (D1).
-     - The dcdl block bench prints range and step at slow and fast in both
-       modes (its largest fine step at slow, 5.21 ps against 5 ps, is on the
-       pending list). The RTL sets ``dll_end`` at a line end (stuck-clock case of the
-       logic bench), and the model's ramp tracks the code through the
-       temperature ramp and the supply step.
+     - The delay line is replaced by the phase interpolator, whose 8-bit code
+       wraps, so every period has a lock point and tracking has no end.
+     - The ``cml_pi`` block benches (one turn is a period in both modes), the
+       logic bench's cases ``tracking_wrap`` and ``detector_stuck`` (no
+       change within 272 codes fails the phase step), and the model's ramp,
+       which tracks the unwrapped code through the temperature ramp and the
+       supply step.
    * - R5
      - A calibration that cannot succeed (stuck forwarded clock) still ends
        in ready.
@@ -144,7 +145,8 @@ First review of the plan
      - minor
      - Budgeted at the longest delay in use, 0.08 UI.
      - The model's ``read_margin`` steps the supply by +-5 % at the worst
-       instant, on delays characterised at the corner's supply +-5 %.
+       instant, on the worst sclk edge of a held code under a +-5 % step
+       at three temperatures (P3, P5).
    * - R16
      - In half mode at fast the eye can be wider than the DAC range.
      - minor
@@ -170,7 +172,7 @@ so their rules are written into the pending list.
      - Fix
      - Covered by
    * - S1
-     - The receive dividers and the DLL (which locks modulo half a period)
+     - The receive dividers and the phase loop (which locks modulo half a period)
        can leave the 16-bit word boundary off by any of 0 to 15 bits. A
        self-synchronising PRBS checker passes at every offset, so training
        ends ready with every read word rotated.
@@ -304,8 +306,9 @@ Review of the changed plan
      - A mid-range DLL lock leaves about 1.9 ns from pad to sclk, and a 5 %
        supply step moves the sampling point by about 0.17 UI.
      - serious
-     - The RTL takes the lock point with the least delay that still leaves
-       a guard of DLL_GUARD fine steps on each side.
+     - First a least-delay lock with a guard, which was not enough (Design
+       failures, Read margin attempts). The phase is now set in CML, and
+       the CMOS in use is the converter and ``clkdrv`` alone (P3).
      - The model's ``read_margin`` with the RTL's codes; the lane prints
        ``pad_to_sclk_ps``.
    * - D2
@@ -344,11 +347,10 @@ Review of the changed plan
 Review of the receive phase change
 ----------------------------------
 
-The read phase moves from the CMOS delay line into CML, with a quadrature
+The read phase moved from the CMOS delay line into CML, with a quadrature
 generator (``cml_quad``) and a phase interpolator (``cml_pi``). The two cells
-are built and proven on their own block benches first. The lane, the logic
-and the model still run the delay line, so P3 and P5 are covered once the
-read clock level is rebuilt on the new cells.
+were proven on their own block benches first, and the read clock level, the
+logic, the model and the lane now run on them.
 
 .. list-table::
    :header-rows: 1
@@ -398,14 +400,19 @@ read clock level is rebuilt on the new cells.
      - A 5 % supply step moves the CMOS after the interpolator and the
        slicer's own decision delay before the loop re-tracks.
      - serious
-     - At most 300 ps of CMOS after the interpolator at slow, and a step
-       line taken from the model's re-tracking with apertures characterised
-       at the supply and temperature ends.
-     - ``pi_to_sclk_ps`` on the ``cml_pi`` bench, 527 ps at slow (374 at
-       typical, 287 at fast) on the installed converter and ``clkdrv``. A converter with latched mirror
-       amplifiers and a ``clkdrv`` on in and in_b gave 239 ps on a scratch
-       bench (``pi_to_sclk`` pending). The model's step line waits for the
-       characterisation on the new cells (``interpolator_in_lane``).
+     - At most 300 ps of CMOS after the interpolator at slow: a converter of
+       two mirror amplifiers with a small latch, and ``clkdrv`` on both its
+       outputs. The model's supply-step line is the peak to peak of the
+       decision instant through the loop's re-tracking, with the clock
+       shift, the replica and both apertures characterised at the supply and
+       temperature ends.
+     - ``benches/blocks/rx_clock.sp`` at 1 GHz: 209.7 / 286.6 / 174.4 ps from
+       the interpolator to sclk at typical / slow / fast (340.0 ps at slow
+       at 500 MHz, ``pi_to_sclk`` pending for half mode). The model bench's
+       ``read_margin_ui`` at every corner with the logic's codes, from the
+       characterisation's clock points held from the start under +-5 %
+       steps at -20, the corner's and 105 C (``nowdq/characterise.py``,
+       ``points_run``), and the planted fault ``replica_trim``.
    * - P4
      - Every receive CML stage counts twice per bit in half mode, so half-mode
        read energy can pass 24 pJ/bit.
@@ -420,11 +427,16 @@ read clock level is rebuilt on the new cells.
      - Characterising 256 codes at every temperature and supply does not fit
        CI.
      - serious
-     - The phase curve once a corner on a small deck, and its shift at a few
-       codes a quadrant at the temperature and supply ends.
-     - Pending until the characterisation is built on the new cells
-       (``interpolator_in_lane`` in ``signoff/pending``). The block bench
-       ``cml_pi_supply.sp`` takes the supply shift at eight codes in both
-       modes (``shift_plus5_max_*_ps``, ``shift_minus5_max_*_ps``; 63 and
-       82 ps at slow at 1 GHz), but its 32-code steps leave an offset that
-       has not settled by the measured edge (``pi_supply_shift``).
+     - The phase curve once a corner, one code a period in four walks of a
+       quadrant each from a held boundary code, and the shift, replica and
+       apertures at one held code (32) at -20 C, 105 C and the corner's
+       temperature with +-5 % steps. The lane walks only 32 codes around its
+       predicted lock.
+     - The model bench at every corner (its characterisation prints each
+       run's CPU), the committed records ``tests/cases/char_*.json``
+       (``make char-cases``) that the logic bench trains on, and the tests of
+       the walk's schedule, unwrapping and window in
+       ``tests/test_characterise.py``. The shift is taken at one code, not a
+       few a quadrant, because each code is a whole read clock in the deck
+       (about 400 CPU s a temperature), and how the shift varies with the
+       code is not measured.

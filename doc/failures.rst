@@ -140,7 +140,8 @@ Read clock
   iterations, but then the characterisation's sensor ramp at fast stopped with
   a time step of 1e-22 s in a metastable comparator. The single setting keeps
   the default, so the lane's timing figures (receive spacing, pad to sclk)
-  carry this error. Open.
+  carried this error. Timing decks now have a setting of their own (Lane,
+  "Timing setting left edges apart").
 
 * **Delay in use too long for the supply step.** The model's read margin is
   lost to the 5 % supply step: the read clock path from the converter to sclk
@@ -179,16 +180,42 @@ Read clock
   cannot be matched by two inverters over corners and modes (steps of 41 and
   127 ps in half mode at typical).
 
+* **Converter on the interpolator, three inversions.** The first converter on
+  the interpolator kept an output inverter between its amplifier and
+  ``clkdrv``, so sclk came after three CMOS inversions, about 55 ps each at
+  slow. The converter is now two mirror amplifiers, one for each output, with
+  a 3 um cross-coupled PMOS latch across them and no output inverter, and
+  ``clkdrv`` takes both outputs.
+* **Converter outputs skewed.** Without output inverters the two amplifier
+  outputs first crossed 27 ps apart, because each output rises through its
+  mirror's pole and falls through its pair. A 2:1 mirror balances the two
+  edges, and the read clock deck gives a receive spacing of -2.5 / -5.5 /
+  -1.9 ps at typical / slow / fast.
+* **Replica could not match the reference path.** The reference converter
+  first drove only the detector, while the rotated converter drives
+  ``clkdrv``, so the replica had to make up a load difference that moves with
+  the corner. A dummy ``clkdrv`` now loads the reference converter as
+  ``clkdrv`` loads the other one, and the replica follows pad to reference
+  within +0.7 / +16.1 / -8.1 ps at typical / slow / fast.
+* **Replica trim node did not recharge.** With a weak first stage the
+  replica's trim capacitor did not settle within half a period at slow, so
+  the replica delay depended on the duty of sclk. The first stage is now a
+  2.5/2.5 um inverter with the pull-up as wide as the pull-down.
+* **A measure named with "error" failed the runner.** The runner fails any log
+  line that holds the word error, which a measure named after a spacing error
+  matched. Such measures carry other names.
+
 Read margin attempts
 ~~~~~~~~~~~~~~~~~~~~
 
-The specification's read margin (at least 0.30 UI, from the model) is missed
-at typical and slow. Three attempts were made, each scored by the model bench.
+The specification's read margin (at least 0.30 UI, from the model) was missed
+at typical and slow with the CMOS delay line. Four attempts were made, each
+scored by the model bench or by the model on a corner's record.
 
 1. **Least-delay DLL acquisition** (review finding D1) in the logic and the
    model, with a guard of 8 linear codes. Read margin at the logic's codes
    -0.09 / -0.28 / 0.44 UI at typical / slow / fast (clean-clone CI run), with
-   1.48 / 1.96 / 1.03 ns from pad to sclk in use. This is the installed design.
+   1.48 / 1.96 / 1.03 ns from pad to sclk in use.
 2. **Folded NAND delay line and a two-stage clkdrv**, on copies of the cells:
    332 / 468 / 242 ps from converter to sclk at code 0 on the block bench,
    against about 977 / 1405 / 698 ps. Not installed and not scored on the
@@ -203,14 +230,18 @@ at typical and slow. Three attempts were made, each scored by the model bench.
    at 0.93 ns from pad to sclk) and -0.17 UI at slow. At slow the first lock
    point (0.95 ns) lay 3 ps below code 0 plus the guard, so the DLL took the
    next one, 1.45 ns from the pad, where the -5 % step moves the sampling
-   instant by 211 ps. A margin at slow needs code 0 about 80 ps shorter still,
-   so that the first lock point clears the guard at every temperature. Not
-   installed: it fails at slow, its duty error alternates by about 15 ps with
-   the parity of the coarse code, its half-mode steps alternate between 41 and
-   127 ps, and it adds 370 transistors to the lane's transient.
-
-The row stays pending with its best figures, 0.44 UI at typical (attempt 3)
-and at fast (attempt 1), and -0.17 UI at slow (attempt 3).
+   instant by 211 ps. Not installed: it fails at slow, its duty error
+   alternates by about 15 ps with the parity of the coarse code, its
+   half-mode steps alternate between 41 and 127 ps, and it adds 370
+   transistors to the lane's transient.
+4. **The read phase in CML** (installed): the quadrature generator and the
+   interpolator set the phase, and only the converter and ``clkdrv`` remain
+   as CMOS after it (276 ps in the lane at slow). A 5 % supply step then moves
+   pad to sclk by 19 to 25 ps at typical and fast (41 and 57 ps at
+   slow), where the delay line moved it by 160 to 280 ps. The logic trained on
+   each corner's record (``tests/cases/char_*.json``) and the model's margin
+   at its codes give 0.573 / 0.457 / 0.595 UI at typical / slow /
+   fast; the model bench's own figures in CI are in the README.
 
 Quadrature generator and interpolator
 -------------------------------------
@@ -421,6 +452,28 @@ Lane
   simulated time. Fewer channel sections, a step limit, saving only the probes
   and a smooth forwarded clock each gained under 3 %.
 
+* **Floating DQ line at the operating point.** With the DRAM termination
+  switched on after the start the read line had no DC path at the operating
+  point, and a lane run ended in NaN. The DRAM bench's termination is on from
+  the start.
+* **Time step collapsed at the turnaround.** The lane stopped at 53.45 ns in
+  the write-to-read turnaround with "Timestep too small" in the pad's ESD
+  diode. The controller's driver went off before the DRAM end's driver came
+  on, so the line had no driven DC path for a moment. A change of 4e-6 in a
+  capacitor let the same deck pass, which shows the stop was numerical, but
+  the gap was real. The turnaround is now make-before-break: odt_en rises
+  0.5 ns after the write ends, the DRAM termination goes off at 1.5 ns, its
+  driver comes on at 2 ns and the first read bit starts at 3 ns.
+* **Timing setting left edges apart.** reltol=5e-4 with a 15 ps maximum step
+  left sclk edges up to 4 ps apart from the run at half the tolerance and
+  step. At reltol=2.5e-4 and 7.5 ps, halving both moves sclk edges, the
+  receive spacing and the slicers' decisions by at most 0.5 ps on the lane's
+  read burst at slow (``make lane-solver``, ``doc/results/lane_solver.md``).
+* **sclk settles slowly after the clock starts.** The read clock needs about
+  9 ns after the forwarded clock starts before its sclk edges stay within a
+  picosecond, because the quadrature generator's AC couplings charge. The
+  lane's read burst starts after that.
+
 Logic
 -----
 
@@ -490,6 +543,39 @@ Characterisation
   at the comparator's balance point. At 100 ps maximum steps the run stopped
   there with a time step of 1e-22 s on the transmit input. The sensor deck now
   holds its steps to 50 ps, at about 1.6 times the time points of that run.
+
+* **Phase walk drifted over the turn.** One walk through all 256 codes at one
+  code a period read the codes 32 after a quadrant boundary 8 to 20 ps late
+  at typical against the same codes held from the start, and left a step of
+  -1.1 ps from 255 to 0. A boundary step swaps the polarity of a pair at zero
+  weight and leaves an offset on its AC-coupled gates that lasts tens of
+  nanoseconds. The curve is now four walks, one a quadrant, each from its
+  boundary code held from the start; each walk's last code and the next
+  walk's held start agree within 0.8 ps.
+* **Code edges of 30 ps stopped a walk.** A five-bit carry with 30 ps edges on
+  the interpolator's code stopped a walk at slow with a time step of 1e-23 s.
+  The walk's code sources have 50 ps edges, closer to the logic's flip-flops
+  driving the code through wires.
+* **First crossing after a code step.** A code is measured on the first
+  interpolator crossing after its step, which still carries the step: at the
+  codes held two periods the first crossing lay up to 5.3 ps from the second
+  at slow. Two periods a code would double the walk's CPU. The walk keeps one
+  code a period, so the curve carries up to about 5 ps at a code, and the
+  model takes a step down by less than one nominal step as measured.
+* **Walk stopped at a clock corner.** The walk of the first quadrant at slow
+  stopped at 44.08 ns, 250 ps after the carry from code 31 to 32, with a time
+  step of 9.4e-24 s, at a corner of the forwarded clock's pulse sources. The
+  same deck stopped at the same instant with its stop time moved by 1 ps,
+  and a copy whose code sources were only printed with another number of
+  digits ran past it, so the step was cut by a rounding error at a source
+  breakpoint, not by the circuit. A run that stops with a step under 1e-20 s
+  is repeated once with a maximum step 1 % shorter, which moves every time
+  point; the record lists such runs (``repeated_after_a_breakpoint_stop``).
+* **Lane characterisation too long.** The four quadrant walks cost about
+  3,100 CPU s, which with the whole-lane transient put a lane corner over an
+  hour and a half. The lane trains at its own corner only, so it walks 32
+  codes around the detector's first null predicted from the held code 0, and
+  fails if training ends within three codes of the window's ends.
 
 Duty bench
 ----------

@@ -24,10 +24,12 @@ nulled by a current-steering DAC in a CML stage.
  vo[6:0] -> rdac -> strongarm (sclk_b) --------------+-> demux2 x6 (2:8) -> rd[7:0] (kit flip-flops on ck_rx250)
                                                           -> RTL 8:16, read FIFO, word shift -> rdata[15:0]
                                                           ck_rx500, ck_rx250 from div2 of sclk
- rck_p/n (forwarded, centre-aligned) -> pad_esd x2 -> ck_ac -> cml_buf -> cml_dcc -> cml2cmos_diff
-     -> dcdl (coarse and fine) -> clkdrv -> sclk, sclk_b -> edge_latch -> duty_sense -> q_duty_rx
-                                    sclk -> replica -> clocks the phase-detector strongarm,
-                                            which samples the converter output -> q_dll
+ rck_p/n (forwarded, centre-aligned) -> pad_esd x2 -> ck_ac -> cml_buf -+-> cml_quad (I, Q) -> cml_pi <- pi[7:0]
+                                                                       |     -> cml_dcc <- dcc_rx[6:0] -> cml2cmos_diff
+                                                                       |     -> clkdrv (in, in_b) -> sclk, sclk_b
+                                                                       |        -> edge_latch -> duty_sense -> q_duty_rx
+                                                                       +-> cml2cmos_diff (reference) -> ref
+                                       sclk -> replica -> clocks the phase-detector strongarm on ref -> q_dll
 ```
 
 ## Results
@@ -159,92 +161,64 @@ writes). Each block configuration also plants one fault: in cml2cmos the labels 
 are swapped (LVS catches it), and in predrv the output pull-up is drawn with two fingers in place
 of eight in both schematic and layout (its gate-edge row catches it at every corner).
 
-The behavioural quick deck (`spice/quick/cells.spice`) stands in for every leaf cell with
-behavioural sources and XSPICE gates. It was used to close the lane before the transistor cells
-existed and is never used by sign-off.
-
 ## Read clock in CML
 
-The read phase is to move from the CMOS delay line into CML, where a supply step moves delay
-about a ninth as much. Two new cells are built and run on their own block benches. The lane,
-the logic and the model still use the delay line (`interpolator_in_lane` in `signoff/pending`).
+The read phase is set in CML, where a supply step moves delay about a ninth as much as in CMOS.
+The forwarded clock passes ck_ac and `cml_buf`, and then:
 
-- `cml_quad` shapes the forwarded clock from `cml_buf` into a near-sine with four poles (a
-  limiting stage, a passive section, a degenerated linear stage and a second passive section),
-  splits it in an RC-CR network of rppd and cap_cmim (high pass to I, low pass to Q) and limits
-  each output after three low-current gain stages. No stage after the network has gain at DC, so
-  an offset cannot split Q's rising and falling crossings. `half` halves every tail and doubles
-  every load and network capacitance.
+- `cml_quad` shapes it into a near-sine with four poles (a limiting stage, a passive section, a
+  degenerated linear stage and a second passive section), splits it in an RC-CR network of rppd
+  and cap_cmim (high pass to I, low pass to Q) and limits each output after three low-current
+  gain stages. No stage after the network has gain at DC, so an offset cannot split Q's rising
+  and falling crossings. `half` halves every tail and doubles every load and network capacitance.
 - `cml_pi` band-limits I and Q at its inputs, swaps their polarity on the pair without weight,
   and steers 64 equal tail units between the two pairs, each unit through its own gate and switch
   pair from a row and column thermometer of the code, so that every code step moves one unit.
-  Each pair's crossed dummy carries the same off switches as the pair, and the mixing pairs run in
-  moderate inversion so that their gain follows the weight. Two stages limit the sum. `half`
-  halves the tails and doubles the band limit.
+  Two stages limit the sum. The code has 8 bits and wraps, 256 codes to a period.
+- `cml_dcc` trims the receive duty, and the converter (`cml2cmos_diff`, two mirror amplifiers
+  with a small cross-coupled latch and no output inverter) drives `clkdrv` from both its outputs,
+  so sclk and sclk_b each follow one amplifier edge and two inverters.
+- The phase detector is a `strongarm` clocked by the `replica` of sclk that samples a second
+  converter on the un-rotated `cml_buf` output. That converter carries a dummy `clkdrv`, so its
+  delay tracks the rotated path's, and the replica is trimmed at typical to the pad-to-reference
+  delay.
 
-`benches/blocks/cml_quad.sp` drives the forwarded clock through the pads, ck_ac and `cml_buf`, and
-loads the quadrature outputs with a real `cml_pi`. `benches/blocks/cml_pi.sp` (1 GHz) and
-`cml_pi_half.sp` (500 MHz) run the whole read clock from the pads to sclk, with `cml_dcc`,
-`cml2cmos_diff`, `clkdrv` and the slicers' and dividers' load, and step the code once every two
-periods through all 256 codes from a binary counter of bench sources. `cml_pi_supply.sp` holds
-the codes 0, 32, ... 224 four periods each, at the corner's supply and 5 % above and below it, in
-both modes. The three decks' measures are checked on an ideal chain whose figures are known
-(`tests/test_cml_pi_bench.py`).
-
-| Figure (block bench, schematic) | typical | slow | fast | Target |
+| Figure (read clock deck `benches/blocks/rx_clock.sp`, schematic, code held) | typical | slow | fast | Target |
 |---|---|---|---|---|
-| I to Q crossing angle, 1 GHz (`angle_full_deg`) | 88.8 | 89.0 | 90.9 | 90 ± 5 degrees |
-| I to Q crossing angle, 500 MHz (`angle_half_deg`) | 89.6 | 90.7 | 91.6 | 90 ± 5 degrees |
-| the same at -20 C and 105 C, worst | 88.8 / 89.0 | 88.5 / 90.7 | 90.9 / 91.6 | 90 ± 5 degrees |
-| third harmonic at the network, 1 GHz / 500 MHz | 1.3 / 1.8 % | 1.1 / 1.5 % | 1.7 / 2.2 % | at most 3 % |
-| cml_quad supply current, 1 GHz / 500 MHz | 2.81 / 1.47 mA | 2.33 / 1.25 mA | 3.34 / 1.73 mA | |
-| interpolator steps at 1 GHz over 256 codes, smallest / largest | 2.92 / 4.58 ps | 1.82 / **5.18** ps | 2.98 / 4.97 ps | monotonic, at most 5 ps |
-| the same with mismatch seed 1 | 2.79 / **5.35** ps | | | monotonic, at most 5 ps |
-| interpolator steps at 500 MHz over 256 codes | 5.65 / 9.81 ps | 5.32 / 9.56 ps | 5.34 / **11.16** ps | monotonic, at most 10 ps |
-| monotonic over the turn, 1 GHz / 500 MHz | yes / yes | yes / yes | yes / yes | yes |
-| one turn, 1 GHz / 500 MHz | 999.4 / 1999.6 ps | 998.1 / 2000.1 ps | 1000.2 / 2000.1 ps | a period |
-| sclk rising edges / runt half periods / divider slips, each mode | 512 / 0 / 0 | 512 / 0 / 0 | 512 / 0 / 0 | 0 runts, 0 slips |
-| interpolator output to sclk (`pi_to_sclk_ps`) | 374 ps | **527** ps | 287 ps | at most 300 ps at slow |
-| cml_dcc output to sclk (`converter_to_sclk_ps`) | 314 ps | 453 ps | 232 ps | |
-| cml_pi supply current, 1 GHz / 500 MHz | 1.20 / 0.66 mA | 0.92 / 0.46 mA | 1.52 / 0.89 mA | |
-| pad-to-sclk shift at +5 % / -5 % supply, worst of 8 codes, 1 GHz | 38.9 / 48.3 ps | 63.1 / 81.9 ps | 26.4 / 32.1 ps | |
-| the same at 500 MHz | 48.6 / 60.7 ps | 83.3 / 107.9 ps | 32.0 / 39.1 ps | |
-| sclk edges lost in the supply runs, 1 GHz / 500 MHz | 0 / 0 | 1 / 0 | 0 / 0 | |
-| CPU s of a run: 1 GHz / 500 MHz sweep, supply runs | 5,638 / 6,104 / 3,482 | 5,368 / 5,872 / 3,370 | 5,845 / 6,537 / 3,595 | |
+| interpolator output to sclk, 1 GHz (`pi_to_sclk_ps`) | 209.7 ps | 286.6 ps | 174.4 ps | at most 300 ps at slow |
+| the same at 500 MHz | 243.5 ps | **340.0** ps | 203.1 ps | |
+| sclk_b rising against half a period after sclk, 1 GHz | -2.5 ps | -5.5 ps | -1.9 ps | within 10 ps |
+| replica delay minus pad to reference | +0.7 ps | +16.1 ps | -8.1 ps | |
 
-Bold figures miss their targets. The quadrature figures are from `make bench B=cml_quad
-CORNER=...` with the present interpolator as its load. `python3 -m nowdq.crossed --bench cml_quad
---locked` ran the same bench at the locked and the four crossed corners, all within 88.5 to 91.7
-degrees (`doc/results/crossed_corners.md`). With the kit's mismatch models at typical (`SEED=1` and
-`SEED=2`, on the first cut's load) the angles were 86.2 to 94.7 degrees, and two seeds make no
-statistic.
+That deck runs at reltol=5e-4 and a 15 ps step, which leaves 0.3 to 1.4 ps against a resolved
+run. In the lane at slow, at the resolved setting, the interpolator output reaches sclk in 276 ps
+(cml_dcc 78, converter 107, clkdrv 91 ps; `doc/results/lane_slow.md`).
 
-The interpolator's figures are from `python3 -m nowdq.crossed --bench cml_pi --bench cml_pi_half
---crossing typical --crossing slow --crossing fast` and the same with `--bench cml_pi_supply`, and
-the seed-1 row from `make bench B=cml_pi SEED=1`. The four crossed corners in full mode
-(`--bench cml_pi` with `--crossing slow_cold --crossing ss_bcs --crossing fast_hot_low --crossing
-ff_wcs`) were monotonic with largest steps of 4.41 to 4.70 ps, no runts or slips, and 335 to 490
-ps from the interpolator to sclk. All these runs are on `doc/results/crossed_cml_pi.md`, written
-from their records with `--report-only`; the crossed corners in half mode were not run. The
-decks run at reltol=2e-4 and a maximum step of a 200th of a period, where halving both moved no
-code's phase by more than 0.26 ps. Over a quadrant the steps are smallest next to each axis
-and largest between them, the shape of a weighted sum of near-sine inputs; at fast in half
-mode, where the inputs are most nearly sines, that shape alone takes the largest step (code 22
-to 23) to 11.16 ps. At slow the largest step is at the quadrant boundary from 191 to 192, where
-the quadrature generator's outputs still differ by about 1.2 in amplitude because its output
-stages do not limit at slow, and with mismatch seed 1 the largest is mid-quadrant (221 to 222).
-So `pi_monotonic`, `quad_limiting`, `pi_to_sclk`, `pi_supply_shift` and `crossed_cml_pi` stand in
-`signoff/pending`.
+The characterisation (`nowdq/characterise.py`) measures the read clock on the lane's own deck
+(DRAM clock source, channel, pads, the read clock and the slicers' clock loads) at the timing
+setting of the lane. The phase curve covers all 256 codes once a corner, one code a period, in
+four walks of a quadrant each, every walk starting from its boundary code held from the start.
+The shift under a 5 % supply step, the replica and the reference delay are taken at code 32 held
+from the start, at -20 C, 105 C and the corner's temperature, with the step's worst sclk edge
+before the loop can re-track; the slicer's and the detector's decision instants come from small
+decks at the same temperatures and supplies. The model combines these, and its supply-step line
+is the peak to peak of the decision instant through the loop's re-tracking. From the committed
+records (`tests/cases/char_*.json`, `make char-cases`, schematic):
 
-The supply runs step the code by 32 at once, which leaves a differential offset on the
-interpolator's output that has not settled by the measured edge, so their phases stray from the
-sweep's by tens of ps at slow; the shifts are therefore the bench's figures, not the lane's. At
-slow at -5 % one code's edge was lost after such a step; the deck counts it and leaves that code
-out of the shift. A
-faster converter and a `clkdrv` driven from both converter outputs gave 239 ps from the `cml_dcc`
-input to sclk at slow on a scratch bench with the real loads (273 ps less than today's pair on
-that bench). It is not installed, because that `clkdrv` needs the in_b that the delay line cannot
-give.
+| Figure (characterisation, schematic) | typical | slow | fast |
+|---|---|---|---|
+| phase steps over the turn, smallest / largest | 1.98 / 5.66 ps | -1.39 / 9.22 ps | 2.21 / 5.75 ps |
+| pad to sclk at code 32 | 1353 ps | 1571 ps | 1170 ps |
+| pad-to-sclk shift at +5 % / -5 % supply, worst edge, corner's temperature | -19.3 / +23.9 ps | -40.8 / +56.8 ps | -20.8 / +25.3 ps |
+| replica minus pad to reference, -20 C / 105 C | -5.7 / +0.6 ps | +7.4 / +11.1 ps | -11.7 / -4.7 ps |
+| slicer / detector decision after its clock, corner's temperature and supply | 33.1 / 67.8 ps | 47.4 / 97.2 ps | 22.5 / 49.7 ps |
+| CPU of the characterisation, all runs | 5,106 s | 4,925 s | 4,682 s |
+
+A walk measures each code on the first interpolator crossing after its step, which still
+carries up to about 5 ps of the step's transient (codes held two periods, slow), so the curve's
+steps carry that much. The block benches `cml_quad.sp`, `cml_pi.sp`, `cml_pi_half.sp` and
+`cml_pi_supply.sp` are unchanged, with their figures and misses in `signoff/pending`
+(`pi_monotonic`, `quad_limiting`, `crossed_cml_pi`) and in `doc/failures.rst`.
 
 ## Tools
 
@@ -280,7 +254,7 @@ pending list.
 | Folder | Contents |
 |---|---|
 | `cells/` | xschem leaf cells, one block a file, with the reason for each size beside the device |
-| `spice/` | the levels above the cells (`tx_path`, `rx_clock`, `rx_path`, `dq_slice`) and the behavioural quick deck |
+| `spice/` | the levels above the cells (`tx_path`, `rx_clock`, `rx_path`, `dq_slice`) |
 | `rtl/` | SystemVerilog logic, one module a file (`doc/logic.rst` has its ports and registers) |
 | `nowdq/` | characterisation, model, training on the logic, lane, clock, duty and offset benches, channel, DRAM bench model, measurement code |
 | `benches/blocks/` | block benches, plain ngspice decks |
