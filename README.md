@@ -236,18 +236,23 @@ make lane      # netlists, then characterisation, training and the lane at the t
 make test      # installs the Python packages, builds the netlists and runs the tests
 ```
 
-`make lane CORNER=slow` runs another corner. `python3 -m nowdq.run model --corner slow` runs the
-model bench, `python3 -m nowdq.logic` the logic bench, `python3 -m nowdq.duty --corner slow --temp
-105` and `python3 -m nowdq.offset --seed 3` the duty and offset benches. `make bench B=NAME
-[CORNER=slow] [SEED=1]` runs one block bench from `benches/blocks/`, with the kit's mismatch models
-at a fixed seed where SEED is given, and `make clock` the clock bench.
-`make rtl-check` reads the logic with Icarus and Yosys. Recorded runs outside CI: `make
-char-cases` (the logic bench's parameter sets), `make crossed` and `make duty-mismatch`. `make
-layout` draws the four blocks into `build/layout/`, and `signoff run signoff/cml_pmux.toml` (or
-another block's configuration) checks one of them. `.ci/run` runs the tests, draws the layouts,
-runs `signoff run` on every configuration in `signoff/` (the four drawn blocks and
-`signoff/nowdq.toml`), fails if any ends in FAIL or ERROR, and prints each verdict and the
-pending list.
+`make lane CORNER=slow` runs another corner. `make lane` runs the sign-off's own lane bench
+through `signoff sim`, with the four drawn blocks extracted from their layouts, shows its steps
+as they come and ends with its figures; it fails when the bench does not finish. `python3 -m
+nowdq.run model --corner slow` runs the model bench, `python3 -m nowdq.logic` the logic bench,
+`python3 -m nowdq.duty --corner slow --temp 105` and `python3 -m nowdq.offset --seed 3` the duty
+and offset benches. `make bench B=NAME [CORNER=slow] [SEED=1]` runs one block bench from
+`benches/blocks/`, with the kit's mismatch models at a fixed seed where SEED is given, and `make
+clock` the clock bench. `make rtl-check` reads the logic with Icarus and Yosys. Recorded runs
+outside CI: `make char-cases` (the logic bench's parameter sets, about 5,000 CPU s a corner),
+`make lane-solver` (the timing setting's check, `doc/results/lane_solver.md`), `make lane-codes
+CODES=...` (the lane at typical at trained codes and one step either side of each), `make
+crossed` and `make duty-mismatch`. The characterisation runs up to four ngspice decks at once
+(`NOWDQ_JOBS`, default 4), each on one thread. `make layout` draws the four blocks into
+`build/layout/`, and `signoff run signoff/cml_pmux.toml` (or another block's configuration)
+checks one of them. `.ci/run` runs the tests, draws the layouts, runs `signoff run` on every
+configuration in `signoff/` (the four drawn blocks and `signoff/nowdq.toml`), fails if any ends
+in FAIL or ERROR, and prints each verdict and the pending list.
 
 ## Layout of the repository
 
