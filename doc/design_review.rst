@@ -55,7 +55,11 @@ First review of the plan
        clock edge at the pad (``sample_phase_even_ps``,
        ``sample_phase_odd_ps``). The model's detector nulls at
        pad_to_sclk + replica + detector aperture = pad_to_ref modulo half a
-       period, with both apertures characterised. The planted fault
+       period, with both apertures characterised. The apertures do not
+       cancel: the detector decides 68 ps after the replica edge and the
+       slicer 33 ps after sclk at typical, so the slicers decide 31 ps early
+       on the model and 36 ps before the pad clock edge in the lane
+       (``model_height_agreement`` pending). The planted fault
        ``replica_trim`` (the replica's trim capacitor at ten times its area,
        about 50 ps more replica delay at typical) moves the sampling instant
        by that much, which the read margin (setup plus hold) does not see

@@ -201,6 +201,16 @@ Read clock
   replica's trim capacitor did not settle within half a period at slow, so
   the replica delay depended on the duty of sclk. The first stage is now a
   2.5/2.5 um inverter with the pull-up as wide as the pull-down.
+* **Slicers decide early at the detector's null, open.** The detector's
+  decision comes 68 ps after the replica edge at typical (97 ps at slow), the
+  slicer's 33 ps after sclk (47 ps), because the detector samples a CMOS
+  reference edge and the slicer a small data swing. At the null the slicers
+  therefore decide 31 ps early in the model and 36 ps before the forwarded
+  clock edge at the pad in the lane at typical, and there the model's read
+  eye (350 mV) is 25 % above the lane's (279 mV), which misses the model's
+  agreement row. A replica trimmed shorter by the aperture
+  difference, or a fixed code offset after lock, would re-centre the slicers;
+  neither is built.
 * **A measure named with "error" failed the runner.** The runner fails any log
   line that holds the word error, which a measure named after a spacing error
   matched. Such measures carry other names.

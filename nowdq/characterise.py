@@ -1234,6 +1234,27 @@ def walk_wave(run, schedule, name):
                          solver=TIMING_SOLVER)
 
 
+def warm_sclks(edges, crossings, count=3):
+    """The sclk edge of each warm-up crossing once sclk runs.
+
+    At slow, with code 96 held from the start, sclk missed one edge near 5 ns after two
+    start-up edges, so the start-up lasts up to the last crossing without an sclk edge within
+    a period, and the edges before it are dropped. The last count crossings must all have theirs.
+    """
+    found = []
+    for crossing in crossings:
+        later = edges["sclk"][edges["sclk"] > crossing]
+        if len(later) and later[0] - crossing < PERIOD:
+            found.append(float(later[0]))
+        elif crossing >= crossings[-count]:
+            raise SimulationError(f"no sclk edge within a period of the crossing at {crossing * 1e9:.3f} ns")
+        else:
+            found = []
+    if len(found) < count:
+        raise SimulationError(f"{len(found)} sclk edges in the warm-up, fewer than {count}")
+    return found
+
+
 def walk_measure(edges, schedule, predicted):
     """The held first code through the warm-up, then each code of the walk from the one before.
 
@@ -1242,7 +1263,7 @@ def walk_measure(edges, schedule, predicted):
     (pad_to_sclk, pad_to_ref, replica), and the first minus the last edge of the held codes.
     """
     warm = edges["p"][(edges["p"] > START_UP) & (edges["p"] < schedule[0].length - PERIOD / 2)]
-    start_series = np.array([edge_record(edges, sclk_after(edges, c), predicted)[0] for c in warm])
+    start_series = np.array([edge_record(edges, sclk, predicted)[0] for sclk in warm_sclks(edges, warm)])
     measured = walk_crossings(edges["p"], schedule)
     sclks = [[sclk_after(edges, c) for c in crossings] for crossings in measured]
     values = [edge_record(edges, times[-1], predicted)[0] % PERIOD for times in sclks]

@@ -505,6 +505,24 @@ def test_other_stops_fail(tmp_path, messages):
         run.transient(Folder(tmp_path), "walk", [], 50e-9, ["v(a)"])
 
 
+# WARM-UP
+def test_warm_up_skips_crossings_before_sclk_runs():
+    crossings = np.arange(4, 12) * PERIOD + 0.3e-9
+    # two start-up edges, one missed period, then an edge 400 ps after every crossing
+    sclk = np.concatenate([[2.0e-9, 4.5e-9], crossings[2:] + 0.4e-9])
+    found = ch.warm_sclks({"sclk": sclk}, crossings)
+    assert found == pytest.approx(crossings[2:] + 0.4e-9)
+
+
+def test_warm_up_with_an_edge_missing_at_its_end_fails():
+    crossings = np.arange(4, 12) * PERIOD + 0.3e-9
+    sclk = np.delete(crossings + 0.4e-9, 6)
+    with pytest.raises(ch.SimulationError, match="no sclk edge"):
+        ch.warm_sclks({"sclk": sclk}, crossings)
+    with pytest.raises(ch.SimulationError, match="fewer than 3"):
+        ch.warm_sclks({"sclk": crossings[-2:] + 0.4e-9}, crossings[-2:])
+
+
 # PHASE WINDOW
 def test_first_null_lies_where_the_detector_meets_the_reference():
     start = {"pad_to_sclk": 1300e-12, "pad_to_ref": 100e-12, "replica": 120e-12}

@@ -177,7 +177,7 @@ The forwarded clock passes ck_ac and `cml_buf`, and then:
   Two stages limit the sum. The code has 8 bits and wraps, 256 codes to a period.
 - `cml_dcc` trims the receive duty, and the converter (`cml2cmos_diff`, two mirror amplifiers
   with a small cross-coupled latch and no output inverter) drives `clkdrv` from both its outputs,
-  so sclk and sclk_b each follow one amplifier edge and two inverters.
+  so sclk and sclk_b each follow one amplifier edge.
 - The phase detector is a `strongarm` clocked by the `replica` of sclk that samples a second
   converter on the un-rotated `cml_buf` output. That converter carries a dummy `clkdrv`, so its
   delay tracks the rotated path's, and the replica is trimmed at typical to the pad-to-reference
@@ -216,9 +216,24 @@ records (`tests/cases/char_*.json`, `make char-cases`, schematic):
 
 A walk measures each code on the first interpolator crossing after its step, which still
 carries up to about 5 ps of the step's transient (codes held two periods, slow), so the curve's
-steps carry that much. The block benches `cml_quad.sp`, `cml_pi.sp`, `cml_pi_half.sp` and
-`cml_pi_supply.sp` are unchanged, with their figures and misses in `signoff/pending`
-(`pi_monotonic`, `quad_limiting`, `crossed_cml_pi`) and in `doc/failures.rst`.
+steps carry that much.
+
+The quadrature generator and the interpolator were proven on their own block benches
+(`benches/blocks/cml_quad.sp`, `cml_pi.sp` at 1 GHz, `cml_pi_half.sp` at 500 MHz), which sweep all
+256 codes at reltol=2e-4 and a 200th of a period. These runs predate the installed converter and
+`clkdrv`; the two cells are unchanged since. Bold figures miss their targets, and the misses stand
+in `signoff/pending` (`pi_monotonic`, `quad_limiting`, `crossed_cml_pi`).
+
+| Figure (block bench, schematic) | typical | slow | fast | Target |
+|---|---|---|---|---|
+| I to Q crossing angle, 1 GHz / 500 MHz | 88.8 / 89.6 | 89.0 / 90.7 | 90.9 / 91.6 | 90 ± 5 degrees |
+| third harmonic at the network, 1 GHz / 500 MHz | 1.3 / 1.8 % | 1.1 / 1.5 % | 1.7 / 2.2 % | at most 3 % |
+| interpolator steps at 1 GHz over 256 codes, smallest / largest | 2.92 / 4.58 ps | 1.82 / **5.18** ps | 2.98 / 4.97 ps | monotonic, at most 5 ps |
+| the same with mismatch seed 1 | 2.79 / **5.35** ps | | | monotonic, at most 5 ps |
+| interpolator steps at 500 MHz over 256 codes | 5.65 / 9.81 ps | 5.32 / 9.56 ps | 5.34 / **11.16** ps | monotonic, at most 10 ps |
+| monotonic over the turn, runts, divider slips, both modes | yes, 0, 0 | yes, 0, 0 | yes, 0, 0 | |
+| cml_quad supply current, 1 GHz / 500 MHz | 2.81 / 1.47 mA | 2.33 / 1.25 mA | 3.34 / 1.73 mA | |
+| cml_pi supply current, 1 GHz / 500 MHz | 1.20 / 0.66 mA | 0.92 / 0.46 mA | 1.52 / 0.89 mA | |
 
 ## Tools
 
