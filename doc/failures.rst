@@ -581,6 +581,12 @@ Characterisation
   breakpoint, not by the circuit. A run that stops with a step under 1e-20 s
   is repeated once with a maximum step 1 % shorter, which moves every time
   point; the record lists such runs (``repeated_after_a_breakpoint_stop``).
+* **sclk missed an edge while starting.** In a clean-clone CI run the lane's
+  window walk at slow, with code 96 held from the start, stopped because the
+  interpolator crossing at 4.94 ns had no sclk edge within a period: sclk
+  gave two start-up edges, missed one period and then ran. The warm-up now
+  starts after the last crossing that sclk missed, and its last three
+  crossings must all have their edges.
 * **Lane characterisation too long.** The four quadrant walks cost about
   3,100 CPU s, which with the whole-lane transient put a lane corner over an
   hour and a half. The lane trains at its own corner only, so it walks 32
@@ -589,6 +595,13 @@ Characterisation
 
 Duty bench
 ----------
+
+* **Threshold search stopped again at fast and 105 C.** In a clean-clone CI
+  run after the converter change the sensor threshold search at fast and
+  105 C stopped with a time step of 6e-23 s at the comparator's input node,
+  70 ps after a clock edge, although it integrates by gear. The search's
+  transients now have a 10 ps maximum step, with which the same deck runs
+  through.
 
 * **Nulling the pair's DC does not null its duty.** After correction the clock
   pair at the multiplexer was within 3 mV of the sensor's null, but its

@@ -17,8 +17,11 @@ from nowdq.spice import ROOT, SimulationError
 
 # Trapezoidal steps rang at the comparator's input kickback at fast and 105 C until the time
 # step collapsed. The threshold search's inputs are DC, and gear, which damps that ringing, moved
-# the threshold found there by less than the search's last step.
+# the threshold found there by less than the search's last step. With gear the step still
+# collapsed at fast and 105 C on one search (at the comparator's input node, 70 ps after the
+# clock edge); with a 10 ps maximum step that deck ran through.
 SENSE_SOLVER = SOLVER + " method=gear"
+SENSE_STEP = 10e-12  # maximum time step of the threshold search, s
 
 CELLS = ["cml_bias", "clk_term", "cml_buf", "cml_dcc", "cml_clkdrv", "duty_sense", "strongarm",
          "cml2cmos_diff", "div2", "mux2_latch", "cml_pmux", "cml2cmos", "predrv", "pod_drv",
@@ -305,7 +308,7 @@ class DutyBench:
                   "rclk sclk clk 100", "vchop schop 0 0", "rchop schop chop 100",
                   "xs a b chop clk q vdd 0 duty_sense", SENSE_SOLVER, ".control"]
         decide = [f"alter va = {cm} + difference / 2", f"alter vb = {cm} - difference / 2",
-                  f"tran 50p {sample + 0.15e-9:.4e}", f"meas tran level find v(q) at={sample:.4e}",
+                  f"tran 50p {sample + 0.15e-9:.4e} 0 {SENSE_STEP:.3e}", f"meas tran level find v(q) at={sample:.4e}",
                   f"let decision = level gt {self.vdd / 2}"]
         for index, (chop, delvto, low, high) in enumerate(states):
             lines += [f"alter vchop = {chop * self.vdd}", f"alter {device} = {delvto}",
