@@ -34,104 +34,119 @@ nulled by a current-steering DAC in a CML stage.
 
 ## Results
 
-All figures below come from one run of the CI script (`.ci/run`) on a clean clone, which runs
-`signoff run signoff/nowdq.toml` whole. The lane, clock, duty and offset figures are ngspice
-simulations of the schematic netlists of the transistor leaf cells with the kit's models at each
-corner. The model figures come from the Python model built from that corner's own block
-characterisation. The four drawn blocks of the write path (cml_pmux, cml_clkdrv, cml2cmos and
-predrv) are simulated from their extracted layouts in every bench, and every other cell from its
-schematic. The lane compares 120 bits a corner (60 written, 60
-read), which proves no low error rate.
+The figures below come from one run of the CI script (`.ci/run`) on a clean clone with an empty
+HOME at commit e33fba4, which runs `signoff run signoff/nowdq.toml` whole. That run ended in
+FAIL: the duty bench's sensor threshold search at fast and 105 C stopped with a collapsed time
+step, which the next commit mends (a 10 ps maximum step, checked with `signoff sim
+signoff/nowdq.toml duty --corner fast`: 7.9 / 10.1 ps at -20 / 105 C); CI has not been run again
+since. The lane, clock, duty and offset figures are ngspice simulations of the transistor leaf
+cells with the kit's models at each corner. The model figures come from the Python model built
+from that corner's own characterisation. The four drawn blocks of the write path (cml_pmux,
+cml_clkdrv, cml2cmos and predrv) are simulated from their extracted layouts in every bench, and
+every other cell from its schematic. The lane compares 120 bits a corner (60 written, 60 read),
+which proves no low error rate.
 
 | Figure | typical | slow | fast | Specification |
 |---|---|---|---|---|
 | PRBS7 bit errors, lane (`lane.bit_errors`) | 0 | 0 | 0 | 0 |
 | bits compared (`lane.bits_checked`) | 120 | 120 | 120 | at least 120 |
-| read eye height at the decision instant (`lane.read_eye_height_mv`) | 332 mV | 340 mV | 355 mV | at least 120 mV |
-| read eye width at the reference (`lane.read_eye_width_ui`) | 0.85 UI | 0.86 UI | 0.78 UI | recorded |
-| model against transistors, eye height (`lane.model_height_error_pct`) | 16.6 % | 14.4 % | 6.6 % | at most 20 % |
-| model against transistors, eye width (`lane.model_width_error_pct`) | 1.7 % | 1.8 % | 1.7 % | at most 20 % |
-| write energy, controller supplies (`lane.write_energy_pj`) | 8.3 pJ/bit | 6.7 pJ/bit | 10.3 pJ/bit | at most 24 pJ/bit at typical |
-| read energy, termination included (`lane.read_energy_pj`) | 11.3 pJ/bit | 9.0 pJ/bit | 13.8 pJ/bit | at most 24 pJ/bit at typical |
-| write eye at the DRAM pin, height | 241 mV | 203 mV | 275 mV |  |
-| write eye at the DRAM pin, width | 0.59 UI | 0.56 UI | 0.62 UI |  |
-| write even/odd on the lane's burst at 52 % bench duty | -13.9 ps | 0.0 ps | -9.7 ps |  |
-| receive spacing error, worst over the burst (`rx_spacing_error_ps`) | 15.1 ps | 14.3 ps | 23.7 ps | 10 ps (plan) |
-| pad to sclk, delay in use (`pad_to_sclk_ps`) | 1478 ps | 1964 ps | 1028 ps |  |
-| capture margin, even / odd stream at the first demux2 (R7) | 416 / 399 ps | 388 / 351 ps | 441 / 414 ps |  |
-| read margin through the ramp and step (`model.read_margin_ui`), model | -0.09 UI | -0.28 UI | 0.41 UI | at least 0.30 UI |
-| peak-distortion read eye height (`model.read_eye_height_mv`), model | 352 mV | 356 mV | 321 mV | recorded |
-| peak-distortion read eye width (`model.read_eye_width_ui`), model | 0.85 UI | 0.85 UI | 0.79 UI | recorded |
-| training from reset (`model.training_us`), logic on the model | 226 us | 224 us | 224 us | stretch 400 us |
-| clock fundamental at the multiplexer, 1 GHz (`clock.amp_1g_mvppd`) | 1494 mVppd | 1346 mVppd | 1600 mVppd | at least 400 mVppd |
-| clock fundamental at the multiplexer, 500 MHz (`clock.amp_500m_mvppd`) | 1637 mVppd | 1525 mVppd | 1722 mVppd | at least 400 mVppd |
-| even/odd at the write pad after correction, -20 / 105 C (`duty.even_odd_ps`) | 7.2 / 7.9 ps | 4.4 / 8.0 ps | 9.1 / 7.3 ps | at most 20 ps (stretch 10 ps) |
+| read eye height at the decision instant (`lane.read_eye_height_mv`) | 279 mV | 254 mV | 286 mV | at least 120 mV |
+| read eye width at the reference (`lane.read_eye_width_ui`) | 0.80 UI | 0.75 UI | 0.82 UI | recorded |
+| model against transistors, eye height (`lane.model_height_error_pct`) | **25.3** % | **30.7** % | **22.7** % | at most 20 % |
+| model against transistors, eye width (`lane.model_width_error_pct`) | 6.9 % | 14.6 % | 3.4 % | at most 20 % |
+| write energy, controller supplies (`lane.write_energy_pj`) | 11.6 pJ/bit | 9.0 pJ/bit | 14.8 pJ/bit | at most 24 pJ/bit at typical |
+| read energy, termination included (`lane.read_energy_pj`) | 14.5 pJ/bit | 11.3 pJ/bit | 18.4 pJ/bit | at most 24 pJ/bit at typical |
+| write eye at the DRAM pin, height | 243 mV | 201 mV | 275 mV |  |
+| write eye at the DRAM pin, width | 0.66 UI | 0.62 UI | 0.69 UI |  |
+| write even/odd on the lane's burst at 52 % bench duty | -1.3 ps | 5.3 ps | -4.2 ps |  |
+| slicer decision after the forwarded clock edge at the pad, even / odd | -36 / -35 ps | -62 / -61 ps | -23 / -22 ps |  |
+| receive spacing error, worst over the burst (`rx_spacing_error_ps`) | 2.2 ps | 2.0 ps | 0.8 ps | 10 ps (plan) |
+| pad to sclk, delay in use (`pad_to_sclk_ps`) | 1431 ps | 1890 ps | 1455 ps |  |
+| cml_dcc / converter / clkdrv delay in the lane | 66 / 79 / 63 ps | 80 / 110 / 92 ps | 61 / 67 / 46 ps | sum at most 300 ps at slow (plan) |
+| capture margin, even / odd stream at the first demux2 (R7) | 422 / 401 ps | 392 / 353 ps | 441 / 434 ps |  |
+| logic's own read check after ready: lock / errors | 1 / 0 | 1 / 0 | 1 / 0 |  |
+| read margin through the ramp and step (`model.read_margin_ui`), model | 0.573 UI | 0.457 UI | 0.588 UI | at least 0.30 UI |
+| peak-distortion read eye height (`model.read_eye_height_mv`), model | 313 mV | 296 mV | 316 mV | recorded |
+| peak-distortion read eye width (`model.read_eye_width_ui`), model | 0.85 UI | 0.84 UI | 0.84 UI | recorded |
+| training from reset (`model.training_us`), logic on the model | 227 us | 231 us | 231 us | stretch 400 us |
+| clock fundamental at the multiplexer, 1 GHz (`clock.amp_1g_mvppd`) | 1477 mVppd | 1328 mVppd | 1585 mVppd | at least 400 mVppd |
+| clock fundamental at the multiplexer, 500 MHz (`clock.amp_500m_mvppd`) | 1632 mVppd | 1519 mVppd | 1718 mVppd | at least 400 mVppd |
+| even/odd at the write pad after correction, -20 / 105 C (`duty.even_odd_ps`) | 8.8 / **11.1** ps | 4.2 / 6.1 ps | 7.9 / **10.1** ps | at most 20 ps (stretch 10 ps) |
 | slicer residual offset, worst of 20 of 20 mismatch samples (`offset.residual_mv`) | 3.3 mV | | | at most 12 mV |
 
+Bold figures miss their specification or stretch figure. The duty figure at fast and 105 C is
+from the `signoff sim` run after the fix; in the CI run that bench stopped.
+
 Each lane and model run trains the SystemVerilog logic in Icarus under cocotb, with the model of
-that corner closing every loop (duty sensors with their filter lag, the DLL detector, the slicers'
-decisions from the model's eye at the DAC and DLL codes, PRBS from the DRAM side). The lane then
-simulates the whole transistor deck with the codes that the logic found. The codes in that run were dcc_tx 54 / 56 / 54, dcc_rx 62 / 68 /
-65, DLL coarse and fine 3, 16 at typical and 2, 8 at slow and fast, and references 67 / 61 / 69
-(even) and 67 / 61 / 68 (odd). The read eye is taken at each slicer's own decision instant, the clock's 50 % crossing plus the aperture measured on the
-strongarm (33 ps at typical, 48 ps at slow, 22 ps at fast), and the model's eye of the same burst
-at the same codes is compared with it. The lane's bench clock carries a 2 % duty error (52 %), so
-the transmit duty loop has work to do.
+that corner closing every loop (duty sensors with their filter lag, the phase detector on the
+interpolator's measured curve, the slicers' decisions from the model's eye at the DAC and
+interpolator codes, PRBS from the DRAM side). After ready the DRAM side sends PRBS and the logic's
+own checker must show lock and no errors over at least 64 words. The lane then simulates the
+whole transistor deck with the codes that the logic found: dcc_tx 55 / 56 / 54, dcc_rx
+66 / 66 / 65, interpolator 53 / 110 / 106 and references 68 / 60 / 74 (even) and 67 / 61 /
+73 (odd) at typical / slow / fast. The read eye is taken at each slicer's own decision
+instant, the clock's 50 % crossing plus the aperture measured on the strongarm (33 ps at
+typical, 47 ps at slow, 22 ps at fast), and the model's eye of the same burst at the same codes
+is compared with it. The lane's bench clock carries a 2 % duty error (52 %), so the transmit duty
+loop has work to do. The lane's characterisation walks only 32 interpolator codes around the
+detector's predicted null, and the lane fails if training ends within three codes of that
+window's ends.
 
 The read margin is the model's: a -20 to 105 C ramp at 10 C/ms with a 5 % supply step at the
 worst instant, codes moving only in idle gaps every 4 us, worst setup over the run plus worst hold
 over the run for each slicer, with 3 ps rms random jitter at 1e-12 (7.03 sigma each side) and the
-slicer's window. It is not met at typical and slow, because the read clock path keeps 1.5 to 2 ns
-of CMOS delay in use and a 5 % supply step moves it by 160 to 280 ps before the next idle gap.
-Three attempts are recorded in `doc/failures.rst`. The best, two folded NAND delay lines on a copy
-of the tree (not installed), gave 0.44 UI at typical and -0.17 UI at slow on the model bench.
+slicer's window. It is met at every corner since the read phase is set in CML: the CMOS left in
+use is the converter and `clkdrv` (282 ps in the lane at slow), and a 5 % step moves pad to sclk
+by 19 to 25 ps at typical and fast and 38 to 57 ps at slow (the characterisation's worst edge).
+The budget lines at slow are the peak-distortion width 0.844 UI, the supply step 0.178, the
+detector against slicer aperture 0.119, the slicer window 0.092 and random jitter 0.084 (the
+model on the committed slow record). The delay-line attempts are in `doc/failures.rst`.
 
-Even/odd at the write pad is met at every corner and both temperature ends since the multiplexer's
-latches run on a local clock one stage behind the selector and a limiting stage in cml_clkdrv makes
-the sensed clock pair square, and it meets the stretch figure of 10 ps as well.
+The slicers do not decide at the eye centre. At the detector's null they decide before the
+forwarded clock edge at the pad (36, 62 and 23 ps at typical, slow and fast in the lane), because the
+detector decides 68 ps after the replica edge at typical and the slicer 33 ps after sclk. The
+transistor eye there is lower than the model's, so the model's eye height is 25 to 31 % above
+the lane's at typical and slow (22.7 % at fast), which misses the agreement row
+(`signoff/pending`); the widths agree within 15 %.
 
 | Logic bench (Icarus, cocotb, on the model's committed parameter sets) | Result |
 |---|---|
-| cases passed / failed (`logic.tests_passed`, `logic.failures`) | 17 / 0 |
+| cases passed / failed (`logic.tests_passed`, `logic.failures`) | 22 / 0 |
 | outputs unknown after reset (`logic.reset_unknown_outputs`) | 0 |
-| training from reset to ready, full mode (typical / slow / fast parameters) | 226 / 224 / 224 us |
-| training from reset to ready, half mode (typical parameters) | 467 us |
+| training from reset to ready, full mode (typical / slow / fast parameters) | 227 / 231 / 231 us |
+| training from reset to ready, half mode (typical parameters) | 460 us |
 
 The cases cover training at each corner's parameters, +-45 mV sensor offsets, a duty error
-beyond the DCC range, a stuck forwarded clock, DQ stuck low and high, read words rotated by 0, 5
-and 11 bits with ordinary PRBS15 words checked after ready, idle gaps shorter and longer than
-5 tau, a trip code at a rail, half mode with +3 % input duty and a 45 mV offset, and a change from
-full to half mode and back. The cases that must fail end in a named failed step and never in
-ready. The training trace is `doc/img/training_trace.png` (`doc/plot_training.py`).
+beyond the DCC range, a stuck forwarded clock, a detector that never changes, acquisition of
+either polarity, a phase drift that makes tracking wrap through code 0, DQ stuck low and high,
+read words rotated by 0, 5 and 11 bits with ordinary PRBS15 words checked after ready, idle gaps
+shorter and longer than 5 tau, a trip code at a rail, half mode with and without +3 % input duty
+and a 45 mV offset, and a change from full to half mode and back. The cases that must fail end in
+a named failed step and never in ready. The training trace is `doc/img/training_trace.png`
+(`doc/plot_training.py`), and the margin scan `doc/img/margin_scan.png` (`doc/plot_margin.py`,
+typical record at the logic's codes).
 
-Every bench prints its CPU seconds. In that CI run the lane bench took 1,206 / 1,096 / 1,329 CPU s
-at typical / slow / fast (the plan's budget is 1,000), of which the characterisation takes about
-180 s and training 6 s; the model bench 512 / 395 / 395 (budget 450); the six duty runs 1,029 in
-all; the 20 offset samples 449; the three clock runs 147; the logic bench 89. The drawn blocks'
-benches took about 48 (cml_pmux), 46 (cml_clkdrv), 13 (cml2cmos) and 8 (predrv) CPU s a corner in
-ngspice (budget 60), and each block's DRC took 13 to 17 s and its LVS and extraction 1 to 2 s.
-The whole CI script took 34 minutes on 8 cores and about 8,450 CPU s with the build, the tests,
-the layouts and all five configurations. An earlier clean-clone CI run of the same circuits gave
-the same lane and model figures with about 20 % less CPU (lane 958 / 852 / 1,075, model 382 / 317
-/ 313), so the per-bench CPU figures carry that spread. Both stay inside the plan's 11,000 CPU s
-for 2 cores.
+Every bench prints its CPU seconds. In that CI run the lane bench took 3,203 / 2,994 / 3,459 CPU s
+at typical / slow / fast, of which the characterisation took 904 / 859 / 943 s, training 7 s
+and the whole-lane transient 2,292 / 2,128 / 2,510 s (16,139 / 15,562 / 16,958 time points at
+the resolved setting); the model bench took 5,212 / 5,241 / 4,794 CPU s, nearly all of it the
+characterisation's read clock runs; the logic bench 116. Against the plan's 1,000 a lane and 450
+a model bench this is over budget (`lane_cpu` in `signoff/pending`).
 
 Four planted faults run in CI, each a patch under `tests/faults/` applied to a copy. Two belong
-to the drawn blocks (above). The duty loop's mean taken from one trip code twice is caught by the
-logic bench's offset cases. The replica's trim capacitors at ten times their area take the model's read margin at fast
-from 0.44 to -0.19 UI (a run of the model bench outside CI on the patched copy, before the drawn
-blocks). Since the read margin already fails at typical and slow, signoff counts no catch for
-that one, and it stands in `signoff/pending` until the row is met.
+to the drawn blocks (below). The duty loop's mean taken from one trip code twice is caught by the
+logic bench's offset cases. The replica's trim capacitor at ten times its area adds about 50 ps
+to the replica, which moves the slicers' decision by as much; the read margin is setup plus hold
+and does not see it while both slacks stay positive (0.569 against 0.573 UI on the model at
+typical), so that fault stands in `signoff/pending` with its reason.
 
 Rows that are not met or not built yet stand in `signoff/pending`, each with its reason and best
-figure. The crossed corners (slow and cold, fast and hot at low supply, and passives against
-transistors) are run outside CI by `nowdq/crossed.py`, with results in
-`doc/results/crossed_corners.md`. Every block bench of the lane's cells was run again at the
-locked and the crossed corners on today's schematics (`python3 -m nowdq.crossed --locked` with
-those benches), and the page was written from the stored runs. The duty bench over 20 mismatch samples at typical is recorded
-in `doc/results/duty_mismatch.md` (`make duty-mismatch`): all 20 ran, worst 18.5 ps, mean 11.5 ps. Plots, each with its script: the read
-eye (`doc/plot_eye.py`, from a lane run at typical outside CI on the same circuits and codes), the channel loss (`doc/plot_channel.py`), the margin scan of the read
-eye (`doc/plot_margin.py`) and the training trace (`doc/plot_training.py`).
+figure. The crossed corners are run outside CI by `nowdq/crossed.py`, with results in
+`doc/results/crossed_corners.md` (the page still shows the previous converter's run). The duty
+bench over 20 mismatch samples at typical is recorded in `doc/results/duty_mismatch.md` (`make
+duty-mismatch`, before the converter change). Plots, each with its script: the read eye
+(`doc/plot_eye.py`, from `make lane` at typical on a fresh clone at the logic's codes), the
+channel loss (`doc/plot_channel.py`), the margin scan and the training trace.
 
 ## Drawn blocks
 
