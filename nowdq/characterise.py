@@ -334,8 +334,8 @@ class Segment:
 
 
 # Independent read clock decks (the quadrant walks, the temperatures, the aperture decks) run side
-# by side, each ngspice on one thread. CPU is the same, and a model bench ends in about a third
-# of the time.
+# by side, each ngspice on one thread. CPU is the same; the time to the end falls only where
+# cores are free.
 JOBS = int(os.environ.get("NOWDQ_JOBS", "4"))
 BREAKPOINT_STOP = re.compile(r"Timestep too small; time = \S+, timestep = ([0-9.eE+-]+)")
 
