@@ -201,16 +201,28 @@ Read clock
   replica's trim capacitor did not settle within half a period at slow, so
   the replica delay depended on the duty of sclk. The first stage is now a
   2.5/2.5 um inverter with the pull-up as wide as the pull-down.
-* **Slicers decide early at the detector's null, open.** The detector's
-  decision comes 68 ps after the replica edge at typical (97 ps at slow), the
-  slicer's 33 ps after sclk (47 ps), because the detector samples a CMOS
-  reference edge and the slicer a small data swing. At the null the slicers
-  therefore decide 31 ps early in the model and 36 ps before the forwarded
-  clock edge at the pad in the lane at typical, and there the model's read
-  eye (350 mV) is 25 % above the lane's (279 mV), which misses the model's
-  agreement row. A replica trimmed shorter by the aperture
-  difference, or a fixed code offset after lock, would re-centre the slicers;
-  neither is built.
+* **Model eye above the lane's.** The model's read eye was 25.3 / 30.7 /
+  22.7 % taller than the lane's at typical / slow / fast in the clean-clone CI
+  run of e33fba4, which missed the agreement row. The model put the forwarded
+  clock's edge at the pad with the read pulse's step crossing, but the clock
+  legs end open at ``ck_ac`` and the data line ends in its termination, so the
+  clock edge arrives 52 ps ahead of the data (429 ps flight against a 481 ps
+  step crossing at typical). Shifted by that much, the model's waveform
+  matched the lane's pad samples of that run within 5 mV rms. The read clock's
+  start run now times the clock's flight from the DRAM bench's source edge to
+  the pad, and the model takes its arrival from it.
+* **Slicers decided early at the detector's null.** The detector decided 68 ps
+  after the replica edge at typical (97 ps at slow), the slicer 33 ps after
+  sclk (47 ps), because the detector samples a CMOS reference edge and the
+  slicer a small data swing. With the clock's own flight in the model, the
+  slicers decided 46 / 75 / 32 ps ahead of the eye's centre, which lies about
+  15 ps after the forwarded clock edge at the pad. The replica is now trimmed
+  shorter by that much at typical: a 10 um delay-stage pull-down, a 14 um
+  output pull-up and the smallest MIM trim take it from 95.8 to 59.3 ps on
+  the replica bench (138.6 to 85.2 ps at slow, 69.8 to 42.6 ps at fast), and
+  its faster edge also takes 6 to 11 ps off the detector's aperture. Only
+  the rising edge clocks the detector, so the pull-up stays 2.5 um and the
+  sclk load grows by 7.5 um of gate, which the matched load follows.
 * **A measure named with "error" failed the runner.** The runner fails any log
   line that holds the word error, which a measure named after a spacing error
   matched. Such measures carry other names.

@@ -87,6 +87,7 @@ class Characterisation:
     sensor_tx: Sensor
     sensor_rx: Sensor
     filter_tau: float  # duty sensor low-pass time constant, s
+    clock_flight: float  # forwarded clock from the DRAM bench's rising source edge to the pad's rising crossing, s
     phase: list = field(default_factory=list)  # pad_to_sclk at codes 0 to 255 at the corner's temp and vdd, s, rising
     clock: list = field(default_factory=list)  # ClockPoint records
     apertures: list = field(default_factory=list)  # Aperture records
@@ -1105,6 +1106,21 @@ def sclk_after(edges, crossing):
     return float(later[0])
 
 
+def clock_flight(pads, start=CLOCK_START):
+    """Mean delay from each rising source edge of forwarded_clock(start) to the pad's rising crossing, s.
+
+    The source's differential crosses zero rising at start - PERIOD / 4 + k PERIOD. The flight
+    must lie within a period and be the same at every edge given.
+    """
+    pads = np.asarray(pads, dtype=float)
+    if pads.size < 2:
+        raise SimulationError(f"{pads.size} pad edges to time the forwarded clock's flight")
+    flights = np.mod(pads - (start - PERIOD / 4), PERIOD)
+    if np.ptp(flights) > EDGE_TOLERANCE:
+        raise SimulationError(f"forwarded clock flight spreads {np.ptp(flights) * 1e12:.1f} ps over its edges")
+    return float(np.mean(flights))
+
+
 # READ CLOCK AT A HELD CODE: START, SENSOR TRANSFER AND THE WALK'S PLACE
 def sensor_run(run, warm_up=WARM_UP):
     """pi code 0 from the start, then the receive DCC codes: start-up, sensor transfer, the walk's anchor."""
@@ -1137,9 +1153,10 @@ def sensor_run(run, warm_up=WARM_UP):
         replicas.append(replica)
     series = np.array(series)
     settled = settled_index(series, EDGE_TOLERANCE)
+    pads = edges["pad"][(edges["pad"] > START_UP) & (edges["pad"] < warm.length)]
     start = {"pad_to_sclk": steady(series, EDGE_TOLERANCE), "pad_to_ref": float(np.mean(refs[-2:])),
              "replica": float(np.mean(replicas[-2:])),
-             "crossing": float(crossings[-1] % PERIOD)}
+             "crossing": float(crossings[-1] % PERIOD), "clock_flight": clock_flight(pads)}
     coupling = wave["v(xck.a_p)"] - wave["v(xck.a_n)"]
     pads = edges["pad"][edges["pad"] < warm.length]
     notes = {"warm_up_ns": round(warm_up * 1e9, 1),
@@ -1691,7 +1708,7 @@ def characterise(folder, corner, *, full=False):
     notes["cpu_total_s"] = round(cpu_seconds() - started, 1)
     return Characterisation(corner=corner, vdd=run.vdd, vddq=run.vddq, temp=run.temp, ui=UI,
                             read_pulse=read, write_pulse=write, slicer=slicer_record, dac=dac,
-                            sensor_tx=sensor_tx, sensor_rx=sensor_rx, filter_tau=tau,
+                            sensor_tx=sensor_tx, sensor_rx=sensor_rx, filter_tau=tau, clock_flight=start["clock_flight"],
                             phase=phase, clock=clock, apertures=records, notes=notes)
 
 

@@ -37,7 +37,7 @@ def check(char):
     """Raise ValueError unless the record holds what the model reads."""
     if not isinstance(char, Characterisation):
         raise ValueError(f"not a characterisation record: {type(char).__name__}")
-    for name in ("vdd", "vddq", "ui", "filter_tau"):
+    for name in ("vdd", "vddq", "ui", "filter_tau", "clock_flight"):
         value = getattr(char, name)
         if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
             raise ValueError(f"{name} must be positive and finite, not {value!r}")
@@ -145,11 +145,12 @@ def step_crossing(pulse, ui):
 def clock_arrival(char):
     """Forwarded clock edge at the pad after the DRAM launches the bit it is centred on.
 
-    The DRAM puts the clock edge at the middle of its bit, ui / 2 after launch. Its flight to
-    the pad is taken as the read pulse's step crossing, because the clock legs run through
-    the same channel.
+    The DRAM puts the clock edge at the middle of its bit, ui / 2 after launch, and the edge
+    takes the clock's own flight to the pad. The clock legs end open at ck_ac while the data
+    line ends in its termination, so the clock's edge reaches the pad about 50 ps ahead of the
+    read pulse's step crossing.
     """
-    return char.ui / 2 + step_crossing(char.read_pulse, char.ui)
+    return char.ui / 2 + char.clock_flight
 
 
 def cursors(pulse, ui, instants):

@@ -336,6 +336,23 @@ def test_edge_record_fails_without_a_replica_edge_or_an_sclk_edge():
 
 # PHASE OVER A TURN
 
+def test_clock_flight_of_a_known_delay():
+    sources = ch.CLOCK_START - PERIOD / 4 + PERIOD * np.arange(4, 12)
+    assert ch.clock_flight(sources + 429e-12) == pytest.approx(429e-12, abs=1e-15)
+    # a later source edge shortens the flight by as much
+    assert ch.clock_flight(sources + 80e-12, start=ch.CLOCK_START + 50e-12) == pytest.approx(30e-12, abs=1e-15)
+
+
+def test_clock_flight_fails_on_a_spread_or_too_few_edges():
+    sources = ch.CLOCK_START - PERIOD / 4 + PERIOD * np.arange(4, 12)
+    spread = sources + 429e-12
+    spread[3] += 10e-12
+    with pytest.raises(ch.SimulationError, match="spreads"):
+        ch.clock_flight(spread)
+    with pytest.raises(ch.SimulationError):
+        ch.clock_flight(sources[:1] + 429e-12)
+
+
 def test_unwrap_turn_follows_a_curve_through_its_wrap():
     codes = np.arange(1, 257)
     true = 1.2e-9 + codes * PERIOD / 256 + 10e-12 * np.sin(2 * np.pi * codes / 64)

@@ -49,7 +49,8 @@ def trapezoid(amplitude=0.6, edge=100e-12, delay=1e-9, tail=0.0, dt=1e-12, lengt
 
 
 def with_pulse(char, pulse):
-    return replace(char, read_pulse=pulse)
+    """The record with another read pulse and a clock whose edge meets the pad with its step crossing."""
+    return replace(char, read_pulse=pulse, clock_flight=model.step_crossing(pulse, UI))
 
 
 def ideal(char, base, pad_to_ref=250e-12, replica=250e-12, slicer=90e-12, detector=60e-12, codes=(0, 64, 128, 192)):
@@ -215,11 +216,42 @@ def test_waveform_adds_one_pulse_per_zero():
     assert long_zero[np.argmin(abs(t - (1e-9 + 4 * UI)))] == pytest.approx(IDLE - 0.6, abs=1e-9)
 
 
-def test_clock_arrival_is_half_a_ui_after_the_step_crossing(char):
-    rectangular = with_pulse(char, trapezoid(delay=1e-9))
-    assert model.clock_arrival(rectangular) == pytest.approx(1e-9 + UI / 2, abs=1e-12)
-    later = with_pulse(char, trapezoid(delay=1.13e-9))
-    assert model.clock_arrival(later) == pytest.approx(1.13e-9 + UI / 2, abs=1e-12)
+def test_step_crossing_is_the_trapezoid_edge_midpoint():
+    assert model.step_crossing(trapezoid(delay=1e-9), UI) == pytest.approx(1e-9, abs=1e-12)
+    assert model.step_crossing(trapezoid(delay=1.13e-9), UI) == pytest.approx(1.13e-9, abs=1e-12)
+
+
+def test_clock_arrival_is_half_a_ui_after_the_clock_flight(char):
+    early = replace(with_pulse(char, trapezoid(delay=1e-9)), clock_flight=0.95e-9)
+    assert model.clock_arrival(early) == pytest.approx(0.95e-9 + UI / 2, abs=1e-15)
+    # the data pulse does not move the clock
+    later = replace(early, read_pulse=trapezoid(delay=1.13e-9))
+    assert model.clock_arrival(later) == pytest.approx(0.95e-9 + UI / 2, abs=1e-15)
+
+
+def test_an_early_clock_samples_early_in_the_eye(char):
+    centred = with_pulse(char, trapezoid())
+    early = replace(centred, clock_flight=centred.clock_flight - 50e-12)
+    # the eye opens over the same UI of data, so it sits 50 ps later against the clock edge
+    left, right = model.peak_eye(centred).edges(IDLE - 0.3, 0.0)
+    left_early, right_early = model.peak_eye(early).edges(IDLE - 0.3, 0.0)
+    assert left_early - left == pytest.approx(50e-12, abs=1e-12)
+    assert right_early - right == pytest.approx(50e-12, abs=1e-12)
+
+
+@pytest.mark.parametrize("flight", [float("nan"), -1e-10, 0.0, "0.4n"])
+def test_clock_flight_must_be_positive_and_finite(char, flight):
+    with pytest.raises(ValueError, match="clock_flight"):
+        model.check(replace(char, clock_flight=flight))
+
+
+def test_record_without_clock_flight_fails_to_load(tmp_path):
+    data = json.loads(RECORD.read_text())
+    del data["clock_flight"]
+    path = tmp_path / "old.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(ValueError, match="not a characterisation record"):
+        model.load(path)
 
 
 # PEAK-DISTORTION EYE

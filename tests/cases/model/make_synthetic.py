@@ -11,7 +11,7 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parents[2]))
 
-from nowdq import channel  # noqa: E402
+from nowdq import channel, model  # noqa: E402
 from nowdq.characterise import Aperture, Characterisation, ClockPoint, Pulse, Sensor, Slicer  # noqa: E402
 
 UI = 500e-12
@@ -122,9 +122,10 @@ def synthetic(cml_supply=CML_SUPPLY, cmos_supply=CMOS_SUPPLY):
                                         replica=seconds(path.replica())))
             apertures.append(Aperture(temp=temp, vdd=vdd, slicer=seconds(SLICER_APERTURE * path.cmos),
                                       detector=seconds(DETECTOR_APERTURE * path.cmos)))
+    read = pulse(DRAM_PIN_CAPACITANCE, PAD_CAPACITANCE)
     return Characterisation(
         corner="typical", vdd=VDD, vddq=VDDQ, temp=TEMP, ui=UI,
-        read_pulse=pulse(DRAM_PIN_CAPACITANCE, PAD_CAPACITANCE),
+        read_pulse=read,
         write_pulse=pulse(PAD_CAPACITANCE, DRAM_PIN_CAPACITANCE),
         slicer=Slicer(offset=0.0, noise_rms=1.0e-3, aperture=SLICER_APERTURE, window=10e-12),
         dac=[round(VDDQ * (0.5 + 0.4 * code / 127), 6) for code in range(128)],
@@ -132,6 +133,8 @@ def synthetic(cml_supply=CML_SUPPLY, cmos_supply=CMOS_SUPPLY):
         sensor_tx=sensor(TX_SWING, 2 * PERIOD, 0.004, 0.0025, 0.0005),
         sensor_rx=sensor(RX_SWING, PERIOD, 0.008, -0.0015, 0.0005),
         filter_tau=300e-9,
+        # the clock's edge meets the pad with the data's step crossing, a centred eye
+        clock_flight=model.step_crossing(read, UI),
         phase=phase,
         clock=clock,
         apertures=apertures,
