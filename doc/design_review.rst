@@ -56,15 +56,20 @@ First review of the plan
        ``sample_phase_odd_ps``). The model's detector nulls at
        pad_to_sclk + replica + detector aperture = pad_to_ref modulo half a
        period, with both apertures characterised. The apertures do not
-       cancel: the detector decides 68 ps after the replica edge and the
-       slicer 33 ps after sclk at typical, so the slicers decide 31 ps early
-       on the model and 36 ps before the pad clock edge in the lane
-       (``model_height_agreement`` pending). The planted fault
-       ``replica_trim`` (the replica's trim capacitor at ten times its area,
-       about 50 ps more replica delay at typical) moves the sampling instant
-       by that much, which the read margin (setup plus hold) does not see
-       while both slacks stay positive: 0.569 against 0.573 UI on the model
-       at typical. It stands pending with that reason.
+       cancel (the detector decides 63.8 ps after the replica edge, the
+       slicer 33.0 ps after sclk at typical), and the read eye's centre lies
+       about 15 ps after the pad clock edge because the clock legs end open
+       and the data line is terminated. The replica is trimmed at typical to
+       take up both, so the slicers decide 8.8 to 18.2 ps after the pad clock
+       edge at typical and fast and 2.0 to 3.5 ps at slow, between -20 and
+       105 C (committed records). The planted fault ``replica_trim`` (the
+       replica's delay-stage pull-down drawn 1 um instead of 10 um, 88 ps
+       more replica delay at typical and 128 ps at slow) moves the sampling
+       instant early by about that much; the read margin (setup plus hold)
+       sees it where the setup slack runs out, at slow: -0.072 UI on the
+       faulty copy in the clean-clone CI run of 3da064f, which catches it
+       (0.577 and 0.556 UI at typical and fast). The lanes of that run
+       decide 5 / -3 / 11 ps after the pad clock edge (even slicer).
    * - R4
      - A 0.35 ns delay line has no lock point in half mode at fast and runs
        into its end on the slow ramp.

@@ -210,7 +210,8 @@ Read clock
   step crossing at typical). Shifted by that much, the model's waveform
   matched the lane's pad samples of that run within 5 mV rms. The read clock's
   start run now times the clock's flight from the DRAM bench's source edge to
-  the pad, and the model takes its arrival from it.
+  the pad, and the model takes its arrival from it. The comparison is a
+  scratch script on that run's lane waves, not a committed bench.
 * **Slicers decided early at the detector's null.** The detector decided 68 ps
   after the replica edge at typical (97 ps at slow), the slicer 33 ps after
   sclk (47 ps), because the detector samples a CMOS reference edge and the
@@ -220,9 +221,10 @@ Read clock
   shorter by that much at typical: a 10 um delay-stage pull-down, a 14 um
   output pull-up and the smallest MIM trim take it from 95.8 to 59.3 ps on
   the replica bench (138.6 to 85.2 ps at slow, 69.8 to 42.6 ps at fast), and
-  its faster edge also takes 6 to 11 ps off the detector's aperture. Only
-  the rising edge clocks the detector, so the pull-up stays 2.5 um and the
-  sclk load grows by 7.5 um of gate, which the matched load follows.
+  its faster edge takes 4.0 / 7.0 / 3.2 ps off the detector's aperture on the
+  regenerated records. Only the rising edge clocks the detector, so the
+  pull-up stays 2.5 um and the sclk load grows by 7.5 um of gate, which the
+  matched load follows.
 * **A measure named with "error" failed the runner.** The runner fails any log
   line that holds the word error, which a measure named after a spacing error
   matched. Such measures carry other names.

@@ -35,12 +35,13 @@ lane-solver: build/deps.stamp netlists
 
 # CODE STEPS
 # Whole lanes at typical at the trained codes and with each code one step either side, eleven
-# lanes of 1,000 to 2,000 CPU s, two ngspice runs at a time, with the drawn blocks extracted as
+# lanes of 2,000 to 2,600 CPU s, CODE_JOBS ngspice runs at a time, with the drawn blocks extracted as
 # the sign-off extracts them. A recorded run outside CI: give the codes, for example
 # CODES=dcc_tx=54,dcc_rx=62,pi=81,vref_even=67,vref_odd=67. The slicer's aperture comes from the
 # characterisation that `make lane` wrote at typical, or from APERTURE_PS.
 CODES ?=
 APERTURE_PS ?=
+CODE_JOBS ?= 2
 CHARACTERISATION ?= build/signoff/lane-typical/spec/lane/typical/characterisation.json
 
 lane-codes: build/deps.stamp netlists layout
@@ -51,4 +52,4 @@ lane-codes: build/deps.stamp netlists layout
 	cat $(DRAWN:%=build/extracted/%.spice) > build/extracted/drawn.spice
 	$(PYTHON) -m nowdq.lane --corner typical --codes $(CODES) \
 		$(if $(APERTURE_PS),--aperture-ps $(APERTURE_PS),--characterisation $(CHARACTERISATION)) \
-		--netlist build/extracted/drawn.spice --code-steps doc/results/lane_codes.md
+		--netlist build/extracted/drawn.spice --jobs $(CODE_JOBS) --code-steps doc/results/lane_codes.md

@@ -35,12 +35,10 @@ nulled by a current-steering DAC in a CML stage.
 ## Results
 
 The figures below come from one run of the CI script (`.ci/run`) on a clean clone with an empty
-HOME at commit e33fba4, which runs `signoff run signoff/nowdq.toml` whole. That run ended in
-FAIL: the duty bench's sensor threshold search at fast and 105 C stopped with a collapsed time
-step, which the next commit mends (a 10 ps maximum step, checked with `signoff sim
-signoff/nowdq.toml duty --corner fast`: 7.9 / 10.1 ps at -20 / 105 C); CI has not been run again
-since. The lane, clock, duty and offset figures are ngspice simulations of the transistor leaf
-cells with the kit's models at each corner. The model figures come from the Python model built
+HOME at commit 3da064f, which runs `signoff run signoff/nowdq.toml` whole. That run ended after
+123 minutes on 8 cores with every drawn block's sign-off PASS and nowdq OPEN (only rows of
+`signoff/pending` failing), on which the script exits 0. The lane, clock, duty and offset figures
+are ngspice simulations of the transistor leaf cells with the kit's models at each corner. The model figures come from the Python model built
 from that corner's own characterisation. The four drawn blocks of the write path (cml_pmux,
 cml_clkdrv, cml2cmos and predrv) are simulated from their extracted layouts in every bench, and
 every other cell from its schematic. The lane compares 120 bits a corner (60 written, 60 read),
@@ -50,32 +48,34 @@ which proves no low error rate.
 |---|---|---|---|---|
 | PRBS7 bit errors, lane (`lane.bit_errors`) | 0 | 0 | 0 | 0 |
 | bits compared (`lane.bits_checked`) | 120 | 120 | 120 | at least 120 |
-| read eye height at the decision instant (`lane.read_eye_height_mv`) | 279 mV | 254 mV | 286 mV | at least 120 mV |
-| read eye width at the reference (`lane.read_eye_width_ui`) | 0.80 UI | 0.75 UI | 0.82 UI | recorded |
-| model against transistors, eye height (`lane.model_height_error_pct`) | **25.3** % | **30.7** % | **22.7** % | at most 20 % |
-| model against transistors, eye width (`lane.model_width_error_pct`) | 6.9 % | 14.6 % | 3.4 % | at most 20 % |
-| write energy, controller supplies (`lane.write_energy_pj`) | 11.6 pJ/bit | 9.0 pJ/bit | 14.8 pJ/bit | at most 24 pJ/bit at typical |
+| read eye height at the decision instant (`lane.read_eye_height_mv`) | 321 mV | 322 mV | 317 mV | at least 120 mV |
+| read eye width at the reference (`lane.read_eye_width_ui`) | 0.84 UI | 0.85 UI | 0.83 UI | recorded |
+| model against transistors, eye height (`lane.model_height_error_pct`) | 6.9 % | 8.2 % | 6.9 % | at most 20 % |
+| model against transistors, eye width (`lane.model_width_error_pct`) | 2.5 % | 2.3 % | 3.1 % | at most 20 % |
+| write energy, controller supplies (`lane.write_energy_pj`) | 11.6 pJ/bit | 9.0 pJ/bit | 14.9 pJ/bit | at most 24 pJ/bit at typical |
 | read energy, termination included (`lane.read_energy_pj`) | 14.5 pJ/bit | 11.3 pJ/bit | 18.4 pJ/bit | at most 24 pJ/bit at typical |
-| write eye at the DRAM pin, height | 243 mV | 201 mV | 275 mV |  |
+| write eye at the DRAM pin, height | 243 mV | 201 mV | 283 mV |  |
 | write eye at the DRAM pin, width | 0.66 UI | 0.62 UI | 0.69 UI |  |
-| write even/odd on the lane's burst at 52 % bench duty | -1.3 ps | 5.3 ps | -4.2 ps |  |
-| slicer decision after the forwarded clock edge at the pad, even / odd | -36 / -35 ps | -62 / -61 ps | -23 / -22 ps |  |
-| receive spacing error, worst over the burst (`rx_spacing_error_ps`) | 2.2 ps | 2.0 ps | 0.8 ps | 10 ps (plan) |
-| pad to sclk, delay in use (`pad_to_sclk_ps`) | 1431 ps | 1890 ps | 1455 ps |  |
-| cml_dcc / converter / clkdrv delay in the lane | 66 / 79 / 63 ps | 80 / 110 / 92 ps | 61 / 67 / 46 ps | sum at most 300 ps at slow (plan) |
-| capture margin, even / odd stream at the first demux2 (R7) | 422 / 401 ps | 392 / 353 ps | 441 / 434 ps |  |
+| write even/odd on the lane's burst at 52 % bench duty | -1.3 ps | 5.3 ps | -4.1 ps |  |
+| slicer decision after the forwarded clock edge at the pad, even / odd | 5 / 9 ps | -3 / 1 ps | 11 / 13 ps |  |
+| receive spacing error, worst over the burst (`rx_spacing_error_ps`) | 4.9 ps | 5.1 ps | 2.9 ps | 10 ps (plan) |
+| pad to sclk, delay in use (`pad_to_sclk_ps`) | 1472 ps | 1949 ps | 1489 ps |  |
+| cml_dcc / converter / clkdrv delay in the lane | 64 / 79 / 67 ps | 76 / 106 / 96 ps | 60 / 66 / 49 ps | sum at most 300 ps at slow (plan) |
+| capture margin, even / odd stream at the first demux2 (R7) | 421 / 395 ps | 390 / 340 ps | 441 / 429 ps |  |
 | logic's own read check after ready: lock / errors | 1 / 0 | 1 / 0 | 1 / 0 |  |
-| read margin through the ramp and step (`model.read_margin_ui`), model | 0.573 UI | 0.457 UI | 0.588 UI | at least 0.30 UI |
-| peak-distortion read eye height (`model.read_eye_height_mv`), model | 313 mV | 296 mV | 316 mV | recorded |
-| peak-distortion read eye width (`model.read_eye_width_ui`), model | 0.85 UI | 0.84 UI | 0.84 UI | recorded |
-| training from reset (`model.training_us`), logic on the model | 227 us | 231 us | 231 us | stretch 400 us |
+| read margin through the ramp and step (`model.read_margin_ui`), model | 0.590 UI | 0.479 UI | 0.599 UI | at least 0.30 UI |
+| peak-distortion read eye height (`model.read_eye_height_mv`), model | 304 mV | 309 mV | 300 mV | recorded |
+| peak-distortion read eye width (`model.read_eye_width_ui`), model | 0.85 UI | 0.85 UI | 0.84 UI | recorded |
+| training from reset (`model.training_us`), logic on the model | 228 us | 233 us | 231 us | stretch 400 us |
 | clock fundamental at the multiplexer, 1 GHz (`clock.amp_1g_mvppd`) | 1477 mVppd | 1328 mVppd | 1585 mVppd | at least 400 mVppd |
 | clock fundamental at the multiplexer, 500 MHz (`clock.amp_500m_mvppd`) | 1632 mVppd | 1519 mVppd | 1718 mVppd | at least 400 mVppd |
-| even/odd at the write pad after correction, -20 / 105 C (`duty.even_odd_ps`) | 8.8 / **11.1** ps | 4.2 / 6.1 ps | 7.9 / **10.1** ps | at most 20 ps (stretch 10 ps) |
+| even/odd at the write pad after correction, -20 / 105 C (`duty.even_odd_ps`) | 8.8 / **11.1** ps | 4.2 / 2.3 ps | 7.9 / **10.1** ps | at most 20 ps (stretch 10 ps) |
 | slicer residual offset, worst of 20 of 20 mismatch samples (`offset.residual_mv`) | 3.3 mV | | | at most 12 mV |
 
-Bold figures miss their specification or stretch figure. The duty figure at fast and 105 C is
-from the `signoff sim` run after the fix; in the CI run that bench stopped.
+Bold figures miss their specification or stretch figure.
+
+The read eye of that run's typical lane, folded on the even slicer's clock with both decision
+instants marked, is `doc/img/read_eye.png` (`doc/plot_eye.py` on the lane's wave).
 
 Each lane and model run trains the SystemVerilog logic in Icarus under cocotb, with the model of
 that corner closing every loop (duty sensors with their filter lag, the phase detector on the
@@ -83,8 +83,8 @@ interpolator's measured curve, the slicers' decisions from the model's eye at th
 interpolator codes, PRBS from the DRAM side). After ready the DRAM side sends PRBS and the logic's
 own checker must show lock and no errors over at least 64 words. The lane then simulates the
 whole transistor deck with the codes that the logic found: dcc_tx 55 / 56 / 54, dcc_rx
-66 / 66 / 65, interpolator 53 / 110 / 106 and references 68 / 60 / 74 (even) and 67 / 61 /
-73 (odd) at typical / slow / fast. The read eye is taken at each slicer's own decision
+70 / 71 / 68, interpolator 65 / 128 / 115 and references 67 / 61 / 73 (even and odd alike) at
+typical / slow / fast. The read eye is taken at each slicer's own decision
 instant, the clock's 50 % crossing plus the aperture measured on the strongarm (33 ps at
 typical, 47 ps at slow, 22 ps at fast), and the model's eye of the same burst at the same codes
 is compared with it. The lane's bench clock carries a 2 % duty error (52 %), so the transmit duty
@@ -96,18 +96,22 @@ The read margin is the model's: a -20 to 105 C ramp at 10 C/ms with a 5 % supply
 worst instant, codes moving only in idle gaps every 4 us, worst setup over the run plus worst hold
 over the run for each slicer, with 3 ps rms random jitter at 1e-12 (7.03 sigma each side) and the
 slicer's window. It is met at every corner since the read phase is set in CML: the CMOS left in
-use is the converter and `clkdrv` (282 ps in the lane at slow), and a 5 % step moves pad to sclk
+use is the converter and `clkdrv` (278 ps from the interpolator to sclk in the lane at slow), and a 5 % step moves pad to sclk
 by 19 to 25 ps at typical and fast and 38 to 57 ps at slow (the characterisation's worst edge).
-The budget lines at slow are the peak-distortion width 0.844 UI, the supply step 0.178, the
-detector against slicer aperture 0.119, the slicer window 0.092 and random jitter 0.084 (the
-model on the committed slow record). The delay-line attempts are in `doc/failures.rst`.
+The budget lines at slow are the peak-distortion width 0.851 UI, the supply step 0.163, the
+slicer window 0.092 and random jitter 0.084 (the model on the committed slow record). The
+detector's aperture exceeds the slicer's by 0.100 UI there, which the replica's trim takes up
+(below), so it is no loss in the margin. The delay-line attempts are in `doc/failures.rst`.
 
-The slicers do not decide at the eye centre. At the detector's null they decide before the
-forwarded clock edge at the pad (36, 62 and 23 ps at typical, slow and fast in the lane), because the
-detector decides 68 ps after the replica edge at typical and the slicer 33 ps after sclk. The
-transistor eye there is lower than the model's, so the model's eye height is 25 to 31 % above
-the lane's at typical and slow (22.7 % at fast), which misses the agreement row
-(`signoff/pending`); the widths agree within 15 %.
+The replica is trimmed so that the slicers decide at the read eye's centre. That centre lies
+about 15 ps after the forwarded clock edge at the pad, because the clock legs end open at `ck_ac`
+and the data line ends in its termination: the clock's edge takes 429 ps from the DRAM bench's
+source to the pad, the data's step crossing 481 ps. The detector also decides later after its
+clock than the slicer does (63.8 against 33.0 ps at typical), since it samples a CMOS edge. The
+trim absorbs both at typical, and the replica, being CMOS, scales them over the corners: on the
+records the slicers decide 8.8 to 13.9 ps after the pad clock edge at typical, 2.0 to 3.5 ps at
+slow and 16.3 to 18.2 ps at fast, between -20 and 105 C. The model takes the clock's arrival from
+the measured flight.
 
 | Logic bench (Icarus, cocotb, on the model's committed parameter sets) | Result |
 |---|---|
@@ -124,21 +128,24 @@ shorter and longer than 5 tau, a trip code at a rail, half mode with and without
 and a 45 mV offset, and a change from full to half mode and back. The cases that must fail end in
 a named failed step and never in ready. The training trace is `doc/img/training_trace.png`
 (`doc/plot_training.py`), and the margin scan `doc/img/margin_scan.png` (`doc/plot_margin.py`,
-typical record at the logic's codes).
+the committed typical record at the codes that the model's own acquisition finds, interpolator
+code 64).
 
-Every bench prints its CPU seconds. In that CI run the lane bench took 3,203 / 2,994 / 3,459 CPU s
-at typical / slow / fast, of which the characterisation took 904 / 859 / 943 s, training 7 s
-and the whole-lane transient 2,292 / 2,128 / 2,510 s (16,139 / 15,562 / 16,958 time points at
-the resolved setting); the model bench took 5,212 / 5,241 / 4,794 CPU s, nearly all of it the
-characterisation's read clock runs; the logic bench 116. Against the plan's 1,000 a lane and 450
+Every bench prints its CPU seconds. In that CI run the lane bench took 3,404 / 3,119 / 3,585 CPU s
+at typical / slow / fast, of which the characterisation took 999 / 955 / 1,010 s, training 7 s
+and the whole-lane transient 2,398 / 2,158 / 2,569 s (16,146 / 15,600 / 16,915 time points at
+the resolved setting); the model bench took 5,490 / 5,618 / 5,046 CPU s, nearly all of it the
+characterisation's read clock runs; the logic bench 150. Against the plan's 1,000 a lane and 450
 a model bench this is over budget (`lane_cpu` in `signoff/pending`).
 
 Four planted faults run in CI, each a patch under `tests/faults/` applied to a copy. Two belong
 to the drawn blocks (below). The duty loop's mean taken from one trip code twice is caught by the
-logic bench's offset cases. The replica's trim capacitor at ten times its area adds about 50 ps
-to the replica, which moves the slicers' decision by as much; the read margin is setup plus hold
-and does not see it while both slacks stay positive (0.569 against 0.573 UI on the model at
-typical), so that fault stands in `signoff/pending` with its reason.
+logic bench's offset cases. The replica's delay-stage pull-down drawn 1 um wide instead of 10 um
+lengthens the replica by 88 / 128 / 67 ps at typical / slow / fast (replica bench), which moves
+the slicers early by about as much. The read margin is setup plus hold, so it catches the fault
+only where the setup slack runs out. In the CI run the faulty copy's model bench gave -0.072 UI
+at slow, which fails the row, and 0.577 and 0.556 UI at typical and fast, where both slacks stay
+positive.
 
 Rows that are not met or not built yet stand in `signoff/pending`, each with its reason and best
 figure. The crossed corners are run outside CI by `nowdq/crossed.py`, with results in
@@ -195,19 +202,19 @@ The forwarded clock passes ck_ac and `cml_buf`, and then:
   so sclk and sclk_b each follow one amplifier edge.
 - The phase detector is a `strongarm` clocked by the `replica` of sclk that samples a second
   converter on the un-rotated `cml_buf` output. That converter carries a dummy `clkdrv`, so its
-  delay tracks the rotated path's, and the replica is trimmed at typical to the pad-to-reference
-  delay.
+  delay tracks the rotated path's, and the replica is trimmed at typical so that the slicers
+  decide at the read eye's centre.
 
 | Figure (read clock deck `benches/blocks/rx_clock.sp`, schematic, code held) | typical | slow | fast | Target |
 |---|---|---|---|---|
 | interpolator output to sclk, 1 GHz (`pi_to_sclk_ps`) | 209.7 ps | 286.6 ps | 174.4 ps | at most 300 ps at slow |
 | the same at 500 MHz | 243.5 ps | **340.0** ps | 203.1 ps | |
 | sclk_b rising against half a period after sclk, 1 GHz | -2.5 ps | -5.5 ps | -1.9 ps | within 10 ps |
-| replica delay minus pad to reference | +0.7 ps | +16.1 ps | -8.1 ps | |
 
 That deck runs at reltol=5e-4 and a 15 ps step, which leaves 0.3 to 1.4 ps against a resolved
-run. In the lane at slow, at the resolved setting, the interpolator output reaches sclk in 276 ps
-(cml_dcc 78, converter 107, clkdrv 91 ps; `doc/results/lane_slow.md`).
+run. It ran before the replica's re-trim, which put 7.5 um more gate on sclk, and is not re-run.
+In the lane at slow in the CI run, at the resolved setting, the interpolator output reaches sclk
+in 278 ps (cml_dcc 76, converter 106, clkdrv 96 ps).
 
 The characterisation (`nowdq/characterise.py`) measures the read clock on the lane's own deck
 (DRAM clock source, channel, pads, the read clock and the slicers' clock loads) at the timing
@@ -222,12 +229,14 @@ records (`tests/cases/char_*.json`, `make char-cases`, schematic):
 
 | Figure (characterisation, schematic) | typical | slow | fast |
 |---|---|---|---|
-| phase steps over the turn, smallest / largest | 1.98 / 5.66 ps | -1.39 / 9.22 ps | 2.21 / 5.75 ps |
-| pad to sclk at code 32 | 1353 ps | 1571 ps | 1170 ps |
-| pad-to-sclk shift at +5 % / -5 % supply, worst edge, corner's temperature | -19.3 / +23.9 ps | -40.8 / +56.8 ps | -20.8 / +25.3 ps |
-| replica minus pad to reference, -20 C / 105 C | -5.7 / +0.6 ps | +7.4 / +11.1 ps | -11.7 / -4.7 ps |
-| slicer / detector decision after its clock, corner's temperature and supply | 33.1 / 67.8 ps | 47.4 / 97.2 ps | 22.5 / 49.7 ps |
-| CPU of the characterisation, all runs | 5,106 s | 4,925 s | 4,682 s |
+| phase steps over the turn, smallest / largest | 2.09 / 5.73 ps | -1.52 / 9.35 ps | 2.22 / 5.79 ps |
+| pad to sclk at code 32 | 1357 ps | 1576 ps | 1174 ps |
+| pad-to-sclk shift at +5 % / -5 % supply, worst edge, corner's temperature | -19.4 / +23.9 ps | -41.0 / +57.1 ps | -20.9 / +25.3 ps |
+| forwarded clock flight, DRAM bench source to pad | 429.0 ps | 429.5 ps | 428.6 ps |
+| replica / pad to reference, corner's temperature | 61.7 / 102.9 ps | 88.4 / 133.1 ps | 44.1 / 84.6 ps |
+| slicer / detector decision after its clock, corner's temperature and supply | 33.0 / 63.8 ps | 47.4 / 90.2 ps | 22.4 / 46.5 ps |
+| slicers' decision at the detector's null after the pad clock edge, -20 C / 105 C | +8.8 / +13.9 ps | +3.5 / +2.0 ps | +16.3 / +18.2 ps |
+| CPU of the characterisation, all runs | 4,814 s | 4,759 s | 4,392 s |
 
 A walk measures each code on the first interpolator crossing after its step, which still
 carries up to about 5 ps of the step's transient (codes held two periods, slow), so the curve's
