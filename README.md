@@ -131,6 +131,13 @@ a named failed step and never in ready. The training trace is `doc/img/training_
 the committed typical record at the codes that the model's own acquisition finds, interpolator
 code 64).
 
+The lane at typical was also run at the trained codes and with each code one step either side
+(`make lane-codes`, `doc/results/lane_codes.md`, eleven whole lanes of 2,269 to 2,455 CPU s on
+the same netlists as the sign-off). Every one of the eleven carries its 120 bits with 0 errors.
+The trained case gives the sign-off lane's figures (321 mV, 5.2 / 9.3 ps). The interpolator's
+step moves both decision instants by 3.6 ps and the eye height by 3 mV, and a dcc_rx step moves
+the receive spacing by 1.8 ps.
+
 Every bench prints its CPU seconds. In that CI run the lane bench took 3,404 / 3,119 / 3,585 CPU s
 at typical / slow / fast, of which the characterisation took 999 / 955 / 1,010 s, training 7 s
 and the whole-lane transient 2,398 / 2,158 / 2,569 s (16,146 / 15,600 / 16,915 time points at
