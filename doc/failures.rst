@@ -791,3 +791,41 @@ and checked by the kit's KLayout DRC deck and by Magic and netgen for LVS.
   ends, the metal1 ties from the vss columns to the ring shorted them to vss
   and LVS lost 6 of 10 resistors and two nbias gates. The ties now drop in
   metal2 to a via1 on the ring.
+
+Logic flow
+----------
+
+* **Logic in the serialiser's half period.** The transmit side compared the
+  word clock's toggle with its own copy and muxed the word register into
+  ``wd`` and the upper half in the half period from the word clock edge to
+  the falling ``clk_tx`` edge. The word clock's tree is about 0.5 ns deeper
+  than the transmit clock's, and ck125 lags ck250 by the divider, so after the
+  tree the path missed by 0.20 ns at the slow Liberty corner. The half is now
+  chosen from transmit-side flip-flops alone, only the toggle crosses in the
+  half period, and the word register is taken at the second falling edge
+  (a two-cycle path in the SDC).
+* **Transmit reset released on the wrong edge.** The transmit domain's reset
+  synchroniser released on the rising edge of ``clk_tx`` and every flip-flop
+  it resets takes the falling edge, so recovery had half a period and missed
+  by 0.13 ns routed at slow. The synchroniser releases on the falling edge.
+* **Register reads against a 40 % host budget.** ``reg_rdata`` is
+  combinational from ``reg_addr``, and with 40 % of the word clock on each
+  side of the host's ports the read missed by 0.13 ns after the tree. The host
+  has 30 % on each side.
+* **FIFO words bound to the receive period.** The read FIFO's words were held
+  to the 4 ns that its gray pointers need and missed by 0.12 ns routed at
+  slow. A word is read two word clocks after its write at the earliest, so the
+  words are bound to one word clock.
+* **Sensor decisions unconstrained.** A maximum delay from the asynchronous
+  sensor ports without an input delay left the synchronisers' first stages as
+  unconstrained endpoints in ``check_setup``. The ports have an input delay of
+  0 on ``clk_word`` under the same bound.
+* **Routing cost.** With the platform's tracks the router's pin access took
+  797 CPU s in global routing alone. Tracks on the cells' grid cut it to 139 s,
+  and one site of padding beside every cell to 27 s. The detailed router then
+  took about 4 minutes an iteration with 1,200 to 1,600 violations after the
+  first, mostly on Metal2. Global routing capacity taken off Metal2 and Metal3
+  (60 and 40 %) moved wire up. The detailed route took 837 CPU s with the
+  padding alone and 634 s with the capacity change as well, a run that also
+  had the serialiser and reset changes above. A core at 55 % instead of 40 %
+  made the first iteration slower (341 s).

@@ -118,9 +118,12 @@ Data stages
 The 16:8 stage registers the host word (or the PRBS generator, CTRL
 ``transmit_prbs``) on ``clk_word`` and sends ``wdata[7:0]`` then
 ``wdata[15:8]`` on ``wd``. Its ``clk_tx`` flip-flops take the falling edge of
-``clk_tx``, so they sample the word register half a period after it changes
-and never on a coincident edge. The serialiser's own flip-flops take ``wd`` on
-the next rising edge, a 2 ns path.
+``clk_tx``, so they never sample on an edge that coincides with one of
+``clk_word``. Only the word clock's toggle crosses in the first half period.
+The low half is chosen from transmit-side flip-flops alone and taken from the
+word register at the second falling edge, 6 ns after the word changed and 2 ns
+before it changes again, so a deep word clock tree costs no timing. The
+serialiser's own flip-flops take ``wd`` on the next rising edge, a 2 ns path.
 
 On read, pairs of ``rd`` bytes become 16-bit words on ``clk_rx`` (first byte
 in bits 7:0). An 8-word FIFO with gray-coded pointers carries them into
@@ -376,6 +379,59 @@ When ``idle`` falls before the read, the trial code is withdrawn on the first
 ``clk_word`` edge that sees it low. That is the edge at which the first
 traffic word after the gap is taken, so no data leaves with a trial code when
 ``idle`` comes from a flip-flop on ``clk_word``.
+
+Timing constraints
+------------------
+
+``flow/nowdq_ctrl.sdc`` times the logic in full mode, which has the faster
+clocks. Half mode halves every clock and is not timed apart.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 76
+
+   * - Clock
+     - Period
+     - Source and relation
+   * - ``clk_word``
+     - 8 ns
+     - ck125, one div2 after ck250, so its edges lag ``clk_tx`` by the
+       divider's clock-to-q (144 ps at fast, 268 ps at slow on
+       ``benches/blocks/div2.sp``), given as source latency
+   * - ``clk_tx``
+     - 4 ns
+     - ck250 from the transmit dividers, related to ``clk_word``
+   * - ``clk_rx``
+     - 4 ns
+     - ck_rx250 from the dividers on sclk, asynchronous to both
+
+Each clock carries 60 ps of setup uncertainty (the largest pad-to-sclk shift
+under a 5 % supply step at slow, 57 ps) and 30 ps for hold, and every cell and
+net a 5 % derate early and late. The port budgets come from the slice's own
+cells:
+
+* ``wd`` is taken on the rising edge of ck250 by the slice's input
+  flip-flops, kit ``sg13g2_dfrbp_1`` ahead of the 8:2 latch tree: 0.39 ns of
+  set-up and 0.09 ns of hold at the slow Liberty corner.
+* ``rd`` changes after the falling edge of ck_rx250, 182 to 229 ps at slow
+  and 87 to 110 ps at fast (``benches/blocks/read_word_timing.sp`` on the
+  demux2 cells with their real clocks and loads). A rising edge is never
+  closer than 1.76 ns to a change.
+* The codes and controls to the slice must settle within half a word clock.
+  The slice reads them no sooner than SETTLE word clocks after a change.
+* The host has 30 % of the word clock on each side of its ports.
+
+The exceptions are these:
+
+* The serialiser takes a word at the second falling ``clk_tx`` edge after the
+  word clock edge, a two-cycle path from ``word_held``.
+* The read FIFO's gray pointers are bound to one receive clock period and its
+  words to one word clock period, without hold checks. A word is read two
+  word clocks after its write at the earliest.
+* ``q_duty_tx``, ``q_duty_rx`` and ``q_dll`` enter two-flop synchronisers and
+  are bound to 2 ns.
+* ``rst_n`` only asserts the reset synchronisers. The transmit domain's
+  synchroniser releases on the falling edge, as its flip-flops take it.
 
 Results
 -------

@@ -46,7 +46,8 @@ module nowdq_ctrl
   logic rst_word_n, rst_tx_n, rst_rx_n;
 
   nowdq_reset_sync word_reset (.clk(clk_word), .rst_n(rst_n), .rst_sync_n(rst_word_n));
-  nowdq_reset_sync tx_reset (.clk(clk_tx), .rst_n(rst_n), .rst_sync_n(rst_tx_n));
+  // The transmit side's flip-flops all take the falling edge, and so does its release.
+  nowdq_reset_sync #(.FALLING_EDGE(1'b1)) tx_reset (.clk(clk_tx), .rst_n(rst_n), .rst_sync_n(rst_tx_n));
   nowdq_reset_sync rx_reset (.clk(clk_rx), .rst_n(rst_n), .rst_sync_n(rst_rx_n));
 
   // REGISTERS

@@ -12,7 +12,7 @@ module serialiser_tb;
   always @(posedge clk_tx) clk_word <= ~clk_word;
 
   nowdq_reset_sync word_reset (.clk(clk_word), .rst_n, .rst_sync_n(rst_word_n));
-  nowdq_reset_sync tx_reset (.clk(clk_tx), .rst_n, .rst_sync_n(rst_tx_n));
+  nowdq_reset_sync #(.FALLING_EDGE(1'b1)) tx_reset (.clk(clk_tx), .rst_n, .rst_sync_n(rst_tx_n));
   nowdq_serialiser serialiser (.clk_word, .rst_word_n, .word, .clk_tx, .rst_tx_n, .wd);
 
   // Word n carries bytes 2n and 2n + 1.

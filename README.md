@@ -190,6 +190,31 @@ writes). Each block configuration also plants one fault: in cml2cmos the labels 
 are swapped (LVS catches it), and in predrv the output pull-up is drawn with two fingers in place
 of eight in both schematic and layout (its gate-edge row catches it at every corner).
 
+## Logic flow
+
+The logic, `nowdq_ctrl`, goes through the stock OpenROAD flow for ihp-sg13g2 by one script,
+`flow/run.sh`, which reads the RTL with read_slang, places, builds the clock trees, routes and
+fills at the kit's slow and fast Liberty corners together, and then reads the routed design back
+at one Liberty corner at a time with the flow's extraction and a 5 % derate. `flow/nowdq_ctrl.sdc`
+states the three clocks and the port budgets against the slice's own cells, each number with its
+source, and `doc/logic.rst` describes them. The bench `flow` of `signoff/nowdq.toml` runs the
+script (`python3 -m nowdq.flow`) and prints these figures. The run below is `signoff sim
+signoff/nowdq.toml flow` on the committed design, a routed layout read by OpenSTA.
+
+| Figure (`flow.*`) | Result | Specification |
+|---|---|---|
+| detailed-route violations (`route_violations`) | 0 | 0 |
+| worst setup slack, slow Liberty corner (`setup_slack_slow_ns`) | 0.475 ns | at least 0 |
+| worst hold slack, slow Liberty corner (`hold_slack_slow_ns`) | 0.232 ns | at least 0 |
+| worst setup slack, fast Liberty corner (`setup_slack_fast_ns`) | 1.194 ns | at least 0 |
+| worst hold slack, fast Liberty corner (`hold_slack_fast_ns`) | 0.080 ns | at least 0 |
+| standard cells without fillers (`cells`, `cell_area_um2`) | 5,975, 100,806 um2 | |
+| core area at 40 % utilisation (`core_area_um2`) | 217,369 um2 | |
+| CPU of the whole flow and read-back (`cpu_seconds`) | 763 s | 900 s (plan) |
+
+The routed logic is `doc/img/logic_layout.png` (`doc/plot_logic_layout.py`, from the flow's
+final GDS).
+
 ## Read clock in CML
 
 The read phase is set in CML, where a supply step moves delay about a ninth as much as in CMOS.
@@ -272,8 +297,9 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 `signoff run signoff/nowdq.toml` is the sign-off. Its last line gives the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list in
 `signoff/pending`, which CI prints. It also needs ngspice 45, xschem, Magic, Icarus Verilog,
-Yosys (with read_slang), the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3.11 with the
-packages in `requirements.txt` (cocotb and the KLayout module among them).
+Yosys (with read_slang), OpenROAD with the OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout,
+the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3.11 with the packages in
+`requirements.txt` (cocotb and the KLayout module among them).
 
 ## Use
 
@@ -289,7 +315,8 @@ nowdq.run model --corner slow` runs the model bench, `python3 -m nowdq.logic` th
 `python3 -m nowdq.duty --corner slow --temp 105` and `python3 -m nowdq.offset --seed 3` the duty
 and offset benches. `make bench B=NAME [CORNER=slow] [SEED=1]` runs one block bench from
 `benches/blocks/`, with the kit's mismatch models at a fixed seed where SEED is given, and `make
-clock` the clock bench. `make rtl-check` reads the logic with Icarus and Yosys. Recorded runs
+clock` the clock bench. `make rtl-check` reads the logic with Icarus and Yosys, and `python3 -m
+nowdq.flow` runs it through the stock OpenROAD flow (about 15 minutes on one core). Recorded runs
 outside CI: `make char-cases` (the logic bench's parameter sets, about 5,000 CPU s a corner),
 `make lane-solver` (the timing setting's check, `doc/results/lane_solver.md`), `make lane-codes
 CODES=...` (the lane at typical at trained codes and one step either side of each), `make
@@ -307,6 +334,7 @@ in FAIL or ERROR, and prints each verdict and the pending list.
 | `cells/` | xschem leaf cells, one block a file, with the reason for each size beside the device |
 | `spice/` | the levels above the cells (`tx_path`, `rx_clock`, `rx_path`, `dq_slice`) |
 | `rtl/` | SystemVerilog logic, one module a file (`doc/logic.rst` has its ports and registers) |
+| `flow/` | the logic's run through the stock OpenROAD flow (`run.sh`), its settings, SDC and timing read-back |
 | `nowdq/` | characterisation, model, training on the logic, lane, clock, duty and offset benches, channel, DRAM bench model, measurement code |
 | `benches/blocks/` | block benches, plain ngspice decks |
 | `benches/drawn/` | the drawn blocks' benches, one a block, run by their configurations on the extracted netlist |
