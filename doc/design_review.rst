@@ -67,8 +67,8 @@ First review of the plan
        more replica delay at typical and 128 ps at slow) moves the sampling
        instant early by about that much; the read margin (setup plus hold)
        sees it where the setup slack runs out, at slow: -0.072 UI on the
-       faulty copy in the clean-clone CI run of 3da064f, which catches it
-       (0.577 and 0.556 UI at typical and fast). The lanes of that run
+       faulty copy in the clean-clone CI run of 673d350, which catches it
+       (0.556 and 0.577 UI at typical and fast). The lanes of that run
        decide 5 / -3 / 11 ps after the pad clock edge (even slicer).
    * - R4
      - A 0.35 ns delay line has no lock point in half mode at fast and runs

@@ -35,9 +35,12 @@ nulled by a current-steering DAC in a CML stage.
 ## Results
 
 The figures below come from one run of the CI script (`.ci/run`) on a clean clone with an empty
-HOME at commit 3da064f, which runs `signoff run signoff/nowdq.toml` whole. That run ended after
-123 minutes on 8 cores with every drawn block's sign-off PASS and nowdq OPEN (only rows of
-`signoff/pending` failing), on which the script exits 0. The lane, clock, duty and offset figures
+HOME at commit 673d350, which runs `signoff run signoff/nowdq.toml` whole. That run ended after
+121 minutes on 8 cores with SIGNOFF PASS on every configuration, the four drawn blocks and nowdq,
+and exit 0. The own figures and unbuilt parts that `signoff/pending` still lists have no locked
+row, so signoff prints them and judges none of them. Its lane, model, clock, duty and offset
+figures are the same as in the previous clean-clone run at 3da064f, which had the same circuits.
+The lane, clock, duty and offset figures
 are ngspice simulations of the transistor leaf cells with the kit's models at each corner. The model figures come from the Python model built
 from that corner's own characterisation. The four drawn blocks of the write path (cml_pmux,
 cml_clkdrv, cml2cmos and predrv) are simulated from their extracted layouts in every bench, and
@@ -138,11 +141,11 @@ The trained case gives the sign-off lane's figures (321 mV, 5.2 / 9.3 ps). The i
 step moves both decision instants by 3.6 ps and the eye height by 3 mV, and a dcc_rx step moves
 the receive spacing by 1.8 ps.
 
-Every bench prints its CPU seconds. In that CI run the lane bench took 3,404 / 3,119 / 3,585 CPU s
-at typical / slow / fast, of which the characterisation took 999 / 955 / 1,010 s, training 7 s
-and the whole-lane transient 2,398 / 2,158 / 2,569 s (16,146 / 15,600 / 16,915 time points at
-the resolved setting); the model bench took 5,490 / 5,618 / 5,046 CPU s, nearly all of it the
-characterisation's read clock runs; the logic bench 150. Against the plan's 1,000 a lane and 450
+Every bench prints its CPU seconds. In that CI run the lane bench took 3,228 / 3,052 / 3,299 CPU s
+at typical / slow / fast, of which the characterisation took 921 / 913 / 887 s and the whole-lane
+transient 2,299 / 2,133 / 2,405 s (16,146 / 15,600 / 16,915 time points at the resolved setting).
+The model bench took 5,400 / 5,340 / 4,828 CPU s, nearly all of it the characterisation's read
+clock runs, the logic bench 100 and the flow bench 1,044. Against the plan's 1,000 a lane and 450
 a model bench this is over budget (`lane_cpu` in `signoff/pending`).
 
 Four planted faults run in CI, each a patch under `tests/faults/` applied to a copy. Two belong
@@ -151,7 +154,7 @@ logic bench's offset cases. The replica's delay-stage pull-down drawn 1 um wide 
 lengthens the replica by 88 / 128 / 67 ps at typical / slow / fast (replica bench), which moves
 the slicers early by about as much. The read margin is setup plus hold, so it catches the fault
 only where the setup slack runs out. In the CI run the faulty copy's model bench gave -0.072 UI
-at slow, which fails the row, and 0.577 and 0.556 UI at typical and fast, where both slacks stay
+at slow, which fails the row, and 0.556 and 0.577 UI at typical and fast, where both slacks stay
 positive.
 
 Rows that are not met or not built yet stand in `signoff/pending`, each with its reason and best
@@ -199,7 +202,9 @@ at one Liberty corner at a time with the flow's extraction and a 5 % derate. `fl
 states the three clocks and the port budgets against the slice's own cells, each number with its
 source, and `doc/logic.rst` describes them. The bench `flow` of `signoff/nowdq.toml` runs the
 script (`python3 -m nowdq.flow`) and prints these figures. The run below is `signoff sim
-signoff/nowdq.toml flow` on the committed design, a routed layout read by OpenSTA.
+signoff/nowdq.toml flow` on the committed design, a routed layout read by OpenSTA. The clean-clone
+CI run of 673d350 gave the same figures and took 1,044 CPU s with every core loaded, which misses
+the plan's 900 (`flow_cpu` in `signoff/pending`).
 
 | Figure (`flow.*`) | Result | Specification |
 |---|---|---|
@@ -210,7 +215,7 @@ signoff/nowdq.toml flow` on the committed design, a routed layout read by OpenST
 | worst hold slack, fast Liberty corner (`hold_slack_fast_ns`) | 0.080 ns | at least 0 |
 | standard cells without fillers (`cells`, `cell_area_um2`) | 5,975, 100,806 um2 | |
 | core area at 40 % utilisation (`core_area_um2`) | 217,369 um2 | |
-| CPU of the whole flow and read-back (`cpu_seconds`) | 763 s | 900 s (plan) |
+| CPU of the whole flow and read-back (`cpu_seconds`) | 763 s (**1,044 s** in CI) | 900 s (plan) |
 
 The routed logic is `doc/img/logic_layout.png` (`doc/plot_logic_layout.py`, from the flow's
 final GDS).
