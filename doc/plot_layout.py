@@ -19,8 +19,9 @@ LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/li
 PIXELS_PER_UM = 40
 
 
-def render(gds, png):
-    """One block's GDS drawn flat with the kit's layer colours; returns its size in um."""
+def render(gds, png, width_pixels=None, margin_um=0.5):
+    """A GDS drawn flat with the kit's layer colours, at PIXELS_PER_UM or width_pixels wide;
+    returns its size in um."""
     layout = db.Layout()
     layout.read(str(gds))
     box = layout.top_cell().dbbox()
@@ -29,11 +30,20 @@ def render(gds, png):
     view.load_layout(str(gds), True)
     view.load_layer_props(str(LAYER_PROPERTIES))
     view.max_hier()
-    view.zoom_box(box.enlarged(0.5, 0.5))
-    width = max(200, int(box.width() * PIXELS_PER_UM))
-    height = max(200, int(box.height() * PIXELS_PER_UM))
+    view.zoom_box(box.enlarged(margin_um, margin_um))
+    scale = width_pixels / box.width() if width_pixels else PIXELS_PER_UM
+    width = max(200, int(box.width() * scale))
+    height = max(200, int(box.height() * scale))
     view.save_image(str(png), width, height)
     return box.width(), box.height()
+
+
+def save_small(figure, output):
+    output.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(output)
+    # a 64-colour palette keeps the committed image small
+    Image.open(output).convert("RGB").convert("P", palette=Image.ADAPTIVE, colors=64).save(output, optimize=True)
+    print(f"wrote {output}")
 
 
 def main():
@@ -51,11 +61,7 @@ def main():
             axis.set_title(f"{name}\n{width:.1f} x {height:.1f} um")
             axis.axis("off")
     figure.tight_layout()
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(OUTPUT)
-    # a 64-colour palette keeps the committed image small
-    Image.open(OUTPUT).convert("RGB").convert("P", palette=Image.ADAPTIVE, colors=64).save(OUTPUT, optimize=True)
-    print(f"wrote {OUTPUT}")
+    save_small(figure, OUTPUT)
 
 
 if __name__ == "__main__":

@@ -2,24 +2,18 @@
 
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+from nowdq.spice import ROOT, cpu_seconds
+
 CORNERS = ("slow", "fast")
-STAGES = ("synth", "floorplan", "place", "cts", "route", "finish")
 
 
 class FlowError(RuntimeError):
     pass
-
-
-def cpu_seconds():
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return children.ru_utime + children.ru_stime
 
 
 def route_violations(route_log):
