@@ -436,8 +436,10 @@ logic, the model and the lane now run on them.
      - Characterising 256 codes at every temperature and supply does not fit
        CI.
      - serious
-     - The phase curve once a corner, one code a period in four walks of a
-       quadrant each from a held boundary code, and the shift, replica and
+     - The phase curve once a corner, one code a period over 128 codes
+       around the predicted lock in four walks of 32 codes, each from a held
+       code, with straight lines on the rest of the turn (the model fails
+       when its loop leaves the walked codes), and the shift, replica and
        apertures at one held code (32) at -20 C, 105 C and the corner's
        temperature with +-5 % steps. The lane walks only 32 codes around its
        predicted lock.

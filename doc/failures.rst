@@ -606,6 +606,19 @@ Characterisation
   hour and a half. The lane trains at its own corner only, so it walks 32
   codes around the detector's first null predicted from the held code 0, and
   fails if training ends within three codes of the window's ends.
+* **CI over its time.** The clean-clone CI run of 673d350 took 7,235 s on
+  8 cores, and the same commit did not finish within the 7,200 s that CI
+  allows on another machine. The three lanes (about 4,200 s each with every
+  core loaded) and then the replica fault (three model benches, 2,672 s)
+  ran one after the other, and the model bench's four quadrant walks took
+  3,100 of its 5,400 CPU s. The model's loop visits at most 50 codes over
+  the temperature ramp and the supply steps (104 to 154 at slow), so the
+  model bench now walks 128 codes around the detector's predicted null in
+  four walks of 32, each from its first code held from the start. Every
+  walk starts on a multiple of 32, so none passes a quadrant boundary. The
+  rest of the turn is straight lines, and the model fails when its loop
+  visits a code outside the walked ones. The slice's sign-off run now starts
+  before the tests and the drawn blocks' runs, which run beside it.
 
 Duty bench
 ----------

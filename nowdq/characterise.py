@@ -91,6 +91,7 @@ class Characterisation:
     phase: list = field(default_factory=list)  # pad_to_sclk at codes 0 to 255 at the corner's temp and vdd, s, rising
     clock: list = field(default_factory=list)  # ClockPoint records
     apertures: list = field(default_factory=list)  # Aperture records
+    walked: list = field(default_factory=list)  # [first, count]: codes first to first + count walked, wrapping; empty for a whole turn
     notes: dict = field(default_factory=dict)  # what was run, CPU seconds, settling found
 
     def to_json(self, path):
@@ -1294,42 +1295,6 @@ def walk_measure(edges, schedule, predicted):
     return start_series, phases, records, first_minus_last
 
 
-def phase_walk(run, start):
-    """pad_to_sclk at every code: one walk a quadrant, each from its boundary code held from the start.
-
-    A boundary step swaps the polarity of a pair at zero weight and leaves an offset on its
-    AC-coupled gates that takes tens of nanoseconds to go. On one walk through the turn, one
-    code a period, the codes 32 after a boundary read 8 to 20 ps late at typical against the
-    same codes held from the start, so every quadrant starts settled at its boundary instead.
-    """
-    phase = np.zeros(PI_CODES)
-    walked, notes = {}, {"codes_held_two_periods": list(HELD), "first_edge_minus_second_ps": {},
-                         "boundary_walked_minus_held_ps": {}, "start_pad_to_sclk_ps_by_edge": {}}
-    ends = {}
-    firsts = range(0, PI_CODES, QUADRANT)
-    schedules = [walk_schedule((start["crossing"] + first * PERIOD / PI_CODES) % PERIOD, first) for first in firsts]
-    waves = run.parallel(lambda schedule: walk_wave(run, schedule, f"rx_walk_{schedule[0].code}"), schedules)
-    for first, schedule, wave in zip(firsts, schedules, waves):
-        nominal = first * PERIOD / PI_CODES
-        edges = clock_edges(wave, run.vdd)
-        series, phases, records, first_minus_last = walk_measure(edges, schedule, start["pad_to_sclk"] + nominal)
-        phase[first] = steady(series, EDGE_TOLERANCE)
-        phase[first + 1:first + QUADRANT] = phases[:QUADRANT - 1]
-        ends[(first + QUADRANT) % PI_CODES] = phases[-1] - (PERIOD if first + QUADRANT == PI_CODES else 0.0)
-        for segment, record in zip(schedule[1:], records):
-            walked[segment.code] = record
-        walked[first] = (phase[first], *records[0][1:])
-        notes["first_edge_minus_second_ps"].update({str(k): v for k, v in first_minus_last.items()})
-        notes["start_pad_to_sclk_ps_by_edge"][str(first)] = [round(x * 1e12, 2) for x in series]
-    for code, value in ends.items():
-        notes["boundary_walked_minus_held_ps"][str(code)] = round((value - phase[code]) * 1e12, 2)
-    steps_ps = np.diff(np.append(phase, phase[0] + PERIOD)) * 1e12
-    notes["step_ps"] = {"largest": round(float(steps_ps.max()), 2), "at": int(np.argmax(steps_ps)),
-                        "smallest": round(float(steps_ps.min()), 2), "at_smallest": int(np.argmin(steps_ps))}
-    notes["change_after_crossing_ps"] = round(CHANGE_AFTER * 1e12, 1)
-    return [float(x) for x in phase], {code: walked[code] for code in POINT_CODES}, notes
-
-
 # PHASE WINDOW FOR THE LANE
 WINDOW = 32  # codes walked around the predicted lock
 WINDOW_GUARD = 3  # a trained code this near a window's end fails
@@ -1389,6 +1354,89 @@ def in_window(char, code):
         return True
     low, high = walk["window"]
     return low + WINDOW_GUARD <= code <= high - WINDOW_GUARD
+
+
+# PHASE SPAN FOR THE MODEL
+PIECE = 32  # codes a piece; pieces start on multiples of 32, so none walks through a quadrant boundary
+PIECES = 4  # 128 codes, which hold the predicted null 48 codes or more from either end
+
+
+def span_firsts(centre):
+    """First codes of the pieces whose span is centred on the multiple of PIECE nearest centre, wrapping."""
+    middle = int(round(centre / PIECE)) * PIECE
+    return [(middle + (k - PIECES // 2) * PIECE) % PI_CODES for k in range(PIECES)]
+
+
+def periodic_fill(known):
+    """pad_to_sclk at every code from {unwrapped code: delay}, straight lines between known codes.
+
+    A delay less its code's nominal share of the period repeats every turn, so the lines run
+    on that remainder around the circle of codes, from the last known code on to the first.
+    """
+    if len(known) < 2:
+        raise ValueError("a phase curve needs at least two known codes")
+    nominal = PERIOD / PI_CODES
+    codes = np.array(sorted(known))
+    remainder = np.array([known[code] - code * nominal for code in codes])
+    folded = np.mod(codes, PI_CODES)
+    if len(set(folded.tolist())) != len(folded):
+        raise ValueError("two known delays at the same code of the turn")
+    code = np.arange(PI_CODES)
+    return code * nominal + np.interp(code, folded, remainder, period=PI_CODES)
+
+
+def phase_span(run, start, detector):
+    """pad_to_sclk over PIECES * PIECE codes around the predicted lock; lines over the rest of the turn.
+
+    The model's loop tracks the temperature ramp and the supply steps over at most 50 codes
+    (slow, in the clean-clone runs), so the span walks the codes that it visits, in pieces side
+    by side, each from its first code held from the start. The model fails when the loop visits
+    a code outside the span.
+    """
+    centre = first_null(start, detector)
+    firsts = span_firsts(centre)
+    schedules = [walk_schedule((start["crossing"] + first * PERIOD / PI_CODES) % PERIOD, first, count=PIECE)
+                 for first in firsts]
+    waves = run.parallel(lambda schedule: walk_wave(run, schedule, f"rx_walk_{schedule[0].code}"), schedules)
+
+    known, walked, ends = {}, {}, {}
+    notes = {"predicted_null": centre, "first_codes": firsts, "first_edge_minus_second_ps": {},
+             "junction_walked_minus_held_ps": {}, "start_pad_to_sclk_ps_by_edge": {}}
+    for first, schedule, wave in zip(firsts, schedules, waves):
+        nominal = first * PERIOD / PI_CODES
+        series, phases, records, first_minus_last = walk_measure(clock_edges(wave, run.vdd), schedule,
+                                                                 start["pad_to_sclk"] + nominal)
+        known[first] = steady(series, EDGE_TOLERANCE)
+        walked[first] = (known[first], *records[0][1:])
+        for step, (value, record) in enumerate(zip(phases[:-1], records[1:]), start=1):
+            known[first + step] = float(value)
+            walked[(first + step) % PI_CODES] = (float(value), *record[1:])
+        ends[first + PIECE] = float(phases[-1])
+        notes["first_edge_minus_second_ps"].update({str(k): v for k, v in first_minus_last.items()})
+        notes["start_pad_to_sclk_ps_by_edge"][str(first)] = [round(x * 1e12, 2) for x in series]
+
+    # a piece's walked last code against the next piece's held start
+    for code, value in ends.items():
+        held = code % PI_CODES
+        if held in known:
+            notes["junction_walked_minus_held_ps"][str(held)] = round((value - known[held] - PERIOD * (code // PI_CODES))
+                                                                      * 1e12, 2)
+        else:
+            known[code] = value
+            walked[held] = (value, float("nan"), float("nan"))
+    if 0 not in {code % PI_CODES for code in known}:
+        known[0] = start["pad_to_sclk"]
+
+    phase = periodic_fill(known)
+    span = [firsts[0], PIECES * PIECE]
+    inside = (np.arange(PI_CODES) - span[0]) % PI_CODES < span[1]
+    steps_ps = (np.diff(np.append(phase, phase[0] + PERIOD)) * 1e12)[inside]
+    at = np.flatnonzero(inside)
+    notes["span"] = span
+    notes["step_ps"] = {"largest": round(float(steps_ps.max()), 2), "at": int(at[np.argmax(steps_ps)]),
+                        "smallest": round(float(steps_ps.min()), 2), "at_smallest": int(at[np.argmin(steps_ps)])}
+    notes["change_after_crossing_ps"] = round(CHANGE_AFTER * 1e12, 1)
+    return [float(x) for x in phase], walked, span, notes
 
 
 # CLOCK POINTS AT A TEMPERATURE, WITH SUPPLY STEPS
@@ -1638,17 +1686,15 @@ def characterise(folder, corner, *, full=False):
     notes = {"generated_by": "python3 -m nowdq.characterise" + (" --full" if full else ""),
              "source": "ngspice on the schematic netlists of the leaf cells"}
 
-    read = read_pulse(run)
-    write = write_pulse(run)
-    dac = dac_table(run)
-    slicer_record, notes["slicer"] = slicer(run)
+    def blocks():
+        return read_pulse(run), write_pulse(run), dac_table(run), slicer(run), filter_tau(run), tx_transfer(run)
 
-    tau = filter_tau(run)
+    # the read clock's held start beside the short block runs
+    (start, rx, notes["rx_sensor"]), (read, write, dac, (slicer_record, notes["slicer"]), tau, (tx, notes["tx_clock"])) \
+        = run.parallel(lambda step: step(), [lambda: sensor_run(run), blocks])
     notes["filter_tau_from"] = "60 ns transient, 20 mV step on a, first-order fit of filter_a"
-    tx, notes["tx_clock"] = tx_transfer(run)
 
     # READ CLOCK
-    start, rx, notes["rx_sensor"] = sensor_run(run)
     temps = [run.temp]
     supplies = (1.0,)
     if full:
@@ -1661,12 +1707,13 @@ def characterise(folder, corner, *, full=False):
         notes.setdefault(f"apertures_{temp:g}", {})[f"{supply:g}"] = note
         records.append(record)
 
+    corner_aperture = records[0]
     if not full:
-        corner_aperture = records[0]
         phase, point, notes["phase_window"] = phase_window(run, start, corner_aperture.detector)
+        span = [notes["phase_window"]["window"][0], WINDOW]
         clock = [point]
     else:
-        phase, walked, notes["phase_walk"] = phase_walk(run, start)
+        phase, walked, span, notes["phase_walk"] = phase_span(run, start, corner_aperture.detector)
         clock = []
         found = run.parallel(lambda temp: points_run(run, temp, phase, start["crossing"]), temps)
         for temp, (points, note) in zip(temps, found):
@@ -1675,7 +1722,7 @@ def characterise(folder, corner, *, full=False):
         # the walk against the held codes at the corner, a check that the walk's crossings settled
         notes["walk_minus_held_ps"] = {
             str(p.code): round((walked[p.code][0] - p.pad_to_sclk) * 1e12, 2)
-            for p in clock if p.temp == run.temp and p.vdd == round(run.vdd, 4)}
+            for p in clock if p.temp == run.temp and p.vdd == round(run.vdd, 4) and p.code in walked}
 
     thresholds, notes["sensor"] = sensor_thresholds(run, tau, float(np.mean(tx["cm"])), float(np.mean(rx["cm"])))
     sensor_tx = Sensor(thresholds=thresholds["tx"], codes=[0, 64, 127], difference=tx["difference"],
@@ -1692,11 +1739,11 @@ def characterise(folder, corner, *, full=False):
         "phase": f"{WINDOW} codes around the detector's first null predicted on a straight curve, walked from a "
                  "held code one code a period, and straight lines through the held code 0 elsewhere (the lane "
                  "fails a training that ends near a window's end)" if not full else
-                 "one walk a quadrant, from its boundary code held from the start, one code a period and one "
-                 "unit a step, each change 60 ps after the interpolator's rising crossing and each code measured on "
-                 "the next crossing; the codes in codes_held_two_periods are held two periods and measured on the "
-                 "second, and boundary_walked_minus_held compares each walk's last code with the next walk's held "
-                 "start",
+                 f"{PIECES} walks of {PIECE} codes around the detector's first null predicted on a straight curve, "
+                 "each from its first code held from the start, one code a period and one unit a step, each change "
+                 "60 ps after the interpolator's rising crossing and each code measured on the next crossing; "
+                 "junction_walked_minus_held compares each walk's last code with the next walk's held start, and "
+                 "the rest of the turn is straight lines on the delay less its nominal share of the period",
         "clock": "at the corner's temperature and supply, the window's held code" if not full else
                  "each code held from the start of its run in an instance of its own; a supply step's point "
                  "holds the sclk edge farthest from nominal over the step window (the worst instant before the "
@@ -1709,7 +1756,7 @@ def characterise(folder, corner, *, full=False):
     return Characterisation(corner=corner, vdd=run.vdd, vddq=run.vddq, temp=run.temp, ui=UI,
                             read_pulse=read, write_pulse=write, slicer=slicer_record, dac=dac,
                             sensor_tx=sensor_tx, sensor_rx=sensor_rx, filter_tau=tau, clock_flight=start["clock_flight"],
-                            phase=phase, clock=clock, apertures=records, notes=notes)
+                            phase=phase, clock=clock, apertures=records, walked=span, notes=notes)
 
 
 def main(argv=None):

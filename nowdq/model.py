@@ -61,6 +61,10 @@ def check(char):
     dac = np.asarray(char.dac, dtype=float)
     if dac.shape != (VREF_TOP + 1,) or not np.all(np.isfinite(dac)) or np.any(np.diff(dac) <= 0):
         raise ValueError(f"dac must hold {VREF_TOP + 1} rising values")
+    if char.walked and not (isinstance(char.walked, (list, tuple)) and len(char.walked) == 2
+                            and _whole_code(char.walked[0], PI_CODES - 1) and _whole_code(char.walked[1], PI_CODES)
+                            and char.walked[1] > 0):
+        raise ValueError(f"walked must be [first code, count of codes], not {char.walked!r}")
     for side in ("tx", "rx"):
         sensor = getattr(char, f"sensor_{side}")
         codes = np.asarray(sensor.codes, dtype=float)
@@ -827,6 +831,13 @@ def read_margin(char, codes=None):
     # largest interpolator step over the codes in use
     corner = clock.at()
     visited = np.arange(int(lowest.min()) - 1, int(highest.max()) + 1)
+    if char.walked:
+        first, count = char.walked
+        outside = sorted({int(code) % PI_CODES for code in np.append(visited, visited[-1] + 1)
+                          if (code - first) % PI_CODES > count})
+        if outside:
+            raise ValueError(f"the loop visits codes {outside[0]} to {outside[-1]} outside the walked codes "
+                             f"{first} to {(first + count) % PI_CODES}")
     step = float(np.max(clock.delay(visited + 1, corner) - clock.delay(visited, corner)))
 
     # eye edges at each slicer's reference

@@ -35,7 +35,12 @@ def training_figures(trained):
             "training_prbs_lock": int(trained.prbs_lock), "training_read_errors": trained.read_errors}
 
 
+# The lanes set the length of a whole sign-off run, so the model bench's runs yield cores to them.
+MODEL_NICENESS = 5
+
+
 def model_bench(folder, corner, steps):
+    os.nice(MODEL_NICENESS)
     char = characterise.characterise(folder / "char", corner, full=True)
     char.to_json(folder / "characterisation.json")
     steps.done("characterisation")

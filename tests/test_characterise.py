@@ -653,3 +653,31 @@ def test_filter_time_constant_on_the_cell(tmp_path):
     tau = ch.filter_tau(run)
     # rhigh of 200 squares into about 1 pF of cap_cmim
     assert 150e-9 < tau < 600e-9
+
+
+# PHASE SPAN FOR THE MODEL
+@pytest.mark.parametrize("centre, firsts", [(64, [0, 32, 64, 96]), (127, [64, 96, 128, 160]),
+                                            (5, [192, 224, 0, 32]), (250, [192, 224, 0, 32]),
+                                            (79, [0, 32, 64, 96]), (81, [32, 64, 96, 128])])
+def test_span_holds_the_null_48_codes_from_either_end(centre, firsts):
+    assert ch.span_firsts(centre) == firsts
+    assert 48 <= (centre - firsts[0]) % 256 <= 128 - 48
+
+
+def test_periodic_fill_keeps_known_codes_and_runs_lines_round_the_turn():
+    nominal = 1e-9 / 256
+    known = {code: 0.5e-9 + code * nominal + 1e-12 * (code % 3) for code in range(224, 257)}
+    phase = ch.periodic_fill(known)
+    assert phase[230] == pytest.approx(known[230])
+    # 256 is code 0 one period on
+    assert phase[0] == pytest.approx(known[256] - 1e-9)
+    # between code 0 and code 224 the remainder is a straight line from 0.501 to 0.502 ns
+    assert phase[112] - 112 * nominal == pytest.approx(0.5015e-9, abs=1e-16)
+    assert np.all(np.diff(phase) > 0)
+
+
+def test_periodic_fill_refuses_one_code_or_a_code_twice():
+    with pytest.raises(ValueError, match="two known"):
+        ch.periodic_fill({0: 1e-9})
+    with pytest.raises(ValueError, match="same code"):
+        ch.periodic_fill({0: 1e-9, 256: 2e-9, 100: 1.4e-9})

@@ -810,3 +810,19 @@ def test_write_eye_of_a_trapezoid(char):
     assert height == pytest.approx(0.35, abs=1e-6)
     # at the centre level, 0.975 V, each edge crosses 6.25 ps past its mid-point
     assert width == pytest.approx(UI - 12.5e-12, abs=1e-12)
+
+
+def test_walked_codes_must_hold_every_code_the_loop_visits(char, codes, margin):
+    low, high = margin.code_range
+    inside = model.read_margin(replace(char, walked=[(low - 1) % 256, high - low + 2]), codes)
+    assert inside.margin_ui == pytest.approx(margin.margin_ui, abs=1e-12)
+    with pytest.raises(ValueError, match="outside the walked codes"):
+        model.read_margin(replace(char, walked=[low % 256, high - low + 1]), codes)
+    with pytest.raises(ValueError, match="outside the walked codes"):
+        model.read_margin(replace(char, walked=[(low - 1) % 256, high - low + 1]), codes)
+
+
+@pytest.mark.parametrize("walked", [[0], [256, 10], [3, 0], [3.5, 10], "0 128"])
+def test_garbled_walked_codes_fail(char, walked):
+    with pytest.raises(ValueError, match="walked"):
+        model.check(replace(char, walked=walked))

@@ -255,14 +255,18 @@ in 278 ps (cml_dcc 76, converter 106, clkdrv 96 ps).
 
 The characterisation (`nowdq/characterise.py`) measures the read clock on the lane's own deck
 (DRAM clock source, channel, pads, the read clock and the slicers' clock loads) at the timing
-setting of the lane. The phase curve covers all 256 codes once a corner, one code a period, in
-four walks of a quadrant each, every walk starting from its boundary code held from the start.
+setting of the lane. The model bench walks the phase curve once a corner, one code a period,
+over the 128 codes around the detector's predicted null, in four walks of 32 codes that each
+start from a code held from the start. No walk passes a quadrant boundary. The rest of the turn is
+straight lines, and the model fails when its loop leaves the walked codes over the temperature
+ramp and the supply steps.
 The shift under a 5 % supply step, the replica and the reference delay are taken at code 32 held
 from the start, at -20 C, 105 C and the corner's temperature, with the step's worst sclk edge
 before the loop can re-track; the slicer's and the detector's decision instants come from small
 decks at the same temperatures and supplies. The model combines these, and its supply-step line
 is the peak to peak of the decision instant through the loop's re-tracking. From the committed
-records (`tests/cases/char_*.json`, `make char-cases`, schematic):
+records (`tests/cases/char_*.json`, `make char-cases`, schematic), which were made before the
+span walk and walk the whole turn:
 
 | Figure (characterisation, schematic) | typical | slow | fast |
 |---|---|---|---|
