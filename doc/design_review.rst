@@ -326,7 +326,10 @@ Review of the changed plan
      - The model bench characterises the receive clock path in one run per
        temperature with codes and supply stepped inside it, and slow nodes
        start settled.
-     - Each bench prints its CPU seconds.
+     - Each bench prints its CPU seconds. The clean-clone CI run of 328bfe6
+       took 78 minutes on 8 cores (lane 2,733 to 3,147 and model 3,232 to
+       3,658 CPU s a corner), so 2 cores still cannot fit it (``lane_cpu``
+       in pending).
    * - D3
      - The drawn blocks' rows would fail at slow on the first sizing.
      - serious

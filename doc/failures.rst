@@ -618,7 +618,11 @@ Characterisation
   walk starts on a multiple of 32, so none passes a quadrant boundary. The
   rest of the turn is straight lines, and the model fails when its loop
   visits a code outside the walked ones. The slice's sign-off run now starts
-  before the tests and the drawn blocks' runs, which run beside it.
+  before the tests and the drawn blocks' runs, which run beside it, and the
+  model bench's simulations yield cores to the lanes. The clean-clone CI run
+  of 328bfe6 then took 4,680 s on 8 cores, with model benches of 3,232 to
+  3,658 CPU s and the same figures except the model's read margin at typical
+  (0.587 against 0.590 UI).
 
 Duty bench
 ----------

@@ -35,11 +35,13 @@ nulled by a current-steering DAC in a CML stage.
 ## Results
 
 The figures below come from one run of the CI script (`.ci/run`) on a clean clone with an empty
-HOME at commit 673d350, which runs `signoff run signoff/nowdq.toml` whole. That run ended after
-121 minutes on 8 cores with SIGNOFF PASS on every configuration, the four drawn blocks and nowdq,
-and exit 0. The own figures and unbuilt parts that `signoff/pending` still lists have no locked
-row, so signoff prints them and judges none of them. Its lane, model, clock, duty and offset
-figures are the same as in the previous clean-clone run at 3da064f, which had the same circuits.
+HOME at commit 328bfe6, which runs `signoff run signoff/nowdq.toml` whole. That run ended after
+78 minutes (4,680 s) on 8 cores with SIGNOFF PASS on every configuration, the four drawn blocks
+and nowdq, and exit 0. The own figures and unbuilt parts that `signoff/pending` still lists have no
+locked row, so signoff prints them and judges none of them. Its lane, clock, duty and offset
+figures are the same as in the previous clean-clone runs at 3da064f and 673d350, which had the
+same circuits. The model's read margin at typical moved from 0.590 to 0.587 UI when the model
+bench's phase walk changed from four quadrants to 128 codes in four walks of 32 (below).
 The lane, clock, duty and offset figures
 are ngspice simulations of the transistor leaf cells with the kit's models at each corner. The model figures come from the Python model built
 from that corner's own characterisation. The four drawn blocks of the write path (cml_pmux,
@@ -66,7 +68,7 @@ which proves no low error rate.
 | cml_dcc / converter / clkdrv delay in the lane | 64 / 79 / 67 ps | 76 / 106 / 96 ps | 60 / 66 / 49 ps | sum at most 300 ps at slow (plan) |
 | capture margin, even / odd stream at the first demux2 (R7) | 421 / 395 ps | 390 / 340 ps | 441 / 429 ps |  |
 | logic's own read check after ready: lock / errors | 1 / 0 | 1 / 0 | 1 / 0 |  |
-| read margin through the ramp and step (`model.read_margin_ui`), model | 0.590 UI | 0.479 UI | 0.599 UI | at least 0.30 UI |
+| read margin through the ramp and step (`model.read_margin_ui`), model | 0.587 UI | 0.479 UI | 0.599 UI | at least 0.30 UI |
 | peak-distortion read eye height (`model.read_eye_height_mv`), model | 304 mV | 309 mV | 300 mV | recorded |
 | peak-distortion read eye width (`model.read_eye_width_ui`), model | 0.85 UI | 0.85 UI | 0.84 UI | recorded |
 | training from reset (`model.training_us`), logic on the model | 228 us | 233 us | 231 us | stretch 400 us |
@@ -141,12 +143,17 @@ The trained case gives the sign-off lane's figures (321 mV, 5.2 / 9.3 ps). The i
 step moves both decision instants by 3.6 ps and the eye height by 3 mV, and a dcc_rx step moves
 the receive spacing by 1.8 ps.
 
-Every bench prints its CPU seconds. In that CI run the lane bench took 3,228 / 3,052 / 3,299 CPU s
-at typical / slow / fast, of which the characterisation took 921 / 913 / 887 s and the whole-lane
-transient 2,299 / 2,133 / 2,405 s (16,146 / 15,600 / 16,915 time points at the resolved setting).
-The model bench took 5,400 / 5,340 / 4,828 CPU s, nearly all of it the characterisation's read
-clock runs, the logic bench 100 and the flow bench 1,044. Against the plan's 1,000 a lane and 450
-a model bench this is over budget (`lane_cpu` in `signoff/pending`).
+Every bench prints its CPU seconds. In that CI run the lane bench took 3,000 / 2,733 / 3,147 CPU s
+at typical / slow / fast, of which the characterisation took 881 / 809 / 913 s and the whole-lane
+transient 2,111 / 1,918 / 2,225 s (16,146 / 15,600 / 16,915 time points at the resolved setting).
+The model bench took 3,658 / 3,360 / 3,232 CPU s, nearly all of it the characterisation's read
+clock runs, the logic bench 92 and the flow bench 1,105. Against the plan's 1,000 a lane and 450
+a model bench this is over budget (`lane_cpu` in `signoff/pending`). The model's loop visited
+codes 47 to 74, 104 to 154 and 99 to 123 at typical / slow / fast, inside its walked codes 0 to
+128, 64 to 192 and 64 to 192. CI starts the slice's sign-off run first and runs the tests and
+the drawn blocks' runs beside it, and the model bench's simulations run at a lower scheduling
+priority than the lanes, which set the run's length. The spec check took 3,181 s and the faults
+1,476 s of wall time.
 
 Four planted faults run in CI, each a patch under `tests/faults/` applied to a copy. Two belong
 to the drawn blocks (below). The duty loop's mean taken from one trip code twice is caught by the
@@ -154,7 +161,7 @@ logic bench's offset cases. The replica's delay-stage pull-down drawn 1 um wide 
 lengthens the replica by 88 / 128 / 67 ps at typical / slow / fast (replica bench), which moves
 the slicers early by about as much. The read margin is setup plus hold, so it catches the fault
 only where the setup slack runs out. In the CI run the faulty copy's model bench gave -0.072 UI
-at slow, which fails the row, and 0.556 and 0.577 UI at typical and fast, where both slacks stay
+at slow, which fails the row, and 0.554 and 0.575 UI at typical and fast, where both slacks stay
 positive.
 
 Rows that are not met or not built yet stand in `signoff/pending`, each with its reason and best
